@@ -1,0 +1,56 @@
+# sram32x8 build, benches and tests
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: check-generated all generate array stimulus demo test pytest signoff pending avt pattern-cpu bitcell-margins clean
+
+all: generate
+
+generate: array stimulus
+
+# typed-out netlists and bench inputs, committed beside their generators
+array:
+	$(PYTHON) cells/gen_array.py
+
+stimulus: array
+	$(PYTHON) benches/gen_stimulus.py
+
+# a read and write demo of the whole macro at one corner
+demo:
+	signoff sim signoff/sram32x8.toml read --corner $(CORNER)
+
+test: check-generated pytest signoff pending
+
+# CI builds from source: the committed typed-out files must match their generators
+check-generated: generate
+	git diff --exit-code -- cells/array.sp benches/*.inc
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# pair mismatch benches and the A_VT fit (doc/avt_fit.md)
+avt:
+	$(PYTHON) -m sizing.pairs
+	$(PYTHON) -m sizing.avt_fit build/avt/pairs.csv --sigma-mv 3.25 --inversion 45
+
+# pattern bench CPU time at one corner (recorded in doc/cpu.md)
+pattern-cpu:
+	signoff sim signoff/sram32x8.toml pattern --corner $(CORNER)
+
+# bitcell margins under mismatch, two runs of 40 cells at tt; signoff run judges
+# the fs 105 C and sf -40 C rows at their own corners (doc/bitcell_margins.md)
+bitcell-margins:
+	signoff sim signoff/sram32x8.toml bitcell_mismatch --corner tt --samples 2
+
+clean:
+	rm -rf build .pytest_cache

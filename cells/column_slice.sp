@@ -1,0 +1,16 @@
+* sram32x8 column slice: one bit, two columns
+.subckt column_slice BL0 BLB0 BL1 BLB1 PRE_N SEL0 SEL0_N SEL1 SEL1_N D WDEN SAE DOUT VDD VSS
+
+* bitline and data-line precharge
+xpre0 BL0 BLB0 PRE_N VDD precharge
+xpre1 BL1 BLB1 PRE_N VDD precharge
+xpred DL DLB PRE_N VDD precharge
+
+xmux BL0 BLB0 BL1 BLB1 SEL0 SEL0_N SEL1 SEL1_N DL DLB VDD VSS colmux
+xwd D WDEN DL DLB VDD VSS write_driver
+xsa DL DLB SAE DOUT VDD VSS sense_amp
+
+* data-line wire, mux to sense amplifier, about 12 um at 0.2 fF/um
+cdl DL VSS 2.4f
+cdlb DLB VSS 2.4f
+.ends column_slice

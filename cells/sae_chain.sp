@@ -1,0 +1,60 @@
+* sense-enable delay chain from the replica wordline
+.subckt sae_chain WLR TM TAP TAPW VDD VSS
+
+* input stage, minimum size to keep the replica wordline light
+XN1 s1 WLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP1 s1 WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* delay stages
+* Odd stages fall through a narrow 0.39u NMOS and even stages rise through a
+* wide PMOS, so the delay follows NMOS strength as the cell read current does.
+* This keeps the sf_hot differential near 0.8 of typical instead of 0.75.
+XN2 s2 s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP2 s2 s1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN3 s3 s2 VSS VSS sg13_lv_nmos w=0.15u l=0.39u ng=1
+XP3 s3 s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN4 s4 s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP4 s4 s3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN5 s5 s4 VSS VSS sg13_lv_nmos w=0.15u l=0.39u ng=1
+XP5 s5 s4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN6 s6 s5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP6 s6 s5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN7 s7 s6 VSS VSS sg13_lv_nmos w=0.15u l=0.39u ng=1
+XP7 s7 s6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN8 s8 s7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP8 s8 s7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN9 s9 s8 VSS VSS sg13_lv_nmos w=0.15u l=0.39u ng=1
+XP9 s9 s8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XN10 s10 s9 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP10 s10 s9 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN11 s11 s10 VSS VSS sg13_lv_nmos w=0.15u l=0.39u ng=1
+XP11 s11 s10 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* TM inverter, minimum size, TM is static during a read
+XNT tm_n TM VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPT tm_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* tap mux, TAP = TM ? early : normal
+* Both taps are even stages, with WLR as stage 0. A tap moves by renaming the
+* stage node on the two lines of its NAND input (XNEA and XPEA, XNNA and XPNA).
+* The early NAND is wide because its delay sets the margin ratio.
+XNEA early_n WLR early_x VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ps=0.38u ad=0.34p pd=2.68u
+XPEA early_n WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNEB early_x TM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ps=2.68u ad=0.19p pd=0.38u
+XPEB early_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* normal NAND, falling edge through a 0.6u stack
+XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.114p ps=0.38u ad=0.204p pd=1.88u
+XPNA normal_n s8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ps=1.88u ad=0.114p pd=0.38u
+XPNB normal_n tm_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* output NAND, rises through 1.2u PMOS into about 5 fF of done latch
+XNOA TAP early_n tap_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.114p ps=0.38u ad=0.204p pd=1.88u
+XNOB tap_x normal_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ps=1.88u ad=0.114p pd=0.38u
+XPOA TAP early_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XPOB TAP normal_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+
+* write tap, an odd stage through one inverter sized for 5 fF
+XNW TAPW s11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPW TAPW s11 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+.ends sae_chain

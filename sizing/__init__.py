@@ -1,0 +1,1 @@
+"""Mismatch characterisation and input-pair sizing for sg13_lv."""
