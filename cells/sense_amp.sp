@@ -6,13 +6,15 @@
 XM0 tail SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 
 * input pair
-* 4 um2 a device at L = 0.25 um: 2.6 mV of pair offset from the fitted A_VT of 5.05 mV um
-* at i_f = 45, leaving about 4.3 mV for the latch inside the 5.0 mV design sigma
-XM1 xdl DL tail VSS sg13_lv_nmos w=16u l=0.25u ng=4
-XM2 xdlb DLB tail VSS sg13_lv_nmos w=16u l=0.25u ng=4
+* 3 um2 a device at L = 0.25 um, 2.9 mV of pair offset from the fitted A_VT of 5.05 mV um.
+* Its channel charge, not its junctions, sets most of the amplifier's energy (about 4 fJ a
+* read for each um of width), so it has the smallest width that keeps 5.0 mV in all.
+XM1 xdl DL tail VSS sg13_lv_nmos w=12u l=0.25u ng=2
+XM2 xdlb DLB tail VSS sg13_lv_nmos w=12u l=0.25u ng=2
 
 * cross-coupled latch
-* 1.2 um2 NMOS and 0.9 um2 PMOS, set on the offset bench (4.57 mV in all at tt)
+* 1.2 um2 NMOS and 0.9 um2 PMOS, set on the offset bench. Halving them cost 2 mV of
+* offset, far more than halving the pair did.
 XM3 outdl outdlb xdl VSS sg13_lv_nmos w=4u l=0.3u ng=1
 XM4 outdlb outdl xdlb VSS sg13_lv_nmos w=4u l=0.3u ng=1
 XM5 outdl outdlb VDD VDD sg13_lv_pmos w=3u l=0.3u ng=1
