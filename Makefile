@@ -18,7 +18,7 @@ stimulus: array
 
 # a read and write demo of the whole macro at one corner
 demo:
-	signoff sim signoff/sram32x8.toml read --corner $(CORNER)
+	signoff sim signoff/sram32x8.toml read --corner $(CORNER) || echo "demo: a row above is missed or did not run (signoff/pending lists the known ones)"
 
 test: check-generated pytest signoff pending
 

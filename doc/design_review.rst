@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it,
+The architecture was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it. Each finding below names the test or run
 that covers it in this project. Rows R1 to R10 come from the first review,
-rows S1 and S2 from a second reading of the plan, in which nothing was
+rows S1 and S2 from a second reading of the architecture, in which nothing was
 simulated.
 
 .. list-table::
@@ -33,8 +33,8 @@ simulated.
        sense-amplifier inputs (stage 8 of the chain), with the early tap on
        the replica wordline itself.
      - Read bench, dv_margin_ratio row at every corner, printed bit by bit for
-       all 8 bits and both polarities. See the datasheet for the tt, ss_cold
-       and sf_hot figures.
+       all 8 bits and both polarities. In one CI run: 42.5% at tt, 44.5% to
+       44.8% at ss_cold and 40.4% to 40.5% at sf_hot.
    * - R3
      - Input latches reopened while the written row was still open, so a word
        could take the next word's data.
@@ -59,14 +59,16 @@ simulated.
      - serious
      - Every net is simulated. The energy is integrated over one whole 10 ns
        read cycle.
-     - read_energy row at tt; the split by block is in the datasheet.
+     - read_energy row at tt (2.62 pJ, not met, on the pending list); the
+       split by block is in doc/energy.md.
    * - R6
      - CI does not fit in 30 minutes with the pattern bench at 10 to 26
        minutes a corner.
      - serious
      - The benches let the time step grow to 200 ps and skip the operating
        point. See doc/cpu.md for the measured time and the proposal.
-     - Pattern bench CPU time at tt in doc/cpu.md; the CI log's total time.
+     - Pattern bench CPU time in doc/cpu.md: 15.5 to 17 minutes a corner, and
+       19 minutes of wall time for the whole CI run on 8 cores.
    * - R7
      - Unwritten cells started from 0 V rest near their trip point and draw
        current.
@@ -105,7 +107,10 @@ simulated.
      - One-cell margin bench with the kit's mismatch. Read noise margin and
        write margin must keep mean minus 5 sigma above zero, at tt, fs at
        1.32 V and 105 C, and sf at 1.08 V and -40 C.
-     - benches/bitcell_margins.sp and doc/bitcell_margins.md.
+     - Rows bitcell_read_margin_tt, bitcell_write_margin_tt,
+       bitcell_read_margin_fs_hot and bitcell_write_margin_sf_cold on
+       benches/bitcell_mismatch.sp (40 cells a run, two runs). In one CI run
+       the tightest was the write margin at sf, -40 C, 124 mV.
    * - S2
      - The pattern bench could start with the checkerboard already in the
        cells, so writes that never happen would still read back.

@@ -30,8 +30,10 @@ def main(corner="tt"):
     control = [".save " + " ".join(NODES), ".control", "set num_threads=1", "run",
                "set wr_singlescale", f"wrdata {dump} " + " ".join(NODES), ".endc", ".end"]
     (run / "waves.sp").write_text(body + "\n" + "\n".join(control) + "\n")
+    spiceinit = ROOT / "build/signoff/sram32x8.sim.read/spice/.spiceinit"
+    (run / ".spiceinit").write_text(spiceinit.read_text())
     subprocess.run(["ngspice", "-b", "waves.sp"], cwd=run, check=True,
-                   stdout=subprocess.DEVNULL)
+                   stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     data = np.loadtxt(dump)
     time = data[:, 0]
 

@@ -28,17 +28,20 @@ Its mark is a production margin-test mode. With TM = 1 the sense amplifiers fire
 
 ## Results
 
-Every figure below is from the transistor schematic (no layout is drawn yet), with estimated wire loads, simulated in ngspice 45 with the kit's models. The bench and corner are named with each figure, and `make test` reproduces them. The datasheet, doc/datasheet.md, has the figures at every corner.
+Every figure below is from the transistor schematic (no layout is drawn yet), with estimated wire loads, simulated in ngspice 45 with the kit's models.
 
 | figure | limit | result | bench, corner | source |
 | --- | --- | --- | --- | --- |
-| read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.26 ns | read, tt | schematic |
-| bitline differential at SAE, normal mode | at least 90 mV | 540 mV | read, tt | schematic |
-| margin-mode differential over normal | 35% to 55% | 43.3% | read, tt | schematic |
-| read energy, one 10 ns cycle | at most 1.2 pJ | 2.86 pJ (not met) | read, tt | schematic |
-| checkerboard and inverse, 100 MHz | 0 bit errors of 384 | see doc/datasheet.md | pattern, tt | schematic |
-| sense offset sigma, 40 samples | at most 6 mV | 4.57 mV | offset, tt | schematic slice |
-| array standby leakage (stretch) | at most 1 uA | 1.30 uA | leakage, ff_hot | schematic |
+| read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.25 ns | read, tt | schematic |
+| read access, every corner | at most 3.5 ns | 2.00 ns | read, ss_cold (worst) | schematic |
+| checkerboard and inverse, 100 MHz | 0 bit errors, 384 bits | 0 errors, 384 bits | pattern, all five corners | schematic |
+| bitline differential at SAE, normal mode | at least 90 mV | 492 mV | read, sf_hot (worst) | schematic |
+| margin-mode differential over normal | 35% to 55% | 38.8% to 44.8% | read, all five corners | schematic |
+| sense offset sigma, 40 samples | at most 6 mV | 4.99 mV | offset, tt | schematic slice |
+| read energy, one 10 ns cycle | at most 1.2 pJ | 2.62 pJ, not met | read, tt | schematic |
+| array standby leakage (stretch) | at most 1 uA | 1.30 uA, not met | leakage, ff_hot | schematic |
+
+The figures are from one `bash .ci/run` in a clean clone (SIGNOFF OPEN). doc/datasheet.md has them at every corner, and doc/energy.md the energy split.
 
 Unmet rows and parts not built yet are listed in signoff/pending, which CI prints.
 

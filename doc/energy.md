@@ -64,6 +64,20 @@ Resizing alone cannot reach 1.2 pJ. Without the sense amplifiers the other
 blocks draw 1.49 pJ. The bitline differential at SAE is about 600 mV on the
 read bench at tt, against 90 mV needed, so the wordline stays on far longer than
 sensing needs, and all 16 columns discharge that far before the precharge
-restores them. An earlier tap (or a shorter wordline pulse) should cut the
-column-slice share. Below that, the eight sense amplifiers
-need a topology whose offset does not rest on gate area.
+restores them. The normal tap can't simply move earlier, because the margin
+ratio would then rise above 55%: the early tap already sits on the replica
+wordline itself, and the delay from the tap to SAE (about 120 ps at tt) adds
+to both windows. A shorter wordline pulse after SAE (about 430 ps at tt) and a
+shorter SAE path should cut the column-slice and decoder shares. Below that,
+the eight sense amplifiers need a topology whose offset does not rest on gate
+area.
+
+## Attempts
+
+| attempt | change | read energy at tt |
+| --- | --- | --- |
+| 1 | first cut of every block | 2.75 pJ (read bench) |
+| 2 | SAE and WLEN taken from the tap directly, normal tap moved to stage 8 for the margin ratio | 2.86 pJ (read bench) |
+| 3 | PRE_N and clock drivers sized to their real load, sense-amplifier pair 16/0.25 to 12/0.25 um | 2.62 pJ (read bench) |
+
+The row stays on the pending list with 2.62 pJ as its best figure.
