@@ -1,6 +1,6 @@
 """Pelgrom fit of pair offset with an inversion-level term, and input-pair sizing from it.
 
-Run from the project root: /work/venv/bin/python -m sizing.avt_fit build/avt/pairs.csv
+Run from the project root: .venv/bin/python -m sizing.avt_fit build/avt/pairs.csv
 """
 
 import argparse

@@ -1,6 +1,6 @@
 """Fixed-seed mismatch benches of sg13_lv_nmos pairs, written to build/avt/pairs.csv.
 
-Run from the project root: /work/venv/bin/python -m sizing.pairs
+Run from the project root: .venv/bin/python -m sizing.pairs
 """
 
 import argparse

@@ -22,7 +22,7 @@ point is weighted by the scatter of a sample variance of N pairs.
 
 ## Pair benches
 
-`/work/venv/bin/python -m sizing.pairs` runs everything and writes
+`.venv/bin/python -m sizing.pairs` runs everything and writes
 build/avt/pairs.csv. It first runs one nominal device of each length, with its
 gate and drain stepped through 1 kOhm, and fits n and the specific current to
 gm/ID against I_D. It then builds one deck per geometry with 200
@@ -54,7 +54,7 @@ The whole sweep took 36 s of ngspice CPU (19 s of wall time on two processes).
 
 ## Fit
 
-`/work/venv/bin/python -m sizing.avt_fit build/avt/pairs.csv` gives:
+`.venv/bin/python -m sizing.avt_fit build/avt/pairs.csv` gives:
 
 | coefficient | value |
 | --- | --- |
@@ -86,3 +86,8 @@ gave 7.8 mV on the offset bench.
 | bench | corner | result |
 | --- | --- | --- |
 | offset, 40 samples | tt | sigma 4.57 mV, mean +0.06 mV, 6.3 s of CPU a sample |
+
+The pair was later narrowed to 12/0.25 um (3 um2 a device, still above the
+2.5 um2 that the fit asks for) to save read energy, which moved the offset
+sigma to 4.99 mV over 40 samples at tt (doc/energy.md). The sense amplifier's
+comments give the present sizes.
