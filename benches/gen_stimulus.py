@@ -233,6 +233,7 @@ def pattern_files():
         "pattern_ic.inc": initial_conditions(start),
         "pattern_checks.inc": "\n".join([HEADER] + saves) + "\n" + "\n".join(checks[1:]) + "\n",
         "_stop": stop_ns(cycles),
+        "_deck": "pattern.sp",
     }
 
 
@@ -301,13 +302,13 @@ def read_files():
     for polarity, normal, margin in ((1, "normal_1", "margin_1"), (0, "normal_0", "margin_0")):
         for mode, label in (("normal", normal), ("margin", margin)):
             k = index[label]
-            lines += [f"let tsae = -1",
+            lines += ["let tsae = -1",
                       f"meas tran tsae when v(xdut.sae)=$&half rise=1 td={edge(k):.4f}n",
                       f"let t_{mode} = tsae"]
         for bit in range(8):
             sign = "" if polarity else "-"
             for mode in ("normal", "margin"):
-                lines += [f"let dl = -1", f"let dlb = -1",
+                lines += ["let dl = -1", "let dlb = -1",
                           f"meas tran dl find v(xdut.xs{bit}.dl) at=$&t_{mode}",
                           f"meas tran dlb find v(xdut.xs{bit}.dlb) at=$&t_{mode}",
                           f"let dv_{mode} = {sign}(dl - dlb) * 1000"]
@@ -330,7 +331,7 @@ def read_files():
     lines += midrail_check(samples, nodes, "cells_midrail")
     lines.append(".endc")
 
-    saves = [f"clk", "vdd", "xdut.sae"] + [f"xdut.wl{r}" for r in range(16)]
+    saves = ["clk", "vdd", "xdut.sae"] + [f"xdut.wl{r}" for r in range(16)]
     saves += [f"dout{b}" for b in range(8)]
     saves += [f"xdut.xs{b}.{n}" for b in range(8) for n in ("dl", "dlb")]
     body = [HEADER] + save_lines(saves + nodes) + [".save i(vsupply)"] + lines
@@ -339,6 +340,7 @@ def read_files():
         "read_ic.inc": initial_conditions(checker),
         "read_checks.inc": "\n".join(body) + "\n",
         "_stop": stop_ns(cycles),
+        "_deck": "read.sp",
     }
 
 
@@ -363,16 +365,27 @@ def leakage_files():
         "leakage_ic.inc": HEADER + "\n".join(gen_array.ic_lines(checker, prefix)) + "\n",
         "leakage_checks.inc": "\n".join(lines) + "\n",
         "_stop": 31.0,
+        "_deck": "leakage.sp",
     }
+
+
+def check_stop(deck, stop):
+    """The hand-written deck must run exactly as long as its stimulus."""
+    for line in (HERE / deck).read_text().splitlines():
+        if line.startswith(".tran"):
+            found = float(line.split()[2].rstrip("n"))
+            if abs(found - stop) > 1e-6:
+                sys.exit(f"{deck}: .tran stops at {found} ns, the stimulus needs {stop} ns")
+            return
+    sys.exit(f"{deck}: no .tran line")
 
 
 def main():
     for files in (pattern_files(), read_files(), leakage_files()):
         for name, text in files.items():
-            if name.startswith("_"):
-                continue
-            (HERE / name).write_text(text)
-        print(f"stop time {files['_stop']:.1f} ns")
+            if not name.startswith("_"):
+                (HERE / name).write_text(text)
+        check_stop(files["_deck"], files["_stop"])
 
 
 if __name__ == "__main__":
