@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check-generated all generate array stimulus demo test pytest signoff pending avt pattern-cpu bitcell-margins clean
+.PHONY: check-generated all generate array stimulus demo test pytest signoff pending avt pattern-cpu bitcell-margins energy-split layout kit-lvs clean
 
 all: generate
 
@@ -51,6 +51,21 @@ pattern-cpu:
 # the fs 105 C and sf -40 C rows at their own corners (doc/bitcell_margins.md)
 bitcell-margins:
 	signoff sim signoff/sram32x8.toml bitcell_mismatch --corner tt --samples 2
+
+# drawn cells into build/layout (doc/layout.md), then the kit's own LVS on them
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout:
+	$(KLAYOUT_PYTHON) layout/bitcell.py
+	$(KLAYOUT_PYTHON) layout/column_slice.py
+	$(KLAYOUT_PYTHON) layout/own_rules.py build/layout/bitcell.gds build/layout/column_slice.gds
+
+kit-lvs: layout
+	PYTHON_EXE=$(KLAYOUT_PYTHON) sh layout/kit_lvs.sh
+
+# read energy by block and stage on a diagnostic copy of the top (doc/energy.md)
+energy-split:
+	$(PYTHON) benches/energy_split.py $(CORNER)
 
 clean:
 	rm -rf build .pytest_cache

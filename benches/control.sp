@@ -41,10 +41,10 @@ vd7 sd7 0 pwl(0 {vdd} 'hold' {vdd} 'hold+50p' 0 'hold+10n' 0 'hold+10.05n' {vdd}
 rd7 sd7 d7 1k
 
 xdut clk a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 we tm tap tapw wlr
-+ pre_n wlen wden sae sel0 sel0_n sel1 sel1_n ra1 ra1b ra2 ra2b ra3 ra3b ra4 ra4b wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 tml vdd 0 control
++ pre_n wlen killn wden sae sel0 sel0_n sel1 sel1_n ra1 ra1b ra2 ra2b ra3 ra3b ra4 ra4b wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 tml vdd 0 control
 
 * Decoder as the real WLEN and address load and the source of WLR.
-xdecoder ra1 ra1b ra2 ra2b ra3 ra3b ra4 ra4b wlen
+xdecoder ra1 ra1b ra2 ra2b ra3 ra3b ra4 ra4b wlen killn
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlr vdd 0 row_decoder
 cwl0 wl0 0 18f
 cwl1 wl1 0 18f
@@ -102,7 +102,7 @@ ctml tml 0 2f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(clk) v(wlen) v(sae) v(wden) v(pre_n) v(wlr) v(tap) v(tapw) v(sel0) v(sel1) v(xdut.gate) v(wd0) v(wd1) v(ra1) v(ra2) v(xdut.write) v(tml)
+save v(vdd) v(clk) v(wlen) v(killn) v(sae) v(wden) v(pre_n) v(wlr) v(tap) v(tapw) v(sel0) v(sel1) v(xdut.gate) v(wd0) v(wd1) v(ra1) v(ra2) v(xdut.write) v(tml)
 tran 5p 22n uic
 meas tran vsup find v(vdd) at=1n
 let half = vsup / 2
@@ -132,6 +132,7 @@ meas tran t_pre when v(pre_n)=half td=11n rise=1
 meas tran t_wlen when v(wlen)=half td=11n rise=1
 meas tran t_tap when v(tap)=half td=11n rise=1
 meas tran t_sae when v(sae)=half td=11n rise=1
+meas tran t_kill when v(killn)=half td=11n fall=1
 meas tran t_wlen_fall when v(wlen)=half td=11n fall=1
 meas tran t_clk_fall when v(clk)=half td=11n fall=1
 meas tran t_sae_fall when v(sae)=half td=11n fall=1
@@ -152,6 +153,7 @@ meas tran sel0_read find v(sel0) at=14n
 let clk_to_pre_n_ps = 1e12 * (t_pre - t_clk)
 let clk_to_wlen_ps = 1e12 * (t_wlen - t_clk)
 let tap_to_sae_ps = 1e12 * (t_sae - t_tap)
+let tap_to_killn_ps = 1e12 * (t_kill - t_tap)
 let sae_to_wlen_fall_ps = 1e12 * (t_wlen_fall - t_sae)
 let clk_fall_to_sae_fall_ps = 1e12 * (t_sae_fall - t_clk_fall)
 * The PMOS half of each latch switch opens with the CLK pin, so G sets the closing time.
@@ -174,6 +176,7 @@ echo "latch_errors = $&latch_errors"
 echo "clk_to_pre_n_ps = $&clk_to_pre_n_ps"
 echo "clk_to_wlen_ps = $&clk_to_wlen_ps"
 echo "tap_to_sae_ps = $&tap_to_sae_ps"
+echo "tap_to_killn_ps = $&tap_to_killn_ps"
 echo "sae_to_wlen_fall_ps = $&sae_to_wlen_fall_ps"
 echo "clk_fall_to_sae_fall_ps = $&clk_fall_to_sae_fall_ps"
 echo "latch_close_ps = $&latch_close_ps"

@@ -164,6 +164,20 @@ def simulate_words(cycles, start_pattern):
     return expect
 
 
+def cell_states(cycles, start_pattern):
+    """The value of every cell during each read, from the initial pattern and
+    the writes."""
+    cells = {(r, c): start_pattern(r, c) for r in range(16) for c in range(16)}
+    states = {}
+    for k, cy in enumerate(cycles):
+        if cy.op == "w":
+            for bit, rc in enumerate(word_cells(cy.addr)):
+                cells[rc] = (cy.data >> bit) & 1
+        else:
+            states[k] = dict(cells)
+    return states
+
+
 # pattern bench
 
 def pattern_cycles():
@@ -317,6 +331,48 @@ def read_files():
                       f'echo "dv_margin_pct = $&pct"',
                       f'echo "bit {bit} reading {polarity}: normal $&dv_normal mV, '
                       f'margin $&dv_margin mV"']
+
+    # wordline open time after SAE, each read, from SAE 50% up to the
+    # selected wordline's 50% fall
+    for k in reads:
+        row = cycles[k].addr >> 1
+        lines += ["let tsae = -1", "let twl = -1",
+                  f"meas tran tsae when v(xdut.sae)=$&half rise=1 td={edge(k):.4f}n",
+                  f"meas tran twl when v(xdut.wl{row})=$&half fall=1 td={edge(k):.4f}n",
+                  "let open_ns = (twl - tsae) * 1e9",
+                  "if tsae < 0 | twl < 0",
+                  "  let open_ns = 99",
+                  "end",
+                  'echo "wl_open_after_sae_ns = $&open_ns"']
+
+    # Read stress on every cell of the accessed row over its whole cycle: the
+    # deepest dip of the node at 1 and the highest rise of the node at 0.
+    states = cell_states(cycles, checker)
+    for k in reads:
+        row = cycles[k].addr >> 1
+        window = f"from={edge(k):.4f}n to={edge(k + 1):.4f}n"
+        for col in range(16):
+            cell = f"{ARRAY}.xr{row}c{col}"
+            high, low = ("q", "qb") if states[k][(row, col)] else ("qb", "q")
+            lines += ["let vmin = -1", "let vmax = 99",
+                      f"meas tran vmin min v({cell}.{high}) {window}",
+                      f"meas tran vmax max v({cell}.{low}) {window}",
+                      "let dip = 100 * (vsup - vmin) / vsup",
+                      "let rise = 100 * vmax / vsup",
+                      'echo "cell_dip_pct = $&dip"',
+                      'echo "cell_rise_pct = $&rise"']
+
+    # The high data line of each bit, from the edge to the end of the read
+    # at the falling clock edge, which takes in the sense amplifier's kickback.
+    for k in reads:
+        end = edge(k) + PERIOD_NS / 2
+        for bit in range(8):
+            high = "dl" if (expect[k] >> bit) & 1 else "dlb"
+            lines += ["let vmin = -1",
+                      f"meas tran vmin min v(xdut.xs{bit}.{high}) "
+                      f"from={edge(k):.4f}n to={end:.4f}n",
+                      "let dip = 100 * (vsup - vmin) / vsup",
+                      'echo "data_line_dip_pct = $&dip"']
 
     # energy of one whole read cycle, rising edge to rising edge
     k = index["energy"]

@@ -34,11 +34,12 @@ vpre pre_n_src 0 0
 rpre pre_n_src pre_n 1k
 
 * wordlines held low by the decoder with WLEN low, address 0
-xdecoder ra1 ra1b ra2 ra2b ra3 ra3b ra4 ra4b wlen
+xdecoder ra1 ra1b ra2 ra2b ra3 ra3b ra4 ra4b wlen killn
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlr vdd 0 row_decoder
 vlow low_src 0 0
 vhigh high_src 0 {vdd}
 rwlen low_src wlen 1k
+rkilln high_src killn 1k
 rra1 low_src ra1 1k
 rra1b high_src ra1b 1k
 rra2 low_src ra2 1k

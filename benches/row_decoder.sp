@@ -26,7 +26,11 @@ ra4b sa4b a4b 1k
 vwlen swlen 0 pulse(0 {vdd} 1n 50p 50p 2n 5n)
 rwlen swlen wlen 200
 
-xdut a1 a1b a2 a2b a3 a3b a4 a4b wlen
+* kill from the control gate, in the third WLEN pulse only
+vkilln skilln 0 pwl(0 {vdd} 12n {vdd} 12.05n 0 13.5n 0 13.55n {vdd})
+rkilln skilln killn 200
+
+xdut a1 a1b a2 a2b a3 a3b a4 a4b wlen killn
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlr vdd 0 row_decoder
 
 * selected wordline: 16 cells with precharged bitlines, wire inside the array
@@ -69,8 +73,8 @@ cwl15 wl15 0 18f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) v(wlen) v(wl5) v(wl4) v(wl13) v(wlr) v(xcell0.q) v(xcell1.q)
-tran 2p 9n uic
+save v(vdd) v(wlen) v(killn) v(wl5) v(wl4) v(wl13) v(wlr) v(xcell0.q) v(xcell1.q)
+tran 2p 14n uic
 meas tran vsup find v(vdd) at=0.5n
 let half = vsup / 2
 meas tran t_en_rise when v(wlen)=half td=4n rise=1
@@ -79,16 +83,24 @@ meas tran t_wl_rise when v(wl5)=half td=4n rise=1
 meas tran t_wl_fall when v(wl5)=half td=4n fall=1
 meas tran t_wlr_rise when v(wlr)=half td=4n rise=1
 meas tran t_wlr_fall when v(wlr)=half td=4n fall=1
-meas tran wl_other max v(wl4) from=5n to=9n
-meas tran wl_far max v(wl13) from=5n to=9n
-meas tran q0 find v(xcell0.q) at=8.9n
-meas tran q1 find v(xcell1.q) at=8.9n
+meas tran wl_other max v(wl4) from=5n to=14n
+meas tran wl_far max v(wl13) from=5n to=14n
+meas tran t_kill when v(killn)=half td=11n fall=1
+meas tran t_wl_kill when v(wl5)=half td=11n fall=1
+meas tran t_wlr_late when v(wlr)=half td=11n fall=1
+meas tran t_en_late when v(wlen)=half td=11n fall=1
+meas tran wl_after_kill max v(wl5) from=13.2n to=14n
+meas tran q0 find v(xcell0.q) at=13.9n
+meas tran q1 find v(xcell1.q) at=13.9n
 
 let wl_rise_ps = 1e12 * (t_wl_rise - t_en_rise)
 let wl_fall_ps = 1e12 * (t_wl_fall - t_en_fall)
 let wlr_rise_ps = 1e12 * (t_wlr_rise - t_en_rise)
 let wlr_fall_ps = 1e12 * (t_wlr_fall - t_en_fall)
 let wlr_lag_ps = 1e12 * (t_wlr_rise - t_wl_rise)
+let kill_to_wl_fall_ps = 1e12 * (t_wl_kill - t_kill)
+* the replica must hold until WLEN falls, and the row must stay off after the kill ends
+let wlr_after_wlen_ps = 1e12 * (t_wlr_late - t_en_late)
 let other_high = wl_other
 if wl_far > other_high
   let other_high = wl_far
@@ -97,14 +109,15 @@ let cells_ok = 1
 if q0 > 0.2 * vsup | q1 < 0.8 * vsup
   let cells_ok = 0
 end
-if other_high < 0.1 * vsup & cells_ok = 1
+if other_high < 0.1 * vsup & cells_ok = 1 & wl_after_kill < 0.1 * vsup & wlr_after_wlen_ps > 0
   echo "wl_rise_ps = $&wl_rise_ps"
   echo "wl_fall_ps = $&wl_fall_ps"
   echo "wlr_rise_ps = $&wlr_rise_ps"
   echo "wlr_fall_ps = $&wlr_fall_ps"
   echo "wlr_lag_ps = $&wlr_lag_ps"
+  echo "kill_to_wl_fall_ps = $&kill_to_wl_fall_ps"
 else
-  echo "error: an unselected wordline rose or a cell lost its state"
+  echo "error: an unselected wordline rose, a cell lost its state or the kill misbehaved"
 end
 .endc
 .end

@@ -70,9 +70,11 @@ meas tran t_wlr1f when mid_wlr=0 fall=1 > /dev/null
 meas tran t_wlr2 when mid_wlr=0 rise=2 > /dev/null
 meas tran t_wlr2f when mid_wlr=0 fall=2 > /dev/null
 meas tran t_tap1 when mid_tap=0 rise=1 > /dev/null
-meas tran t_tap1f when mid_tap=0 fall=1 > /dev/null
+* TAP settles from the .ic state in the first picoseconds, so its first fall
+* is taken after that
+meas tran t_tap1f when mid_tap=0 fall=1 td=0.1n > /dev/null
 meas tran t_tap2 when mid_tap=0 rise=2 > /dev/null
-meas tran t_tap2f when mid_tap=0 fall=2 > /dev/null
+meas tran t_tap2f when mid_tap=0 fall=2 td=0.1n > /dev/null
 meas tran t_tapw when mid_tapw=0 rise=1 > /dev/null
 meas tran t_tapwf when mid_tapw=0 fall=1 > /dev/null
 meas tran t_s1 when mid1=0 fall=1 > /dev/null

@@ -9,11 +9,14 @@
 XMN1 q qb VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMN2 qb q VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 
-* pull-up, minimum width so a write wins easily
-XMP1 q qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMP2 qb q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+* pull-up, minimum width, lengthened with the access device so the write
+* margin at sf and -40 C stays above that of the 0.18 um cell
+XMP1 q qb VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+XMP2 qb q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 
 * access, sets the read current
-XMA1 BL WL q VSS sg13_lv_nmos w=0.15u l=0.18u ng=1 ad=0.026p pd=0.49u as=0.051p ps=0.98u
-XMA2 BLB WL qb VSS sg13_lv_nmos w=0.15u l=0.18u ng=1 ad=0.026p pd=0.49u as=0.051p ps=0.98u
+* L = 1.0 um gives 18 uA at tt and 11 uA at sf_hot, so 200 mV at SAE takes a
+* window of about 0.4 ns and both sense taps stay after the replica wordline.
+XMA1 BL WL q VSS sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.026p pd=0.49u as=0.051p ps=0.98u
+XMA2 BLB WL qb VSS sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.026p pd=0.49u as=0.051p ps=0.98u
 .ends bitcell

@@ -9,8 +9,4 @@ xpred DL DLB PRE_N VDD precharge
 xmux BL0 BLB0 BL1 BLB1 SEL0 SEL0_N SEL1 SEL1_N DL DLB VDD VSS colmux
 xwd D WDEN DL DLB VDD VSS write_driver
 xsa DL DLB SAE DOUT VDD VSS sense_amp
-
-* data-line wire, mux to sense amplifier, about 12 um at 0.2 fF/um
-cdl DL VSS 2.4f
-cdlb DLB VSS 2.4f
 .ends column_slice

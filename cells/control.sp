@@ -1,7 +1,7 @@
 * sram32x8 control: input latches, done latch, enables and column selects
 
 .subckt control CLK A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 WE TM TAP TAPW WLR
-+ PRE_N WLEN WDEN SAE SEL0 SEL0_N SEL1 SEL1_N RA1 RA1B RA2 RA2B RA3 RA3B RA4 RA4B
++ PRE_N WLEN KILLN WDEN SAE SEL0 SEL0_N SEL1 SEL1_N RA1 RA1B RA2 RA2B RA3 RA3B RA4 RA4B
 + WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 TML VDD VSS
 
 .subckt ctl_inv A Y VDD VSS wn=0.5u wp=1.0u
@@ -24,34 +24,34 @@ XMP2 Y B n1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends ctl_nor2
 
 .subckt ctl_nand3 A B C Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=3.0u l=0.13u ng=1   ; three in series, fanout 6 into the WLEN driver
-XMN2 n1 B n2 VSS sg13_lv_nmos w=3.0u l=0.13u ng=1
-XMN3 n2 C VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=1
-XMP1 Y A VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
-XMP2 Y B VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
-XMP3 Y C VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
+XMN1 Y A n1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   ; three in series, fanout 4 into the WLEN driver
+XMN2 n1 B n2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMN3 n2 C VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMP1 Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMP2 Y B VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMP3 Y C VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 .ends ctl_nand3
 
 * Y = not (A1 B1 + A2 B2)
-.subckt ctl_aoi22 A1 B1 A2 B2 Y VDD VSS
-XMN1 Y A1 n1 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1   ; two in series, one stage to the done latch
-XMN2 n1 B1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMN3 Y A2 n2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMN4 n2 B2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMP1 p1 A1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1   ; two in series
-XMP2 p1 B1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMP3 Y A2 p1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMP4 Y B2 p1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+.subckt ctl_aoi22 A1 B1 A2 B2 Y VDD VSS wn=0.8u wn1=0.8u wp=1.2u
+XMN1 Y A1 n1 VSS sg13_lv_nmos w={wn1} l=0.13u ng=1   ; two in series, the write branch may be narrower
+XMN2 n1 B1 VSS VSS sg13_lv_nmos w={wn1} l=0.13u ng=1
+XMN3 Y A2 n2 VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMN4 n2 B2 VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XMP1 p1 A1 VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1   ; two in series
+XMP2 p1 B1 VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMP3 Y A2 p1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+XMP4 Y B2 p1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends ctl_aoi22
 
 * Y = not ((A1 + A2) B)
 .subckt ctl_oai21 A1 A2 B Y VDD VSS
-XMN1 Y A1 n1 VSS sg13_lv_nmos w=3.0u l=0.13u ng=1   ; fast fall, one stage before the SAE driver
-XMN2 Y A2 n1 VSS sg13_lv_nmos w=3.0u l=0.13u ng=1
+XMN1 Y A1 n1 VSS sg13_lv_nmos w=3.0u l=0.13u ng=1   ; fast fall from the tap, one stage before the SAE driver
+XMN2 Y A2 n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; done only holds the output low after the tap falls
 XMN3 n1 B VSS VSS sg13_lv_nmos w=3.0u l=0.13u ng=1
-XMP1 p1 A1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1   ; two in series
-XMP2 Y A2 p1 VDD sg13_lv_pmos w=2.0u l=0.13u ng=1
-XMP3 Y B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMP1 p1 A1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1   ; two in series, the rise follows CLK and is not timed
+XMP2 Y A2 p1 VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+XMP3 Y B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends ctl_oai21
 
 * Input latch, transparent while G is high. The input inverter keeps the pin's
@@ -61,9 +61,9 @@ XMP3 Y B VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 .subckt ctl_latch D G GN CLK WLR Q QB VDD VSS
 XMNI dn D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   ; small pin load
 XMPI dn D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNT dn G m VSS sg13_lv_nmos w=0.4u l=0.13u ng=1   ; overrides the hold path
-XMPT1 dn CLK p1 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1   ; two in series, as strong as the NMOS
-XMPT2 p1 WLR m VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMNT dn G m VSS sg13_lv_nmos w=0.3u l=0.13u ng=1   ; overrides the hold path, light on G
+XMPT1 dn CLK p1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   ; two in series, as strong as the NMOS
+XMPT2 p1 WLR m VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNQ Q m VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; drives two predecode gates and wire
 XMPQ Q m VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMNB QB Q VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; complement for the decoder
@@ -74,20 +74,19 @@ XMPH QB G m VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 .ends ctl_latch
 
 * clock buffer and precharge
-xclkn CLK clkn VDD VSS ctl_inv wn=1.0u wp=2.0u   ; fanout 3, PRE_N stage and clkd
-xclkd clkn clkd VDD VSS ctl_inv wn=1.0u wp=2.0u   ; two select gates
+xclkn CLK clkn VDD VSS ctl_inv wn=1.0u wp=2.0u   ; fanout 3, keeps PRE_N ahead of WLEN
 * PRE_N drives 24 precharge cells (0.6 fF each) and 48 um of wire, about 25 fF
 xpre clkn PRE_N VDD VSS ctl_inv wn=2.0u wp=4.0u   ; fanout 4 into 25 fF, rises ahead of WLEN
 
 * WLR is buffered to keep its load near one gate, since extra load on the
 * replica wordline would delay SAE against the real wordline.
 xwlrn WLR wlrn VDD VSS ctl_inv wn=0.3u wp=0.6u
-xwlrd wlrn wlrd VDD VSS ctl_inv wn=1.0u wp=2.0u   ; 15 latch switches and the gate
+xwlrd wlrn wlrd VDD VSS ctl_inv wn=0.4u wp=0.8u   ; 15 latch switches and the gate, not timed
 
 * Latch gate. The latches close on CLK itself, one gate from the pin, to
 * keep the hold time short, and stay closed while the replica wordline is up.
-xgate CLK wlrd gate VDD VSS ctl_nor2 wn=2.0u wp=4.0u   ; fast fall, 15 latch switches
-xgaten gate gaten VDD VSS ctl_inv wn=2.0u wp=4.0u   ; 15 hold switches
+xgate CLK wlrd gate VDD VSS ctl_nor2 wn=1.2u wp=1.6u   ; fall sets the hold time, rise is in the low phase
+xgaten gate gaten VDD VSS ctl_inv wn=0.6u wp=1.2u   ; 15 minimum hold switches
 
 * input latches
 xla0 A0 gate gaten CLK wlrd odd even VDD VSS ctl_latch
@@ -109,33 +108,41 @@ xltm TM gate gaten CLK wlrd TML tmb VDD VSS ctl_latch
 * Done latch. It is set by the tap that the latched WE selects and cleared
 * while CLK is low. The set is not gated by CLK, so a tap still high when CLK
 * falls holds done until the tap falls.
-xtapsel TAPW write TAP read setn VDD VSS ctl_aoi22
-xdone setn holdn done VDD VSS ctl_nand2 wn=1.6u wp=1.6u   ; drives SAE and hold gates
-xhold done CLK holdn VDD VSS ctl_nand2 wn=2.0u wp=2.0u   ; drives the WLEN gate
+xtapsel TAPW write TAP read setn VDD VSS ctl_aoi22 wn=0.6u wn1=0.6u wp=0.8u   ; one stage to the done latch, off the timed path
+xdone setn holdn done VDD VSS ctl_nand2 wn=0.6u wp=0.6u   ; holds SAE and WLEN, off the timed path
+xhold done CLK holdn VDD VSS ctl_nand2 wn=0.6u wp=0.6u   ; drives the WLEN gate
 
 * Wordline enable, 9 predecode gates and wire. It is taken from the CLK pin
 * in two stages, because holdn is already not done while CLK is high.
-* The selected tap also ends WLEN directly through setn, two stages ahead of
-* the done latch, because the unselected column of each pair and the selected
-* bitlines keep discharging for as long as the wordline is up.
+* The selected tap also ends WLEN directly through setn, so the predecoder has
+* closed the row, five stages after setn, well before the kill is released.
 xwlenb CLK holdn setn wlenb VDD VSS ctl_nand3
-xwlen wlenb WLEN VDD VSS ctl_inv wn=4.0u wp=8.0u   ; about 30 fF
+xwlen wlenb WLEN VDD VSS ctl_inv wn=1.2u wp=2.4u   ; about 20 fF, access has slack
+
+* Wordline kill. The selected tap turns off the top device of every row
+* gate's stack and pulls the gate high, three stages from the tap to the
+* wordline, because the WLEN path through the predecoder takes seven. The
+* replica is not killed and closes through WLEN, which also holds the row off
+* once the tap falls.
+xkill TAPW write TAP read KILLN VDD VSS ctl_aoi22 wn=4.0u wn1=1.0u wp=1.0u   ; about 50 fF, fast fall after a read
 
 * write enable, 8 write drivers and wire
 xwdenn wlenb read wdenp VDD VSS ctl_nor2 wn=0.4u wp=1.6u   ; WDEN may trail WLEN
 xwdenb wdenp wdenb VDD VSS ctl_inv wn=0.5u wp=1.0u   ; fanout 4
 xwden wdenb WDEN VDD VSS ctl_inv wn=1.5u wp=3.0u   ; about 34 fF
 
-* Sense enable, 8 sense amplifiers and wire, about 80 fF. The tap reaches
+* Sense enable, 8 sense amplifiers and wire, about 125 fF. The tap reaches
 * the SAE driver directly, two stages instead of four through the done latch,
 * because this delay adds to both read windows and sets the margin ratio.
 * done holds SAE once the tap falls.
 xsaen TAP done read saen VDD VSS ctl_oai21
-xsae saen SAE VDD VSS ctl_inv wn=6.0u wp=12.0u   ; about 80 fF
+xsae saen SAE VDD VSS ctl_inv wn=6.0u wp=12.0u   ; about 125 fF, 9/18 um cost 0.15 pJ
 
-* column selects, 8 mux gates and wire each, about 26 fF
-xsel0n clkd even SEL0_N VDD VSS ctl_nand2 wn=1.6u wp=1.6u   ; 26 fF and the SEL0 stage
-xsel0 SEL0_N SEL0 VDD VSS ctl_inv wn=1.0u wp=2.0u   ; about 26 fF
-xsel1n clkd odd SEL1_N VDD VSS ctl_nand2 wn=1.6u wp=1.6u   ; 26 fF and the SEL1 stage
-xsel1 SEL1_N SEL1 VDD VSS ctl_inv wn=1.0u wp=2.0u   ; about 26 fF
+* Column selects, 8 mux gates and wire each, about 26 fF. They follow the
+* A0 latch and move only when A0 changes, always while CLK is low, when every
+* bitline and data line is precharging, so no clock gating is needed.
+xsel0n even SEL0_N VDD VSS ctl_inv wn=0.5u wp=1.0u   ; settles within the low phase
+xsel0 odd SEL0 VDD VSS ctl_inv wn=0.5u wp=1.0u
+xsel1n odd SEL1_N VDD VSS ctl_inv wn=0.5u wp=1.0u
+xsel1 even SEL1 VDD VSS ctl_inv wn=0.5u wp=1.0u
 .ends control

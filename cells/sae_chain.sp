@@ -38,21 +38,21 @@ XPT tm_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * Both taps are even stages, with WLR as stage 0. A tap moves by renaming the
 * stage node on the two lines of its NAND input (XNEA and XPEA, XNNA and XPNA).
 * The early NAND is wide because its delay sets the margin ratio.
-XNEA early_n WLR early_x VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ps=0.38u ad=0.34p pd=2.68u
+XNEA early_n WLR early_x VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ps=0.38u ad=0.68p pd=4.68u
 XPEA early_n WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNEB early_x TM VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ps=2.68u ad=0.19p pd=0.38u
+XNEB early_x TM VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ps=4.68u ad=0.38p pd=0.38u
 XPEB early_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * normal NAND, falling edge through a 0.6u stack
-XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.114p ps=0.38u ad=0.204p pd=1.88u
-XPNA normal_n s8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNNA normal_n s4 normal_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.114p ps=0.38u ad=0.204p pd=1.88u
+XPNA normal_n s4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ps=1.88u ad=0.114p pd=0.38u
 XPNB normal_n tm_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* output NAND, rises through 1.2u PMOS into about 5 fF of done latch
+* output NAND, rises through 3.6u PMOS into about 25 fF of done, kill and SAE gates
 XNOA TAP early_n tap_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.114p ps=0.38u ad=0.204p pd=1.88u
 XNOB tap_x normal_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ps=1.88u ad=0.114p pd=0.38u
-XPOA TAP early_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-XPOB TAP normal_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XPOA TAP early_n VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=1
+XPOB TAP normal_n VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=1
 
 * write tap, an odd stage through one inverter sized for 5 fF
 XNW TAPW s11 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -2,36 +2,39 @@
 .subckt sense_amp DL DLB SAE DOUT VDD VSS
 
 * tail
-* set for speed at ss_cold; halving it cost 0.12 ns there and gained no offset
-XM0 tail SAE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
+* Long and narrow so that it limits the current instead of switching it: about 120 uA at
+* tt, which puts the pair near inversion level 11. Half the width is too slow for the
+* read access at tt.
+XM0 tail SAE VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * input pair
-* 3 um2 a device at L = 0.25 um, 2.9 mV of pair offset from the fitted A_VT of 5.05 mV um.
-* Its channel charge, not its junctions, sets most of the amplifier's energy (about 4 fJ a
-* read for each um of width), so it has the smallest width that keeps 5.0 mV in all.
-XM1 xdl DL tail VSS sg13_lv_nmos w=12u l=0.25u ng=2
-XM2 xdlb DLB tail VSS sg13_lv_nmos w=12u l=0.25u ng=2
+* 2 um2 a device at L = 0.25 um, 3.6 mV of pair offset from the fitted A_VT of 5.05 mV um.
+* Shorter devices carry a threshold floor from length spread that the area can't remove.
+XM1 xdl DL tail VSS sg13_lv_nmos w=8u l=0.25u ng=2
+XM2 xdlb DLB tail VSS sg13_lv_nmos w=8u l=0.25u ng=2
 
 * cross-coupled latch
-* 1.2 um2 NMOS and 0.9 um2 PMOS, set on the offset bench. Halving them cost 2 mV of
-* offset, far more than halving the pair did.
-XM3 outdl outdlb xdl VSS sg13_lv_nmos w=4u l=0.3u ng=1
-XM4 outdlb outdl xdlb VSS sg13_lv_nmos w=4u l=0.3u ng=1
-XM5 outdl outdlb VDD VDD sg13_lv_pmos w=3u l=0.3u ng=1
-XM6 outdlb outdl VDD VDD sg13_lv_pmos w=3u l=0.3u ng=1
+* The NMOS threshold difference reaches the input almost undivided at every inversion
+* level, so they have 3 um2. The PMOS difference is divided by the gain before
+* regeneration, so 0.6 um2 is enough.
+XM3 outdl outdlb xdl VSS sg13_lv_nmos w=6u l=0.5u ng=1
+XM4 outdlb outdl xdlb VSS sg13_lv_nmos w=6u l=0.5u ng=1
+XM5 outdl outdlb VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
+XM6 outdlb outdl VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 
-* reset of all four inner nodes
-* minimum length, resets the nodes well inside the precharge phase
+* reset of all four inner nodes, and the outputs shorted
+* The short and 0.5 um resets start every read from equal outputs. With 0.3 um and no
+* short the larger latch kept about 20 mV of the previous read.
 XM7 xdl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM8 xdlb SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM9 outdl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM10 outdlb SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM25 outdl SAE outdlb VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * NAND SR latch
 * outdl falls when DL > DLB and sets q. Both outputs high during reset hold the latch.
 * The StrongARM outputs drive the bottom device of each stack, so their gate load is the
 * same whichever state the latch holds. On the top device the load followed the old data.
-* near-minimum gates, they only load the StrongARM outputs and drive the buffer
 XM11 q outdl VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM12 q qb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM13 q qb nq VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -41,13 +44,13 @@ XM16 qb q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XM17 qb q nqb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM18 nqb outdlb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* dummy inverter on q
-* same size as the buffer, so q and qb carry equal loads
-XM19 qdum q VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
-XM20 qdum q VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-
 * output buffer
+* two stages from q, with a dummy first stage on qb so q and qb carry equal loads
+XM19 qbdum qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM20 qbdum qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM21 qn q VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM22 qn q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * 2:1 PMOS for equal edges into 10 fF and a register input
-XM21 DOUT qb VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
-XM22 DOUT qb VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XM23 DOUT qn VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1
+XM24 DOUT qn VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 .ends sense_amp

@@ -3,10 +3,10 @@
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 VDD VSS
 
 xcontrol CLK A0 A1 A2 A3 A4 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 WE TM TAP TAPW WLR
-+ PRE_N WLEN WDEN SAE SEL0 SEL0_N SEL1 SEL1_N RA1 RA1B RA2 RA2B RA3 RA3B RA4 RA4B
++ PRE_N WLEN KILLN WDEN SAE SEL0 SEL0_N SEL1 SEL1_N RA1 RA1B RA2 RA2B RA3 RA3B RA4 RA4B
 + WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 TML VDD VSS control
 
-xdecoder RA1 RA1B RA2 RA2B RA3 RA3B RA4 RA4B WLEN
+xdecoder RA1 RA1B RA2 RA2B RA3 RA3B RA4 RA4B WLEN KILLN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VDD VSS row_decoder
 
 xchain WLR TML TAP TAPW VDD VSS sae_chain

@@ -50,8 +50,11 @@ def design_columns(area_um2, inversion, slope, temp_c):
     return np.array([1.0 / area, beta_to_mv / area, beta_to_mv * np.ones_like(area)])
 
 
-def read_points(path):
-    """Rows of a pair CSV as float arrays, refusing missing columns or bad values."""
+def read_points(path, lengths=None):
+    """Rows of a pair CSV as float arrays, refusing missing columns or bad values.
+
+    With lengths given, only rows at those gate lengths (um) are kept.
+    """
     try:
         handle = open(path, newline="")
     except OSError as error:
@@ -74,6 +77,11 @@ def read_points(path):
                     raise FitError(f"{path} line {line}: {name} is not finite")
                 values[name].append(number)
     points = {name: np.array(column) for name, column in values.items()}
+    if lengths is not None:
+        keep = np.isin(np.round(points["l_um"], 4), np.round(np.asarray(lengths, dtype=float), 4))
+        if not np.any(keep):
+            raise FitError(f"{path}: no rows at L = {', '.join(f'{l:g}' for l in lengths)} um")
+        points = {name: column[keep] for name, column in points.items()}
     check_points(points, path)
     return points
 
@@ -150,8 +158,15 @@ def main(argv=None):
     parser.add_argument("table", nargs="?", default="build/avt/pairs.csv")
     parser.add_argument("--sigma-mv", type=float, default=None, help="pair sigma to size for")
     parser.add_argument("--inversion", type=float, default=None, help="inversion level to size at")
+    parser.add_argument("--lengths", default=None, help="gate lengths to fit, in um, comma-separated")
     args = parser.parse_args(argv)
-    points = read_points(args.table)
+    lengths = None
+    if args.lengths is not None:
+        try:
+            lengths = [float(text) for text in args.lengths.split(",")]
+        except ValueError:
+            parser.error(f"--lengths: {args.lengths!r} is not a list of numbers")
+    points = read_points(args.table, lengths)
     result = fit(points)
     print(f"points = {result.points}")
     print(f"avt_mv_um = {result.avt_mv_um:.3f} +- {result.avt_error:.3f}")

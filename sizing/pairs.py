@@ -17,6 +17,8 @@ import numpy as np
 from sizing.acm import fit_specific_current, gm_over_id
 
 LENGTHS_UM = (0.5, 0.25)
+# outside the fit: checked for a length floor, --short
+SHORT_LENGTHS_UM = (0.13, 0.18)
 AREAS_UM2 = (0.5, 1.5, 4.5)
 INVERSION_LEVELS = (0.2, 5.0, 150.0)
 CURRENT_STEP = 1.1
@@ -176,6 +178,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/avt", help="output folder")
     parser.add_argument("--pairs", type=int, default=200, help="pairs per geometry")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2)")
+    parser.add_argument("--short", action="store_true", help="also bench the short lengths")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 2:
         parser.error("--jobs must be 1 or 2")
@@ -187,13 +190,14 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, osdi)
 
+    lengths = LENGTHS_UM + (SHORT_LENGTHS_UM if args.short else ())
     with ThreadPoolExecutor(args.jobs) as pool:
-        characterised = dict(zip(LENGTHS_UM, pool.map(lambda l: characterise(l, models, folder), LENGTHS_UM)))
+        characterised = dict(zip(lengths, pool.map(lambda l: characterise(l, models, folder), lengths)))
         for length_um, (slope, square_current) in characterised.items():
             print(f"L = {length_um} um: n = {slope:.3f}, I_S per square = {square_current * 1e9:.1f} nA")
 
         jobs = []
-        for seed, (length_um, area) in enumerate(((l, a) for l in LENGTHS_UM for a in AREAS_UM2), start=11):
+        for seed, (length_um, area) in enumerate(((l, a) for l in lengths for a in AREAS_UM2), start=11):
             slope, square_current = characterised[length_um]
             width_um = round(area / length_um, 4)
             jobs.append(pool.submit(measure_geometry, length_um, width_um, slope, square_current,

@@ -111,6 +111,25 @@ def test_fit_reads_its_own_csv(tmp_path):
 
 # sizing from the fit
 
+def test_short_length_rows_left_out_of_the_fit(tmp_path):
+    points = synthetic_points()
+    short = synthetic_points(avt=8.0)
+    short["l_um"] = np.full(len(short["l_um"]), 0.13)
+    merged = {name: np.concatenate([points[name], short[name]]) for name in points}
+    table = tmp_path / "pairs.csv"
+    write_csv(table, merged)
+    result = avt_fit.fit(avt_fit.read_points(table, lengths=[0.25, 0.5]))
+    assert result.points == len(points["l_um"])
+    assert result.avt_mv_um == pytest.approx(TRUE_AVT, rel=1e-3)
+
+
+def test_length_filter_with_no_rows_fails(tmp_path):
+    table = tmp_path / "pairs.csv"
+    write_csv(table, synthetic_points())
+    with pytest.raises(FitError, match="no rows"):
+        avt_fit.read_points(table, lengths=[0.13])
+
+
 def test_required_area_pure_threshold_term():
     result = Fit(5.0, 0, 0.0, 0, 0.0, 0, 10, 1)
     assert avt_fit.required_area(result, 2.5, 5.0, SLOPE, TEMP) == pytest.approx(4.0)

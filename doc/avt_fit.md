@@ -69,25 +69,52 @@ we ran, so they are poorly resolved. Note that the three levels of one geometry
 share their devices, so their scatter is correlated and the quoted errors are
 too small by up to the square root of 3.
 
+## Short lengths
+
+A pair shorter than 0.25 um would reach a given inversion level at a higher
+current, which the sense amplifier's speed would welcome, so we also benched
+L = 0.13 um and 0.18 um on the same areas and levels
+(`.venv/bin/python -m sizing.pairs --short --out build/avt_short`, seeds 17 to
+22, 126 s of ngspice CPU). Neither follows the area law:
+
+| L (um) | W (um) | sigma at i_f = 0.2 (mV) | at 5 (mV) | at 150 (mV) |
+| --- | --- | --- | --- | --- |
+| 0.13 | 3.85 | 8.41 | 8.55 | 8.45 |
+| 0.13 | 11.5 | 4.92 | 5.06 | 4.32 |
+| 0.13 | 34.6 | 4.30 | 4.49 | 3.08 |
+| 0.18 | 2.78 | 7.74 | 7.79 | 8.07 |
+| 0.18 | 8.33 | 4.81 | 4.82 | 4.62 |
+| 0.18 | 25.0 | 3.03 | 3.03 | 2.64 |
+
+At 4.5 um2 the short pairs keep a threshold floor that no area removes, about
+4 mV at L = 0.13 um and about 1.7 mV at 0.18 um. It comes from the kit's
+length spread (2 nm a device) acting through the threshold roll-off, and the
+fit's floor term, which scales with the overdrive, can't describe it. The sense
+amplifier's pair therefore stays at L = 0.25 um, inside the fitted range. The
+fit takes only the fitted lengths when the table holds the short ones too:
+
+```
+.venv/bin/python -m sizing.avt_fit build/avt_short/pairs.csv --lengths 0.25,0.5
+```
+
+which gives the same coefficients as the table above (A_VT 5.048 +- 0.115 mV um,
+18 points).
+
 ## Sizing of the sense amplifier
 
 The design sigma is 5.0 mV for the whole sense amplifier, below the
-specification's 6 mV because a sigma of 40 samples scatters by about 11%. The
-tail (3/0.13 um) carries 0.98 mA at tt with 0.4 V across it, so each pair device
-starts its evaluation near i_f = 45 with the specific current of a 16/0.25 um
-device. There the fit gives 2.56 mV for 4 um2 a device. The offset bench put the
-latch's share at about 3.8 mV, so the fit asks for at least 2.5 um2 a device
-(`--sigma-mv 3.25 --inversion 45`), and we use 4 um2 (W = 16 um, L = 0.25 um) to
-keep margin against the sample scatter. We took L = 0.25 um over 0.5 um because
-the fit shows no length penalty and the wider device has a higher gm/ID at the
-same current. A first sizing with 3 um2 at L = 0.5 um and 0.36 um2 latch devices
-gave 7.8 mV on the offset bench.
+specification's 6 mV because a sigma of 40 samples scatters by about 11%.
 
-| bench | corner | result |
-| --- | --- | --- |
-| offset, 40 samples | tt | sigma 4.57 mV, mean +0.06 mV, 6.3 s of CPU a sample |
+The first cut had a 3/0.13 um switch tail and a 16/0.25 um pair, later 12/0.25 um
+(3 um2 a device, 2.9 mV from the fit), and reached 4.57 mV and then 4.99 mV over
+40 samples on the offset testbench of that time, whose inputs were held.
 
-The pair was later narrowed to 12/0.25 um (3 um2 a device, still above the
-2.5 um2 that the fit asks for) to save read energy, which moved the offset
-sigma to 4.99 mV over 40 samples at tt (doc/energy.md). The sense amplifier's
-comments give the present sizes.
+The present amplifier has a tail that limits the current, and the pair sits
+near inversion level 11. We first sized the pair for a share of 4.5 mV
+(1.27 um2 a device, `--sigma-mv 4.5 --inversion 8`), expecting the latch's share
+to fall with the level. It did not, because the latch NMOS threshold difference
+reaches the input almost undivided at every level (doc/sense_amp.md). With the
+latch at 3 um2 (NMOS) and 0.6 um2 (PMOS) a device taking about 2.9 mV, the pair
+got 2 um2 a device (W = 8 um, L = 0.25 um), for which the fit gives 3.58 mV at
+i_f = 11 (`--sigma-mv 3.6 --inversion 11` asks for 1.98 um2). The two add to
+4.62 mV expected, and the offset testbench gave 3.95 mV over 40 samples at tt.

@@ -23,14 +23,16 @@ signoff has no mean-minus-5-sigma statistic and refuses `samples = 1`, so every 
 
 ## Results
 
-These were run with `signoff run --only spec` on the schematic cell, with two mismatch runs at each condition. A run takes about 30 s of CPU.
+The cell has a 0.15/1.0 um access device, a 0.30/0.13 um pull-down and a 0.15/0.5 um pull-up. The long access device sets the read current at 18 uA at tt and 11 uA at sf_hot (bitcell testbench), so that a sensing window of about 0.4 ns gives 200 mV. A long access device alone breaks the write: in a sweep of the nominal cell at sf and -40 C, a 0.8 um access device with a minimum-length pull-up did not flip at all, and a 1.0 um one with a 0.3 um pull-up flipped at 178 mV against 246 mV for the old cell. The pull-up is 0.5 um long, which gives 267 mV. The figures below were made with `signoff sim signoff/sram32x8.toml bitcell_mismatch --samples 2` at `--corner tt`, `--corner fs_cold --at temp=105` and `--corner sf_hot --at temp=-40`, on the schematic cell.
 
 | condition | read mean | read sigma | read mean - 5 sigma | write mean | write sigma | write mean - 5 sigma |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.20 V, 27 C | 230 to 232 mV | 10.1 to 11.6 mV | 173 to 182 mV | 370 to 375 mV | 23.4 to 25.0 mV | 245 to 258 mV |
-| fs, 1.32 V, 105 C | 204 to 205 mV | 9.6 to 12.4 mV | 142 to 157 mV | 500 to 504 mV | 23.4 to 24.4 mV | 378 to 387 mV |
-| sf, 1.08 V, -40 C | 240 to 241 mV | 10.7 to 11.2 mV | 184 to 188 mV | 239 to 244 mV | 24.1 to 25.1 mV | 114 to 124 mV |
+| tt, 1.20 V, 27 C | 311 to 312 mV | 8.3 to 10.7 mV | 258 to 270 mV | 338 to 340 mV | 14.4 to 15.2 mV | 262 to 267 mV |
+| fs, 1.32 V, 105 C | 298 to 299 mV | 9.1 to 11.1 mV | 243 to 252 mV | 357 to 358 mV | 16.8 to 17.6 mV | 269 to 274 mV |
+| sf, 1.08 V, -40 C | 283 to 285 mV | 9.6 to 11.6 mV | 225 to 237 mV | 263 to 265 mV | 13.9 to 14.8 mV | 189 to 195 mV |
 
-The tightest figure is the write margin at sf and -40 C, with about 114 mV left. A sigma taken from 40 cells scatters by about 11%, so the 5-sigma figure moves by about half a sigma from run to run, as the spread between the two runs shows. The figure also assumes a normal distribution of each margin, which 40 cells can't confirm in the tails.
+The 0.18 um cell before it gave 173 to 182 mV of read margin at tt, 142 to 157 mV at fs and 105 C, and 114 to 124 mV of write margin at sf and -40 C, so every figure gained. The longer devices have less mismatch, and the weaker access device loads the cell less in a read.
+
+The tightest figure is still the write margin at sf and -40 C, now with about 190 mV left. A sigma taken from 40 cells scatters by about 11%, so the 5-sigma figure moves by about half a sigma from run to run, as the spread between the two runs shows. The figure also assumes a normal distribution of each margin, which 40 cells can't confirm in the tails.
 
 Note that the bitlines are held by ideal sources, because both margins are defined at a fixed bitline level. The cell is the schematic, so no layout parasitics enter.

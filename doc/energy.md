@@ -1,83 +1,143 @@
 # Read energy
 
 The read energy is the charge drawn from the supply over one whole 10 ns read
-cycle (115 ns to 125 ns of the read bench), at tt, 1.2 V and 27 C. The limit is
-1.2 pJ. The macro does not meet it yet. The read bench gave 2.75 pJ for the first
-cut and gives 2.62 pJ now.
+cycle of the read bench (the last read, rising edge to rising edge), times the
+supply, at tt, 1.2 V and 27 C. The limit is 1.2 pJ and the budget on the
+schematic is 1.05 pJ, which leaves room for the drawn slice's own wiring.
 
-## Where it goes
+The read bench now gives 2.25 pJ at tt, against 2.62 pJ for the first cut, so
+the row is still not met. The split of that run by block, from
+`make energy-split` on the tree as it stands:
 
-We split the supply of the read bench's top into one source a block (control,
-row decoder, SAE chain, array, column slices without their sense amplifiers, and
-the eight sense amplifiers) and integrated each over the same cycle. This is a
-diagnostic copy of the top, kept outside the repository. The split adds up to
-the read bench's figure to within 1%.
+| block | budget (pJ) | now (pJ) | over by (pJ) |
+| --- | --- | --- | --- |
+| sense amplifiers (8), cores, SR latches and outputs | 0.62 | 1.21 | 0.59 |
+| control | 0.17 | 0.57 | 0.40 |
+| row decoder with replica row | 0.10 | 0.23 | 0.13 |
+| SAE chain | 0.04 | 0.11 | 0.07 |
+| column slices without sense amplifiers | 0.12 | 0.14 | 0.02 |
+| array | 0 | 0.00 | |
+| total | 1.05 | 2.25 | 1.20 |
 
-| block | first cut (pJ) | now (pJ) |
-| --- | --- | --- |
-| sense amplifiers (8) | 1.26 | 1.13 |
-| control | 0.86 | 0.77 |
-| column slices without sense amplifiers (8) | 0.41 | 0.39 |
-| row decoder | 0.25 | 0.25 |
-| SAE chain | 0.08 | 0.08 |
-| array | 0.00 | 0.00 |
-| total | 2.86 | 2.62 |
+Within control and the decoder the split goes stage by stage (fJ):
 
-The first-cut column is the split run on the tree as it stood before these
-changes, which already had a later control than the 2.75 pJ run.
+| stage | fJ | stage | fJ |
+| --- | --- | --- | --- |
+| SAE gate and driver | 277 | wordline drivers | 61 |
+| latch gate (gate, gaten, WLR buffer) | 63 | replica row | 84 |
+| wordline kill gate | 63 | predecode drivers | 40 |
+| WLEN gate and driver | 59 | predecode gates | 22 |
+| PRE_N driver | 48 | row gates | 20 |
+| done latch | 36 | chain delay stages | 39 |
+| clock buffer | 22 | chain tap output (TAP) | 43 |
+| input latches, WDEN, selects | 1 | chain normal and write taps | 24 |
 
-## Sense amplifier
+## How the split is made
 
-Nearly all of a sense amplifier's energy is channel charge. When SAE rises, the
-tail falls and the input pair and latch devices turn fully on. When SAE falls,
-the reset devices pull the inner nodes back to VDD and that charge is lost. The
-junctions matter little, so a longer and narrower pair of the same area saves
-only a few percent. What saves energy is less gate area, at about 4 fJ a read
-for each um of pair width.
+`make energy-split` (benches/energy_split.py) writes a diagnostic copy of the
+top under build/energy_split/ in which every block draws from its own 0 V
+source off the one supply: control, row decoder, SAE chain, array, the column
+slices without their sense amplifiers, and the eight sense amplifiers. Control,
+the row decoder and the SAE chain are split further, one source for each stage
+group (for example the WLEN gate and driver, or the replica row). The script
+runs the read deck on that copy through signoff at one corner (`CORNER=tt` by
+default), integrates each source over the energy cycle and prints the shares
+next to read.energy_pj of the same run. The parts add up to the total to
+within about 3 fJ.
 
-The gate area is bounded by the offset. The latch devices (1.2 um2 NMOS, 0.9 um2
-PMOS) set most of it, and halving them raised the sigma by 2 mV, so they stay.
-The pair was narrowed from 16/0.25 um to 12/0.25 um, the narrowest width that
-kept the sigma at 5.0 mV on the offset bench.
+Note that the energy cycle is the last read of the bench, so nothing is latched
+in its low phase. The column selects follow the A0 latch, which is transparent
+while CLK is low, so an A0 change is paid in the cycle before the access that
+uses it. In a stream of reads that alternate A0, each cycle would also carry
+the select swing, about 80 fJ estimated from the loads of the select and
+the complement that rise (about 55 fF with their wire). The bench does not
+measure it.
 
-| pair (W/L, um) | offset sigma, tt, 40 samples (mV) |
-| --- | --- |
-| 16/0.25 | 4.57 |
-| 14/0.25 | 4.74 |
-| 12/0.25 | 4.99 |
-| 10/0.25 | 5.29 |
+## What moved the figure
 
-With the 12/0.25 um pair, SAE to DOUT at 100 mV is 0.42 ns at tt, the amplifier
-still resolves 20 mV at ss_cold (0.78 ns), and access is 1.25 ns on the read
-bench at tt.
+The first cut spent most of its energy after sensing had finished. The
+wordline stayed open about 0.5 ns after SAE, so the unselected column of every
+pair ran to 0 V and the differential at SAE was 490 to 714 mV against 90 mV
+needed. We changed four things.
 
-## Control
+The bitcell's read current went from 48 uA to 18 uA at tt (access device
+0.15/1.0 um, pull-up 0.15/0.5 um), so that a sensing window of about 0.4 ns
+gives about 200 mV and both taps of the chain stay at or after the replica
+wordline. This alone saves little, because the wordline and the replica
+wordline now carry more gate.
 
-The PRE_N driver was sized for 110 fF, but PRE_N carries 24 precharge cells at
-0.6 fF and 48 um of wire, about 25 fF. It is now 2/4 um, and the clock inverter
-in front of it 1/2 um. The select and WDEN stages already matched their loads
-and were left alone.
+The wordline now falls at SAE. The selected tap drives a kill gate (an AOI22
+of TAP and read, TAPW and write) whose output, KILLN, turns off the top device
+of every row gate's stack and pulls the row gate high, so the wordline falls
+three stages after the tap instead of seven through WLEN. The replica row is
+not killed and closes through WLEN as before. The wordline closes 0.06 ns after
+SAE at tt and at most 0.11 ns after it at ss_cold.
 
-## What is left
+The normal tap moved from stage 8 to stage 4 of the chain, and the early path
+(the early NAND on the replica wordline and the tap output NAND) was made
+faster, so that the normal window gives 237 mV at tt with the margin ratio at
+45.0%. The column selects follow the A0 latch and no longer pulse every cycle.
 
-Resizing alone cannot reach 1.2 pJ. Without the sense amplifiers the other
-blocks draw 1.49 pJ. The bitline differential at SAE is about 600 mV on the
-read bench at tt, against 90 mV needed, so the wordline stays on far longer than
-sensing needs, and all 16 columns discharge that far before the precharge
-restores them. The normal tap can't simply move earlier, because the margin
-ratio would then rise above 55%: the early tap already sits on the replica
-wordline itself, and the delay from the tap to SAE (about 120 ps at tt) adds
-to both windows. A shorter wordline pulse after SAE (about 430 ps at tt) and a
-shorter SAE path should cut the column-slice and decoder shares. Below that,
-the eight sense amplifiers need a topology whose offset does not rest on gate
-area.
+Every stage of control and of the row decoder was then sized to the load that
+the split showed: the WLEN gate and driver, the latch gate, the done latch,
+the SAE gate's done input, the predecode gates and drivers and the row gates.
+The mux devices went from 1.2/0.6 um to 0.8/0.4 um. The replica row from its
+row gate on is a half-size copy of a real row (half the widths, half the
+columns of load), which keeps its edge within 17 ps behind the wordline at
+every corner (row decoder testbench) and halves its largest net.
 
 ## Attempts
 
-| attempt | change | read energy at tt |
-| --- | --- | --- |
-| 1 | first cut of every block | 2.75 pJ (read bench) |
-| 2 | SAE and WLEN taken from the tap directly, normal tap moved to stage 8 for the margin ratio | 2.86 pJ (read bench) |
-| 3 | PRE_N and clock drivers sized to their real load, sense-amplifier pair 16/0.25 to 12/0.25 um | 2.62 pJ (read bench) |
+Each figure is read.energy_pj of the run named, at tt. From attempt 4 on,
+every run is the read deck inside `make energy-split`, whose total equals the
+read bench's own figure (the copy changes no device), and the block columns
+come from the same run. Attempts 10 to 12 include the new sense amplifier.
 
-The row stays on the pending list with 2.62 pJ as its best figure.
+| attempt | change | read energy | sense amplifiers | control | decoder | slices | chain |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | first cut of every block | 2.75 pJ (read bench) | | | | | |
+| 2 | SAE and WLEN taken from the tap directly, normal tap at stage 8 | 2.86 pJ (read bench) | | | | | |
+| 3 | PRE_N and clock drivers sized to their load, sense-amplifier pair 12/0.25 um | 2.62 pJ (read bench) | 1.13 | 0.77 | 0.25 | 0.39 | 0.08 |
+| 4 | cell read current 48 to 18 uA, taps unchanged | 2.60 pJ | 1.18 | 0.77 | 0.31 | 0.26 | 0.08 |
+| 5 | wordline kill at SAE, column selects on A0, lighter row gates and predecode | 2.47 pJ | 1.22 | 0.68 | 0.27 | 0.20 | 0.10 |
+| 6 | latch gate, done latch and WLEN sized to their load, 2.4u tap output, normal tap at stage 6 | 2.37 pJ | 1.24 | 0.58 | 0.28 | 0.17 | 0.11 |
+| 7 | narrower latch switches, small done input on the SAE gate, mux 0.8/0.4 um, smaller WLEN driver | 2.38 pJ | 1.28 | 0.55 | 0.28 | 0.17 | 0.11 |
+| 8 | faster kill (4u gate, 3u wordline pull-down), smaller done latch and predecode | 2.35 pJ | 1.29 | 0.53 | 0.27 | 0.15 | 0.11 |
+| 9 | half-size replica row, narrow write branch in the kill gate | 2.30 pJ | 1.29 | 0.52 | 0.22 | 0.16 | 0.10 |
+| 10 | smaller latch gate and WLEN gate, new sense amplifier | 2.19 pJ | 1.17 | 0.54 | 0.22 | 0.15 | 0.10 |
+| 11 | 2u early NAND, 3.6u tap output, SAE driver 9/18 um, normal tap at stage 4 | 2.33 pJ | 1.23 | 0.62 | 0.23 | 0.14 | 0.11 |
+| 12 | SAE driver back to 6/12 um | 2.25 pJ | 1.21 | 0.57 | 0.23 | 0.14 | 0.11 |
+
+The split of attempt 3 is the one from the first revision of this note, made
+on a copy of the top kept outside the repository. Attempt 10 drew less than 12
+only because its differential was 284 mV at tt, above the 250 mV that the
+window row allows. Attempts 11 and 12 moved the normal tap and sped up the
+early tap path to bring it back to 237 mV at 45.0%, and the larger SAE driver
+of attempt 11 cost 0.15 pJ (0.08 pJ in the driver, the rest in the sense
+amplifiers' faster edge), so it was taken out again.
+
+## What is left
+
+Twelve attempts, nine of them with the levers of this revision, leave the
+figure at 2.25 pJ, 1.05 pJ above the limit. Every budget line is over, and two
+of them carry most of the gap.
+
+The sense amplifiers are 0.59 pJ over their line of 0.62 pJ. That block
+belongs to the sense-amplifier work and is not split further here.
+
+Control is 0.40 pJ over, and 0.28 pJ of its 0.57 pJ is the SAE gate, its
+driver and the SAE net. The new amplifiers' 1/1 um tails and their resets put
+about 14 fF each on SAE, so the net is about 125 fF with its wire, against the
+40 to 80 fF the budget assumed. The driver can't be made smaller without
+lengthening the delay that both windows share, which would move the margin
+ratio above 45% or the differential above 250 mV. A tail of the same W/L at a
+much smaller area would take about 100 fF off SAE and roughly 0.15 pJ off the
+read.
+
+The row decoder is 0.13 pJ over. The 1.0 um access device puts about 35 fF of
+gate on the wordline, and the replica carries the same per column, so those
+two nets alone take about 0.12 pJ. Halving the replica saved 0.05 pJ.
+
+The chain is 0.07 pJ over, mostly the TAP net, which carries the done latch,
+the kill gate and the SAE gate. The slices are within 0.02 pJ of their line
+now that the wordline closes 0.04 to 0.11 ns after SAE.

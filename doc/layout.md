@@ -1,0 +1,129 @@
+# Layout
+
+Two cells are drawn: our own 6T bitcell, which fixes the pitch, and one column slice (two columns, one bit), which stands in all 8 columns of the macro once extracted. Each is typed out by a short klayout.db script in layout/ with plain shapes on the kit's layers. We did not use the kit's transistor PCells, because every device here is a stack of gate fingers whose contact rows are shared with its neighbour and whose gates meet on a poly spine, and drawing them ourselves keeps each contact row where the routing needs it. No GDS is committed; `make layout` writes both cells to build/layout/.
+
+Both cells pass DRC and LVS on their own, so every tie and well enclosure lies inside the cell and the bounding box is the pitch.
+
+## Bitcell
+
+The cell is 2.80 um wide and 3.965 um tall, 11.10 um2 (`signoff run signoff/bitcell.toml`, figure bitcell.area_um2). It is large for a 6T cell because of the 1.0 um access devices and 0.5 um pull-ups, and because it carries its own substrate and well ties.
+
+![bitcell](bitcell.png)
+
+From the bottom up it holds:
+
+- the bitline contacts at both sides, with the substrate tie between them;
+- the wordline, a poly band as tall as the access length (1.0 um) across the whole cell, which forms both access gates and is strapped by a Metal1 line with three contacts in each cell;
+- the NMOS row, Q | pull-down | VSS | pull-down | QB;
+- two Metal1 tracks that cross-couple the inverters, each ending on a poly pad of the far gate;
+- the PMOS row, Q | pull-up | VDD | pull-up | QB;
+- the NWell tie under the VDD rail.
+
+Cells abut side by side as drawn, and every other row is mirrored, so two rows share one VDD rail and NWell at their top edges and face each other with their bitline contacts and substrate ties at the bottom. The row next to the column slice is drawn upright, with its bitline contacts towards the slice, whose NWell starts 0.21 um below its top edge for that (NW.d, NW.f). The bitlines and VSS run through the array in Metal2, the wordline and VDD in Metal1.
+
+| port | layer | place |
+| --- | --- | --- |
+| BL | Metal2, vertical | x = 0.46 um |
+| BLB | Metal2, vertical | x = 2.34 um |
+| VSS | Metal2, vertical | x = 1.40 um |
+| WL | Metal1 strap on the poly band | y = 0.975 um |
+| VDD | Metal1 rail | top edge, y = 3.375 um to 3.965 um |
+
+The drawn junctions differ from the estimates in cells/bitcell.sp, because no bitline contact is shared with the next row. Magic's extraction (build/extracted/bitcell.spice) gives:
+
+| device | bitline or supply side (area, perimeter) | storage-node side |
+| --- | --- | --- |
+| access | BL: 0.1005 p, 1.34 u | Q: 0.110 p, 1.215 u |
+| pull-down | VSS: 0.1215 p, 1.11 u | Q: 0.110 p, 1.215 u |
+| pull-up | VDD: 0.0555 p, 0.74 u | Q: 0.1005 p, 1.34 u |
+
+Each cell adds about 0.56 fF of wire to its bitline (0.43 fF of it to VSS), so a column of 16 cells carries about 9 fF, against the 6.4 fF that the benches estimate for 32 um of wire.
+
+The cell's own row is its read current, taken from the extracted cell with the wordline high and both bitlines at VDD (benches/bitcell_read_current.sp):
+
+| corner | read current |
+| --- | --- |
+| tt | 18.3 uA |
+| ss_cold | 12.9 uA |
+| ff_hot | 21.2 uA |
+
+The limit is 5 uA. At 11 uA the selected bitline reaches 200 mV in about 0.4 ns on its 22 fF, so the 90 mV that the sense amplifier needs in the same window takes 5 uA.
+
+## Column slice
+
+The slice is 5.60 um wide, two bitcells, and 54.70 um tall, 306.3 um2 (`signoff run signoff/column_slice.toml`, figure column_slice.area_um2). Its bitlines enter at the top edge exactly where the array's Metal2 lines end. Eight slices abut side by side, since every control line and rail crosses the full width in Metal3.
+
+![column slice](column_slice.png)
+
+The devices are stacked in bands, from the array edge down:
+
+| band | well | contents |
+| --- | --- | --- |
+| 1 | NWell | bitline precharges (xpre0, xpre1), data-line precharge (xpred), mux PMOS |
+| 2 | PWell | mux NMOS, the DL and DLB gathering lines, write-driver stacks and data inverter NMOS |
+| 3 | NWell | write keepers, data inverter PMOS, StrongARM resets, output equalizer and PMOS latch |
+| 4 | PWell | StrongARM NMOS latch, tail, input pair |
+| 5 | NWell | SR latch PMOS, first output stage PMOS and its dummy on qb |
+| 6 | PWell | SR latch NMOS, first output stage NMOS and its dummy |
+| 7 | NWell | second output stage PMOS |
+| 8 | PWell | second output stage NMOS |
+
+Each band begins or ends with its tie strip under a Metal3 rail, so no N+ diffusion is more than a few um from a substrate tie. Two Metal4 straps tie the VDD rails and the VSS rails of all bands together.
+
+Metal1 is local. Metal2 runs vertically: the bitlines, DL and DLB down to the write keepers, and the collector line of every net, each on a named track. Metal3 runs horizontally: the control lines, the rails and a few short jumpers for the cross-coupled pairs. Metal4 runs vertically: DL and DLB from the keepers to the input pair, each with a VSS shield on its inner side, D from the lower edge up the centre line to the write driver, and the two supply straps. Two mirrored Metal5 links tie the second SAE line (at the tail) to the first (at the resets).
+
+| port | layer | place |
+| --- | --- | --- |
+| BL0, BLB0, BL1, BLB1 | Metal2 | top edge, x = 0.46, 2.34, 3.26, 5.14 um |
+| PRE_N, SEL0_N, SEL1_N, SEL0, SEL1, WDEN, SAE | Metal3 | full width |
+| VDD, VSS | Metal3 rails | full width, one at each tie strip |
+| D | Metal4 | lower edge, x = 2.80 um |
+| DOUT | Metal2 | lower edge, x = 2.80 um |
+
+The data-line precharge sits below the bitline precharges and above the mux, on the same PRE_N poly, with DL and DLB brought up to it from the mux.
+
+### Matching
+
+DL and DLB leave the mux on Metal2 lines at x = 0.87 um and 4.73 um, mirror images about the slice's centre line, and run down the slice to the input pair with the same length. Below the write keepers they change to Metal4, away from the StrongARM outputs that run in Metal2 to the SR latch, and both come down to the levels of both gate pads of the pair, so their surroundings match. Whatever switches during a read is mirrored or sits on the centre line: the two SAE links, the tail's gate spines (one on each side), the output equalizer, whose gate runs along the centre line between outdl on the left and outdlb on the right, and D. A VDD line in Metal3 separates SAE from the keepers' jumpers. The write driver's stacks, the keepers, the StrongARM latches and the SR latch are each drawn as a left and a right device mirrored about the centre line, and each cross-coupling crosses on a Metal3 jumper.
+
+The input pair is one common-centroid row of fingers under the tail. Each device is split into two halves, and each half is two fingers around its own drain row, so the row reads A A B B B B A A. Both ends of the row are tail rows, and a dummy finger beyond each end has all its terminals on tail, so the dummies load only the common-mode node (doc/failures/layout-pair-dummies.md). The dummies are shorted devices, which signoff's LVS drops. The kit's KLayout LVS compares them, so the sense amplifier's schematic must list them for `make kit-lvs` to match.
+
+Every asymmetry that is left shows up as offset, because the amplifier integrates for about a nanosecond before it decides. Stepping the input of benches/slice_sense.sp at tt, outside CI, the extracted slice turns over between +1 mV and +2 mV and the schematic between -1 mV and 0. The first drawn versions were 7 mV to 8 mV off (doc/failures/layout-data-line-coupling.md).
+
+The slice's row is the sense delay of the extracted slice, from SAE at 50% to DOUT at 50% into 10 fF with 50 mV on the selected bitline pair (benches/slice_sense.sp). The bitlines are held from sources through 2 kOhm so that the start-up kicks settle before SAE rises at 1 ns (doc/failures/layout-sense-bench-startup.md).
+
+| corner | extracted slice | schematic slice |
+| --- | --- | --- |
+| tt | 1.14 ns | 1.31 ns |
+| ss_cold | 1.49 ns | 1.69 ns |
+| ff_hot | 1.08 ns | 1.34 ns |
+
+The drawn slice is faster than the schematic, whose junctions the model sizes from the full width of every device, while the drawn fingers share their contact rows. The limit is 1.8 ns: with this slice extracted, the macro read at ss_cold reaches SAE about 1.4 ns after CLK and DOUT at 2.90 ns, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
+
+## Checks
+
+| check | command | result |
+| --- | --- | --- |
+| DRC, LVS, extraction and the row | `signoff run signoff/bitcell.toml` | pass |
+| DRC, LVS, extraction and the row | `signoff run signoff/column_slice.toml` | pass |
+| LU.b and the wide-metal spacing rules | `make layout` (layout/own_rules.py) | no violation in either cell |
+| the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | bitcell matches; the slice matches on a copy of its schematic that lists the two pair dummies, and fails on cells/sense_amp.sp until it lists them |
+| the macro on the extracted slice | `signoff sim` of the read bench with the slice's layout key, at ss_cold, once outside CI | access 2.90 ns, no read error |
+| abutment | the kit's run_drc.py, without density, on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
+
+layout/own_rules.py measures two of the kit's rules on its own: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie (LU.b), and the space beside a wide line must be at least 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, and 0.6 um where width and run pass 10 um.
+
+layout/kit_lvs.sh runs the kit's run_lvs.py on each cell against its schematic. The kit's reader builds transistors only from M lines, so the script hands it a copy of the schematic in which our X instances of sg13_lv_nmos and sg13_lv_pmos become M lines (doc/failures/layout-kit-lvs-x-lines.md).
+
+## Running
+
+```
+make layout          # build/layout/bitcell.gds and column_slice.gds, then layout/own_rules.py
+make kit-lvs         # the kit's LVS on both cells
+signoff run signoff/bitcell.toml
+signoff run signoff/column_slice.toml
+$PYTHON_EXE layout/snapshot.py build/layout/bitcell.gds doc/bitcell.png 400
+$PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220
+```
+
+The scripts need the klayout Python module ($PYTHON_EXE on our machines). Every device size is a named constant at the top of its script, and each band of the slice is a short block, so a resized device is a local edit.

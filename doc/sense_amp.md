@@ -1,0 +1,223 @@
+# Sense amplifier
+
+Each column slice reads its data lines with a StrongARM latch whose tail limits
+the current, followed by a NAND SR latch and a two-stage output buffer. The tail
+is a long, narrow NMOS with SAE on its gate and no bias circuit. When SAE rises
+it draws about 120 uA at tt, so each pair device starts its evaluation near
+inversion level 11. When SAE falls, four PMOS reset the inner nodes to VDD and a
+fifth shorts the two outputs, and the SR latch holds DOUT until the next read.
+
+| port | direction | function |
+| --- | --- | --- |
+| DL, DLB | in | data lines from the column mux, precharged to VDD |
+| SAE | in | high evaluates, low resets |
+| DOUT | out | high when DL > DLB at the last rise of SAE |
+| VDD, VSS | supply | |
+
+## Devices
+
+| device | W/L (um) | reason |
+| --- | --- | --- |
+| tail XM0 | 1/1 | sets the pair's inversion level near 11 at tt; 0.5/1 is slower than the access time allows |
+| pair XM1, XM2 | 8/0.25, ng=2 | 2 um2 a device, 3.58 mV of pair offset from the fitted A_VT of 5.05 mV um |
+| latch NMOS XM3, XM4 | 6/0.5 | 3 um2 a device, because their threshold difference reaches the input almost undivided |
+| latch PMOS XM5, XM6 | 2/0.3 | divided by the gain before regeneration, so 0.6 um2 is enough; 1/0.3 saved 6 fJ but cost 80 ps at tt and 160 ps at ss_cold |
+| reset XM7 to XM10, equalizer XM25 | 0.5/0.13 | bring the outputs back to equal in 1.5 ns of reset (see below) |
+| SR latch XM11 to XM18 | 0.5/0.13 PMOS, 0.6/0.13 NMOS | the StrongARM outputs drive the bottom NMOS of each stack |
+| buffer XM19 to XM24 | 0.6 and 0.3 um, then 1.6 and 0.8 um (PMOS and NMOS, L = 0.13 um) | small first stage on q, dummy first stage on qb, 2:1 last stage into 10 fF |
+
+The tail is the only knob for the inversion level, since the pair's gate sits
+at the data-line level. A tail that switches (the first cut's 3/0.13 um) leaves
+the pair where its own gate drive puts it, near level 50 to 100.
+
+## Inversion level and the latch's share
+
+In a StrongARM the input difference is integrated on the inner nodes until the
+outputs have fallen by about the PMOS threshold, which gives a gain before
+regeneration of about gm/ID of the pair times that threshold. We expected both
+latch devices' offsets to be divided by that gain, so that a lower inversion
+level would let the latch shrink. To check this we stepped the threshold of one
+latch device by 10 mV (a source in series with its gate) and measured how far
+the nominal offset on the offset testbench moved. This is the latch device's
+weight at the input, and its share of the offset is that weight times its own
+threshold sigma.
+
+Four tails on the present cell with the first cut's latch (4/0.3 um NMOS,
+3/0.3 um PMOS) and a 5/0.25 um pair, from strong to moderate inversion, with
+`.venv/bin/python -m sizing.sense_point --pair 5,0.25 --latch-n 4,0.3 --latch-p 3,0.3 --tail W,L`
+at tt:
+
+| tail W/L (um) | inversion level | gm/ID, measured (all-region) (1/V) | gain before regeneration | NMOS weight | PMOS weight | NMOS share (mV) | PMOS share (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 3/0.13 | 102 | 5.3 (5.7) | 1.94 | 1.10 | 0.175 | 5.09 | 0.57 |
+| 1/0.13 | 47 | 7.0 (8.1) | 2.57 | 1.04 | 0.141 | 4.80 | 0.46 |
+| 0.5/0.5 | 13 | 9.5 (13.4) | 3.49 | 0.93 | 0.102 | 4.26 | 0.33 |
+| 0.3/1 | 4.7 | 12.6 (18.8) | 4.64 | 0.78 | 0.070 | 3.59 | 0.23 |
+
+The inversion level is the pair current halfway through the integration over
+the specific current of the pair (164.6 nA a square at L = 0.25 um, from the
+nominal device that `sizing.pairs` characterises). The gain is the measured
+gm/ID times the latch PMOS threshold (0.37 V). The shares take the fitted
+A_VT for the NMOS (4.61 mV for a 1.2 um2 pair of devices) and the kit's
+3.1 mV um a pair for the PMOS (3.28 mV at 0.9 um2). The PMOS weight times the
+gain stays at 0.32 to 0.36, so the PMOS share falls with the gain as expected.
+The NMOS weight times the gain grows from 2.1 to 3.6, so its share falls only
+from 5.1 to 3.6 mV while the gain rises 2.4 times.
+
+The NMOS weight stays between 0.8 and 1.1 at every level. At the start of the evaluation the
+pair's gate is within 50 mV of VDD, so its source sits near 0.7 V and the pair
+leaves saturation as soon as its drains fall below about 0.75 V. The latch NMOS
+only turn on once their sources are a threshold (with body effect, about 0.55 V)
+below VDD, by which time the pair acts as a pair of resistors and the two latch
+NMOS compare their own gate voltages. So the latch's share does not fall with
+the inversion level, and the NMOS could not be made smaller. They were made
+larger and longer instead (L = 0.5 um weighs slightly less than 0.3 um at the
+same area), and only the PMOS were made smaller.
+
+## Chosen point and neighbours
+
+The three columns differ only in the tail. The pair share is the fit's, the
+latch share is the measured weight times the threshold sigma of each latch
+device (A_VT 5.05 mV um for the NMOS, the kit's 3.1 mV um a pair for the PMOS),
+and "expected" adds the two with the pair. Offset sigma is from the offset
+testbench with mismatch on every device.
+
+| | neighbour | chosen | neighbour |
+| --- | --- | --- | --- |
+| tail W/L (um) | 0.5/1 | 1/1 | 2/1 |
+| inversion level | 5.1 | 11.3 | 21.8 |
+| gm/ID, measured (1/V) | 13.8 | 12.1 | 10.3 |
+| gain before regeneration | 5.1 | 4.5 | 3.8 |
+| pair share, fit (mV) | 3.58 | 3.58 | 3.59 |
+| latch NMOS weight, PMOS weight | 0.85, 0.14 | 0.97, 0.19 | 1.07, 0.24 |
+| latch share, expected (mV) | 2.54 | 2.92 | 3.26 |
+| offset sigma, expected (mV) | 4.39 | 4.62 | 4.84 |
+| offset sigma, 40 samples, tt (mV) | 3.76 | 3.95 | 4.22 |
+| latch share from the samples, with the fit's pair share (mV) | 1.2 | 1.7 | 2.2 |
+| energy a read, flipping / repeated, tt (fJ) | 142 / 125 | 164 / 148 | 176 / 161 |
+| SAE to DOUT at 20 mV, tt (ps) | 1462 | 1091 | 912 |
+| SAE to DOUT at 90 mV (margin mode), tt (ps) | 1264 | 915 | 751 |
+| SAE to DOUT at 20 mV, ss_cold (ps) | 1857 | 1400 | 1200 |
+
+Runs: inversion level, gm/ID, gain and weights from
+`.venv/bin/python -m sizing.sense_point --tail W,L` (tt, nominal). The offset
+sigma of the chosen point is from
+`signoff sim signoff/sram32x8.toml offset --corner tt --samples 40`, and that of
+the neighbours from the sense_point command with `--samples 40` added, which
+runs the same testbench on a copy of the cell library with the tail changed.
+Energy and delays are from `signoff sim signoff/sram32x8.toml sense_amp --corner tt`
+(and `--corner ss_cold`) with the tail edited in the cell. The gain is the
+measured gm/ID times the latch PMOS threshold (0.37 V). gm/ID is measured
+halfway through the integration, where the all-region relation gives 18.4,
+14.2 and 11.1 /V at the three levels, so the measured device is
+further from weak inversion than its current alone says.
+
+The 40 samples of the chosen point give 3.95 mV against 4.62 mV expected from
+the kit's statistics. The 40 fixed seeds happen to draw less than the kit's spread on the latch NMOS
+(in the first cut, the operating-point threshold difference of its two latch
+NMOS was 3.7 mV over seeds 1 to 40, against 5.0 mV from the kit, in a diagnostic
+run kept outside the repository), so we size from the expected figure, not from
+the sample.
+
+## Delay and corners
+
+SAE to DOUT, sense_amp testbench (input on 20 fF behind 1 kOhm, DOUT into 10 fF
+and a register input):
+
+| corner | 20 mV (ps) | 50 mV (ps) | 90 mV (ps) | 200 mV (ps) | energy, flipping / repeated (fJ) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1091 | 982 | 915 | 848 | 164 / 148 |
+| ss_cold | 1400 | 1263 | 1191 | 1137 | 120 / 106 |
+| ff_hot | 1053 | 946 | 878 | 798 | 227 / 201 |
+| sf_hot | 1518 | 1358 | 1261 | 1164 | 123 / 110 |
+| fs_cold | 800 | 725 | 678 | 630 | 207 / 187 |
+
+Each line is `signoff sim signoff/sram32x8.toml sense_amp --corner CORNER`.
+The first cut gave 496 ps at 20 mV and 418 ps at 100 mV at tt on the same
+testbench.
+
+The amplifier resolves 20 mV at every corner, in 1.52 ns at worst (sf_hot).
+The delay at the macro's differential is about 0.45 ns longer than the first
+cut's. On the read testbench, with the other blocks as they stood in the
+working tree at the time (about 240 mV normal differential at tt), the access
+was 1.67 ns at tt and 2.51 ns at ss_cold with no read errors
+(`signoff sim signoff/sram32x8.toml read --corner tt`, and `--corner ss_cold`),
+against 2.0 ns and 3.5 ns.
+
+## Loads for the control
+
+| load | value | source |
+| --- | --- | --- |
+| SAE gate load a sense amplifier | 11.5 fF at tt, 10.3 fF at ss_cold, 12.5 fF at ff_hot | sense_amp testbench, `sae_cin_ff` |
+| DL or DLB input capacitance | 9.5 fF | sense_amp testbench, `dl_cin_ff` |
+
+The SAE figure is the charge into SAE during its rise, so it includes the
+reset devices, the equalizer and the tail's gate. Eight amplifiers put about
+92 fF on SAE at tt (100 fF at ff_hot), before wire. The first cut had 8.8 fF on
+SAE and 14.2 fF on each data line.
+
+## Energy
+
+The energy a read is the supply charge of one amplifier over a whole 4 ns cycle
+at 100 mV input, tt. The read that flips DOUT includes the SR latch, the buffer
+and DOUT's 10 fF, and the repeated read is the amplifier with the latch holding.
+
+| design | flipping read | repeated read |
+| --- | --- | --- |
+| first cut (3/0.13 um switch tail, 12/0.25 um pair) | 173 fJ | 156 fJ |
+| present (1/1 um tail, 8/0.25 um pair) | 164 fJ | 148 fJ |
+
+The budget was 55 fJ a core. It rested on the latch's share falling with the
+level, which the weights above show it does not. With the latch NMOS at 3 um2
+and the pair at 2 um2 the gate area is about what the first cut had, so the
+energy is about the same. It also rises with the tail current (125 fJ at
+0.5/1 um, 161 fJ at 2/1 um), because the latch PMOS and NMOS conduct together
+for longer while the tail limits the pull-down. Eight amplifiers need 1.2 to
+1.3 pJ at tt for this read, against 0.44 pJ planned. To go lower at this offset the latch's threshold must be divided by a
+gain, which we expect from a double-tail latch (its latch is driven by the
+integrated inner nodes) or from a pair that stays in saturation until the
+latch NMOS conduct. Neither has been tried.
+
+## Offset testbench
+
+benches/offset.sp finds each sample's offset by bisection on a column slice.
+Every read is made as in the macro: the bitlines and data lines are precharged
+to VDD, the precharge is released, and two current sources discharge bl0 and
+blb0 through the mux for 0.9 ns and stop 50 ps before SAE. From there the data
+lines float on their own charge through the kickback, as they do behind a cell.
+The test read drops the pair by about 35 mV and splits it by the searched
+amount, and the offset is the differential measured on the bitlines just before
+SAE rises, so the estimate of the line capacitance drops out. A first read with
+a large differential clears DOUT, so no inner node of the slice needs an
+initial condition and the same deck runs on the extracted slice. The decision
+is read on DOUT 3.5 ns after SAE and must be within 10% of a rail. The ends of
+the 25 mV range must decide their own way, and a failed measure or an undecided
+read prints an error and no figure.
+
+The earlier testbench held the lines through 1 kOhm from ideal sources during
+the evaluation. On the present amplifier, the first 12 samples of both:
+
+| sample | held inputs (mV) | floating inputs (mV) |
+| --- | --- | --- |
+| 1 | 0.85 | 0.24 |
+| 2 | 1.54 | 0.40 |
+| 3 | -1.01 | -0.76 |
+| 4 | -0.63 | 0.08 |
+| 5 | -0.69 | 1.09 |
+| 6 | -0.01 | -0.11 |
+| 7 | -2.13 | -0.66 |
+| 8 | -2.35 | -4.11 |
+| 9 | 1.72 | 1.49 |
+| 10 | 6.54 | 7.52 |
+| 11 | -4.23 | -4.20 |
+| 12 | 4.19 | 5.50 |
+| sigma | 2.94 | 3.34 |
+
+The two agree in sign and order (correlation 0.95), but the floating version
+reads 8% larger offsets (slope 1.08) and scatters from the held one by 1.1 mV a
+sample, so its sigma is 13% higher over these 12 seeds. The held lines absorb
+part of the kickback's differential through their sources, which the data lines
+in the macro can't. The held figures are from the earlier testbench (benches/offset.sp as of
+commit 09f8df1, which needs the slice's inner nets) run with signoff on the
+present cell, 12 samples at tt, and the floating ones are samples 1 to 12 of the 40-sample run
+above. The locked offset row reads the floating testbench.
