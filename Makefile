@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check-generated all generate array stimulus demo test pytest signoff pending avt pattern-cpu bitcell-margins energy-split layout kit-lvs clean
+.PHONY: check-generated all generate array stimulus demo test pytest signoff pending avt pattern-cpu bitcell-margins energy-split layout kit-lvs crossings slice-passives clean
 
 all: generate
 
@@ -20,7 +20,7 @@ stimulus: array
 demo:
 	signoff sim signoff/sram32x8.toml read --corner $(CORNER) || echo "demo: a row above is missed or did not run (signoff/pending lists the known ones)"
 
-test: check-generated pytest signoff pending
+test: check-generated pytest layout signoff pending
 
 # CI builds from source: the committed typed-out files must match their generators
 check-generated: generate
@@ -29,10 +29,20 @@ check-generated: generate
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, because the
+# macro's pattern bench sets the wall time and the drawn cells need one core.
+MACRO_JOBS := $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n - 2)); else echo $$n; fi)
+
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; jobs=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cores=1; \
+	    [ $$name = sram32x8 ] && cores=$(MACRO_JOBS); \
+	    signoff run $$config -j $$cores > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 pending:
@@ -41,7 +51,7 @@ pending:
 # pair mismatch benches and the A_VT fit (doc/avt_fit.md)
 avt:
 	$(PYTHON) -m sizing.pairs
-	$(PYTHON) -m sizing.avt_fit build/avt/pairs.csv --sigma-mv 3.25 --inversion 45
+	$(PYTHON) -m sizing.avt_fit build/avt/pairs.csv --sigma-mv 3.6 --inversion 11
 
 # pattern bench CPU time at one corner (recorded in doc/cpu.md)
 pattern-cpu:
@@ -56,9 +66,9 @@ bitcell-margins:
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 layout:
-	$(KLAYOUT_PYTHON) layout/bitcell.py
-	$(KLAYOUT_PYTHON) layout/column_slice.py
-	$(KLAYOUT_PYTHON) layout/own_rules.py build/layout/bitcell.gds build/layout/column_slice.gds
+	$(PYTHON) layout/bitcell.py
+	$(PYTHON) layout/column_slice.py
+	$(PYTHON) layout/own_rules.py build/layout/bitcell.gds build/layout/column_slice.gds
 
 kit-lvs: layout
 	PYTHON_EXE=$(KLAYOUT_PYTHON) sh layout/kit_lvs.sh
@@ -66,6 +76,23 @@ kit-lvs: layout
 # read energy by block and stage on a diagnostic copy of the top (doc/energy.md)
 energy-split:
 	$(PYTHON) benches/energy_split.py $(CORNER)
+
+# each block bench once at the crossings of the ranges (doc/crossings.md)
+CROSSING_BENCHES ?= precharge write_driver sae_chain row_decoder control bitcell sense_amp
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/sram32x8.toml $$bench --corner ss_cold --at temp=105 --out build/crossings/$$bench-ss_1v08_105 -j 1 > build/crossings/$$bench-ss_1v08_105.log 2>&1 & first=$$!; \
+	    signoff sim signoff/sram32x8.toml $$bench --corner ff_hot --at vdd=1.08 --out build/crossings/$$bench-ff_1v08_105 -j 1 > build/crossings/$$bench-ff_1v08_105.log 2>&1 & second=$$!; \
+	    signoff sim signoff/sram32x8.toml $$bench --corner ss_cold --at vdd=1.32 --out build/crossings/$$bench-ss_1v32_m40 -j 1 > build/crossings/$$bench-ss_1v32_m40.log 2>&1 & third=$$!; \
+	    for job in $$first $$second $$third; do wait $$job || { echo "crossings: a $$bench run failed"; status=1; }; done; \
+	done; \
+	grep -h "^[a-z_]* [a-z_0-9]* [a-z0-9=.-]*:" build/crossings/*.log; exit $$status
+
+# the extracted slice with low wiring capacitance on slow transistors and high
+# on fast ones (doc/crossings.md)
+slice-passives: layout
+	signoff sim signoff/crossings/column_slice_passives.toml slice_sense --corner ss_cap_bcs,ff_cap_wcs --out build/crossings/slice_passives -j 2
 
 clean:
 	rm -rf build .pytest_cache

@@ -145,7 +145,7 @@ def dout_check(reads, expect, counter, errors):
         for bit in range(8):
             e = (expect[k] >> bit) & 1
             lines += ["let s = -1", f"meas tran s find v(dout{bit}) at={t:.4f}n",
-                      "let ok = s ge 0", f"let {counter} = {counter} + ok"]
+                      "let ok = s gt -0.5", f"let {counter} = {counter} + ok"]
             wrong = "(s lt 0.9 * vsup)" if e else "(s gt 0.1 * vsup)"
             lines.append(f"let {errors} = {errors} + ok * {wrong}")
     return lines
@@ -226,7 +226,7 @@ def pattern_files():
     nodes = cell_nodes()
     samples = [edge(k + 1) - SAMPLE_BEFORE_EDGE_NS for k in reads]
 
-    checks = [HEADER, ".control", "set num_threads=1", "run", "rusage totalcputime"]
+    checks = [HEADER, ".control", "set num_threads=1", "run", "rusage everything"]
     checks += supply_probe()
     checks += dout_check(reads, expect, "bits_read", "bit_errors")
     checks += ['echo "bits_read = $&bits_read"', 'echo "bit_errors = $&bit_errors"']
@@ -280,7 +280,7 @@ def read_files():
     index = {c.label: k for k, c in enumerate(cycles)}
     reads = sorted(expect)
     nodes = cell_nodes()
-    lines = [".control", "set num_threads=1", "run", "rusage totalcputime"]
+    lines = [".control", "set num_threads=1", "run", "rusage everything"]
     lines += supply_probe()
 
     # one wordline pulse a cycle, one SAE rise a read, none a write

@@ -30,7 +30,10 @@ cl7 dout7 0 10f
 
 * The largest step is set apart, since by default the .tran step caps it.
 * uic starts from the .ic state and skips a 40 s operating point.
-.options method=gear reltol=1e-3
-.tran 50p 966n 0 200p uic
+* Trapezoidal steps with a 1 ns ceiling and KLU took 25% fewer iterations
+* than gear with 200 ps on this deck (doc/cpu.md). The bench only judges
+* logic levels, so it needs no finer step between the clock edges.
+.options method=trap reltol=1e-3 klu
+.tran 50p 966n 0 1n uic
 .include pattern_checks.inc
 .end

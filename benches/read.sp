@@ -30,7 +30,7 @@ cl7 dout7 0 10f
 
 * The largest step is set apart, since by default the .tran step caps it.
 * uic starts from the .ic state and skips a 40 s operating point.
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .tran 10p 126n 0 200p uic
 .include read_checks.inc
 .end

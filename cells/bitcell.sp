@@ -1,8 +1,8 @@
 * sram32x8 6T bitcell, logic rules
-* Footprint taken as 3.0 um along the wordline by 2.0 um along the bitline.
-* The access drain on each bitline is shared with the neighbour cell above or
-* below, so it gets half of a 0.15 um x 0.34 um contact diffusion. The source
-* side is given too, since the model recomputes both areas when as is zero.
+* Drawn 2.80 um along the wordline by 3.965 um along the bitline (layout/bitcell.py).
+* The access junctions are those of the drawn cell, as Magic extracts them. No
+* bitline contact is shared with the next row, and the model would recompute
+* both areas from w if as were zero.
 .subckt bitcell BL BLB WL VDD VSS
 
 * pull-down, about twice the access strength for read stability
@@ -17,6 +17,6 @@ XMP2 qb q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 * access, sets the read current
 * L = 1.0 um gives 18 uA at tt and 11 uA at sf_hot, so 200 mV at SAE takes a
 * window of about 0.4 ns and both sense taps stay after the replica wordline.
-XMA1 BL WL q VSS sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.026p pd=0.49u as=0.051p ps=0.98u
-XMA2 BLB WL qb VSS sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.026p pd=0.49u as=0.051p ps=0.98u
+XMA1 BL WL q VSS sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.1005p pd=1.34u as=0.110p ps=1.215u
+XMA2 BLB WL qb VSS sg13_lv_nmos w=0.15u l=1.0u ng=1 ad=0.1005p pd=1.34u as=0.110p ps=1.215u
 .ends bitcell

@@ -11,9 +11,11 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# cell pitch and wire capacitance
-CELL_WIDTH_UM = 3.0
-CELL_HEIGHT_UM = 2.0
+# drawn cell pitch (layout/bitcell.py); the bitline wire is the drawn cell's
+# extracted figure, the wordline an estimate on its Metal1 strap
+CELL_WIDTH_UM = 2.80
+CELL_HEIGHT_UM = 3.965
+BITLINE_FF_PER_CELL = 0.56
 WIRE_FF_PER_UM = 0.2
 
 PATTERNS = {
@@ -25,7 +27,7 @@ PATTERNS = {
 
 
 def netlist():
-    bitline_ff = ROWS * CELL_HEIGHT_UM * WIRE_FF_PER_UM
+    bitline_ff = ROWS * BITLINE_FF_PER_CELL
     wordline_ff = COLUMNS * CELL_WIDTH_UM * WIRE_FF_PER_UM
     bitlines = " ".join(f"BL{c}" for c in range(COLUMNS))
     complements = " ".join(f"BLB{c}" for c in range(COLUMNS))
@@ -42,7 +44,7 @@ def netlist():
             lines.append(f"xr{row}c{col} BL{col} BLB{col} WL{row} VDD VSS bitcell")
     lines += [
         "",
-        f"* bitline wire, {ROWS} cells of {CELL_HEIGHT_UM} um at {WIRE_FF_PER_UM} fF/um",
+        f"* bitline wire, {ROWS} cells of {BITLINE_FF_PER_CELL} fF, extracted from the drawn cell",
     ]
     for col in range(COLUMNS):
         lines.append(f"cbl{col} BL{col} VSS {bitline_ff:g}f")

@@ -37,14 +37,15 @@ XPT tm_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * tap mux, TAP = TM ? early : normal
 * Both taps are even stages, with WLR as stage 0. A tap moves by renaming the
 * stage node on the two lines of its NAND input (XNEA and XPEA, XNNA and XPNA).
-* The early NAND is wide because its delay sets the margin ratio.
-XNEA early_n WLR early_x VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ps=0.38u ad=0.68p pd=4.68u
+* The early NAND's width sets its delay and so the margin ratio: 0.8u gave
+* 45.9% at tt with the extracted slice, 1u 42.5%, and 2u on stage 2 50%.
+XNEA early_n WLR early_x VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XPEA early_n WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNEB early_x TM VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ps=4.68u ad=0.38p pd=0.38u
+XNEB early_x TM VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XPEB early_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * normal NAND, falling edge through a 0.6u stack
-XNNA normal_n s4 normal_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.114p ps=0.38u ad=0.204p pd=1.88u
-XPNA normal_n s4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNNA normal_n s6 normal_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.114p ps=0.38u ad=0.204p pd=1.88u
+XPNA normal_n s6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ps=1.88u ad=0.114p pd=0.38u
 XPNB normal_n tm_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 

@@ -2,16 +2,20 @@
 .subckt sense_amp DL DLB SAE DOUT VDD VSS
 
 * tail
-* Long and narrow so that it limits the current instead of switching it: about 120 uA at
-* tt, which puts the pair near inversion level 11. Half the width is too slow for the
-* read access at tt.
-XM0 tail SAE VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+* Long so that it limits the current instead of switching it. 1/0.5 um carries
+* about twice the current of a 0.5/0.5 um tail, which puts the pair near inversion
+* level 20. With the drawn slice's wiring on the outputs the weaker tail took
+* 0.27 ns more of the read access at tt (doc/sense_amp.md).
+XM0 tail SAE VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
 * input pair
 * 2 um2 a device at L = 0.25 um, 3.6 mV of pair offset from the fitted A_VT of 5.05 mV um.
 * Shorter devices carry a threshold floor from length spread that the area can't remove.
 XM1 xdl DL tail VSS sg13_lv_nmos w=8u l=0.25u ng=2
 XM2 xdlb DLB tail VSS sg13_lv_nmos w=8u l=0.25u ng=2
+* dummies at both ends of the drawn A A B B B B A A row, each a quarter of a pair device
+XMD1 tail tail tail VSS sg13_lv_nmos w=2u l=0.25u ng=1
+XMD2 tail tail tail VSS sg13_lv_nmos w=2u l=0.25u ng=1
 
 * cross-coupled latch
 * The NMOS threshold difference reaches the input almost undivided at every inversion

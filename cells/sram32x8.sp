@@ -25,14 +25,9 @@ xs5 BL10 BLB10 BL11 BLB11 PRE_N SEL0 SEL0_N SEL1 SEL1_N WD5 WDEN SAE DOUT5 VDD V
 xs6 BL12 BLB12 BL13 BLB13 PRE_N SEL0 SEL0_N SEL1 SEL1_N WD6 WDEN SAE DOUT6 VDD VSS column_slice
 xs7 BL14 BLB14 BL15 BLB15 PRE_N SEL0 SEL0_N SEL1 SEL1_N WD7 WDEN SAE DOUT7 VDD VSS column_slice
 
-* control nets across the 8 slices, 48 um each at 0.2 fF/um
-cpre_n PRE_N VSS 9.6f
-csae SAE VSS 9.6f
-cwden WDEN VSS 9.6f
-csel0 SEL0 VSS 9.6f
-csel0_n SEL0_N VSS 9.6f
-csel1 SEL1 VSS 9.6f
-csel1_n SEL1_N VSS 9.6f
+* PRE_N, SAE, WDEN and the selects cross the slices in Metal3 inside the
+* drawn slice, so their wire comes with its extracted netlist and has no
+* estimate here.
 
 * data from the input latches to the write drivers, up to 48 um
 cwd0 WD0 VSS 2f

@@ -1,26 +1,54 @@
 # Simulation time
 
-The pattern bench is the longest run: the whole macro (about 1,540 transistors in the array and 700 in the periphery) over 96 cycles at 100 MHz, 966 ns of transient.
+The pattern bench is the longest run: the whole macro (about 1,540 transistors
+in the array and 800 in the periphery, with the extracted slices) over 96
+cycles at 100 MHz, 966 ns of transient. Its cost is given here in accepted time
+points and Newton iterations, which do not depend on the machine, and in CPU
+seconds, which do. ngspice's `rusage everything` at the end of every macro deck
+prints the counts into each run's log.
 
-## Measured
+Wall time on a loaded machine is a poor measure. The read bench at tt took 129
+to 146 s on this machine in the first cut's CI and 215 to 264 s on another of
+the same kind, so every bench's `minutes` in signoff/sram32x8.toml is at least
+three times the longest time measured here.
 
-| run | corner | CPU time | what it ran |
-| --- | --- | --- | --- |
-| `signoff sim` of benches/pattern.sp, first version of the periphery | tt | 15 min 40 s | 0 bit errors, 384 bits read |
-| `signoff sim` of benches/read.sp, output on a 10 ps grid, reltol 1e-4 | tt | 8 min 52 s | 126 ns |
-| `signoff sim` of benches/read.sp, step up to 200 ps, reltol 1e-3, uic | tt | 2 min 39 s | 126 ns |
-| `bash .ci/run` in a clean clone, pattern bench | tt, ss_cold, ff_hot, sf_hot, fs_cold | 1005, 1034, 972, 930 and 993 s | eight ngspice runs side by side on 8 cores |
-| `bash .ci/run` in a clean clone, read bench | the five corners | 129 to 146 s | |
-| `bash .ci/run` in a clean clone, whole | | 19 min 12 s of wall time, 98 min of CPU | every bench and row |
+## Pattern bench
 
-A short copy of the read deck (36 ns) showed where the time goes. ngspice spent 96 of 109 s loading the matrix, about 18 ms an iteration for the kit's PSP devices, and 40 s of a run went into the operating point with gmin stepping. The transient took 4.9 iterations a point at reltol 1e-4 and 4.0 at 1e-3.
+| run | design | solver settings | accepted points | iterations | transient CPU |
+| --- | --- | --- | --- | --- | --- |
+| 200 ns of the deck, `ngspice -b` on a copy | first cut | gear, 200 ps ceiling, Sparse | 2,498 | 12,644 | 252 s |
+| the same | first cut | gear, 200 ps ceiling, KLU | | | 208 s |
+| the same | first cut | gear, 1 ns ceiling | 2,056 | 11,418 | 230 s |
+| the same | first cut | trapezoidal, 200 ps ceiling, KLU | 1,989 | 11,072 | 201 s |
+| 60 ns of the deck | first cut | gear, 200 ps ceiling, KLU | 753 | 3,803 | 73 s |
+| the same | first cut | trapezoidal, 200 ps ceiling, KLU | 596 | 3,212 | 64 s |
+| the same | first cut | trapezoidal, 1 ns ceiling, KLU | 461 | 2,834 | 43 s |
+| whole deck | first cut | gear, 200 ps ceiling, Sparse | | about 61,000 (scaled from 200 ns) | 1,162 s wall |
+| whole deck | first cut | trapezoidal, 1 ns ceiling, KLU | 7,654 | 47,294 | 767 s |
+| whole deck, `signoff sim ... pattern`, five corners side by side | this revision, schematic slice | trapezoidal, 1 ns ceiling, KLU | 7,131 to 7,773 | 43,101 to 50,975 | 722 to 844 s |
 
-## What was changed
+The runs were made while other simulations shared the 8 cores, so the CPU
+seconds of different rows are only roughly comparable. The counts are exact.
 
-- The maximum time step is set apart from the output step (`.tran 10p 126n 0 200p`). By default ngspice caps the step at the output step, which forced 10 ps steps through the whole run.
-- reltol is 1e-3 in the macro benches, which halved the iterations. The block benches keep 1e-4.
-- The benches start with `uic` from the .ic state of the cells, which skips the 40 s operating point. The first clock edge comes 5 ns later, so every node has settled by then.
+Most of the points sat in the first 0.5 ns after each clock edge, where the
+wordline, bitlines and sense amplifiers move (about 27 points a cycle), and
+at the falling edge (about 16). Between them the 200 ps ceiling forced about
+36 points a cycle while nothing moved. With a 1 ns ceiling and trapezoidal
+integration, which takes longer steps than gear on the same tolerance, the
+deck took 25% fewer iterations, and KLU made each iteration about 8% cheaper.
+The pattern bench judges only logic levels, so the coarser steps between edges
+lose nothing it measures. The read bench keeps gear with a 200 ps ceiling,
+since it measures differentials and energy, and uses KLU.
 
-## Proposal
+Counting a bit as read used to test that its measured level was not negative.
+Trapezoidal steps leave a low DOUT a few microvolts below zero, which counted
+192 of 384 bits as unread on the first whole run, so a bit now counts as read
+when its measure replaced the -1 it starts from.
 
-The pattern bench stays above the 10 minute aim at 15.5 to 17 minutes a corner. CI runs the five corners side by side, so its wall time is set by the slowest corner. The next step, if CI time grows, would be to run the two phases of the pattern as two decks, the second one starting from the .ic state that the first one leaves, which halves the wall time without shortening the sequence that each word sees.
+The trapezoidal pattern bench was run at all five corners on this revision with
+the schematic slice, and read 384 bits with no error at each.
+
+## CI
+
+The figures of the whole `bash .ci/run` are in the closing record of this
+revision's CI run in the README.

@@ -107,6 +107,7 @@ come from the same run. Attempts 10 to 12 include the new sense amplifier.
 | 10 | smaller latch gate and WLEN gate, new sense amplifier | 2.19 pJ | 1.17 | 0.54 | 0.22 | 0.15 | 0.10 |
 | 11 | 2u early NAND, 3.6u tap output, SAE driver 9/18 um, normal tap at stage 4 | 2.33 pJ | 1.23 | 0.62 | 0.23 | 0.14 | 0.11 |
 | 12 | SAE driver back to 6/12 um | 2.25 pJ | 1.21 | 0.57 | 0.23 | 0.14 | 0.11 |
+| 13 | sense-amplifier tail 1/1 to 0.5/0.5 um, the same current on a quarter of the gate | 2.12 pJ | 1.16 | 0.49 | 0.23 | 0.14 | 0.11 |
 
 The split of attempt 3 is the one from the first revision of this note, made
 on a copy of the top kept outside the repository. Attempt 10 drew less than 12
@@ -118,21 +119,24 @@ amplifiers' faster edge), so it was taken out again.
 
 ## What is left
 
-Twelve attempts, nine of them with the levers of this revision, leave the
-figure at 2.25 pJ, 1.05 pJ above the limit. Every budget line is over, and two
+Thirteen attempts, ten of them with the levers of this revision, leave the
+figure at 2.12 pJ, 0.92 pJ above the limit. Every budget line is over, and two
 of them carry most of the gap.
 
-The sense amplifiers are 0.59 pJ over their line of 0.62 pJ. That block
-belongs to the sense-amplifier work and is not split further here.
+The sense amplifiers draw 1.16 pJ against their line of 0.62 pJ (0.44 pJ for the
+StrongARM cores and 0.18 pJ for the SR latches, buffers and DOUT). Their budget
+assumed that the latch's share of the offset falls with the pair's inversion
+level, so that the latch devices could shrink. The offset testbench showed that
+the latch NMOS still reach the input almost undivided (doc/sense_amp.md), so
+their gate area stayed and each amplifier draws about 141 fJ on a repeated read.
+Closing this line needs another latch topology (a double-tail latch), which was
+not tried.
 
-Control is 0.40 pJ over, and 0.28 pJ of its 0.57 pJ is the SAE gate, its
-driver and the SAE net. The new amplifiers' 1/1 um tails and their resets put
-about 14 fF each on SAE, so the net is about 125 fF with its wire, against the
-40 to 80 fF the budget assumed. The driver can't be made smaller without
-lengthening the delay that both windows share, which would move the margin
-ratio above 45% or the differential above 250 mV. A tail of the same W/L at a
-much smaller area would take about 100 fF off SAE and roughly 0.15 pJ off the
-read.
+Control draws 0.49 pJ against 0.17 pJ. About 0.2 pJ of it is the SAE gate, its
+driver and the SAE net, which carries about 80 fF with the 0.5/0.5 um tails and
+the resets, against the 40 to 80 fF the budget assumed. The driver can't be made
+smaller without lengthening the delay that both windows share, which would move
+the margin ratio above 45% or the differential above 250 mV.
 
 The row decoder is 0.13 pJ over. The 1.0 um access device puts about 35 fF of
 gate on the wordline, and the replica carries the same per column, so those

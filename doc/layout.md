@@ -29,7 +29,7 @@ Cells abut side by side as drawn, and every other row is mirrored, so two rows s
 | WL | Metal1 strap on the poly band | y = 0.975 um |
 | VDD | Metal1 rail | top edge, y = 3.375 um to 3.965 um |
 
-The drawn junctions differ from the estimates in cells/bitcell.sp, because no bitline contact is shared with the next row. Magic's extraction (build/extracted/bitcell.spice) gives:
+No bitline contact is shared with the next row, so the access devices carry the junctions below, as Magic extracts them (build/extracted/bitcell.spice); cells/bitcell.sp gives the access devices the same areas.
 
 | device | bitline or supply side (area, perimeter) | storage-node side |
 | --- | --- | --- |
@@ -51,7 +51,7 @@ The limit is 5 uA. At 11 uA the selected bitline reaches 200 mV in about 0.4 ns 
 
 ## Column slice
 
-The slice is 5.60 um wide, two bitcells, and 54.70 um tall, 306.3 um2 (`signoff run signoff/column_slice.toml`, figure column_slice.area_um2). Its bitlines enter at the top edge exactly where the array's Metal2 lines end. Eight slices abut side by side, since every control line and rail crosses the full width in Metal3.
+The slice is 5.60 um wide, two bitcells, and 54.20 um tall, 303.5 um2 (`signoff run signoff/column_slice.toml`, figure column_slice.area_um2). Its bitlines enter at the top edge exactly where the array's Metal2 lines end. Eight slices abut side by side, since every control line and rail crosses the full width in Metal3.
 
 ![column slice](column_slice.png)
 
@@ -88,17 +88,17 @@ DL and DLB leave the mux on Metal2 lines at x = 0.87 um and 4.73 um, mirror imag
 
 The input pair is one common-centroid row of fingers under the tail. Each device is split into two halves, and each half is two fingers around its own drain row, so the row reads A A B B B B A A. Both ends of the row are tail rows, and a dummy finger beyond each end has all its terminals on tail, so the dummies load only the common-mode node (doc/failures/layout-pair-dummies.md). The dummies are shorted devices, which signoff's LVS drops. The kit's KLayout LVS compares them, so the sense amplifier's schematic must list them for `make kit-lvs` to match.
 
-Every asymmetry that is left shows up as offset, because the amplifier integrates for about a nanosecond before it decides. Stepping the input of benches/slice_sense.sp at tt, outside CI, the extracted slice turns over between +1 mV and +2 mV and the schematic between -1 mV and 0. The first drawn versions were 7 mV to 8 mV off (doc/failures/layout-data-line-coupling.md).
+Every asymmetry that is left shows up as offset, because the amplifier integrates for about a nanosecond before it decides. Stepping the input of benches/slice_sense.sp at tt, outside CI, the extracted slice turns over between +2 mV and +3 mV and the schematic between 0 and +1 mV. The first drawn versions were 7 mV to 8 mV off (doc/failures/layout-data-line-coupling.md).
 
 The slice's row is the sense delay of the extracted slice, from SAE at 50% to DOUT at 50% into 10 fF with 50 mV on the selected bitline pair (benches/slice_sense.sp). The bitlines are held from sources through 2 kOhm so that the start-up kicks settle before SAE rises at 1 ns (doc/failures/layout-sense-bench-startup.md).
 
 | corner | extracted slice | schematic slice |
 | --- | --- | --- |
-| tt | 1.14 ns | 1.31 ns |
-| ss_cold | 1.49 ns | 1.69 ns |
-| ff_hot | 1.08 ns | 1.34 ns |
+| tt | 0.91 ns | 0.76 ns |
+| ss_cold | 1.23 ns | 1.03 ns |
+| ff_hot | 0.81 ns | 0.69 ns |
 
-The drawn slice is faster than the schematic, whose junctions the model sizes from the full width of every device, while the drawn fingers share their contact rows. The limit is 1.8 ns: with this slice extracted, the macro read at ss_cold reaches SAE about 1.4 ns after CLK and DOUT at 2.90 ns, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
+The drawn wiring costs 17% to 20%, most of it the capacitance of the StrongARM's inner nodes (about 7 fF on each of xdl and xdlb, 10 fF on each output), which the current-limiting tail has to discharge. The limit is 1.8 ns: with this slice extracted, the macro read at ss_cold reaches SAE about 1.5 ns after CLK and DOUT at 2.77 ns, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
 
 ## Checks
 
@@ -108,10 +108,10 @@ The drawn slice is faster than the schematic, whose junctions the model sizes fr
 | DRC, LVS, extraction and the row | `signoff run signoff/column_slice.toml` | pass |
 | LU.b and the wide-metal spacing rules | `make layout` (layout/own_rules.py) | no violation in either cell |
 | the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | bitcell matches; the slice matches on a copy of its schematic that lists the two pair dummies, and fails on cells/sense_amp.sp until it lists them |
-| the macro on the extracted slice | `signoff sim` of the read bench with the slice's layout key, at ss_cold, once outside CI | access 2.90 ns, no read error |
-| abutment | the kit's run_drc.py, without density, on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
+| the macro on the extracted slice | `signoff sim` of the read bench with the slice's layout key, at ss_cold, once outside CI | access 2.77 ns, no read error |
+| abutment | signoff's DRC (the kit's decks) on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
 
-layout/own_rules.py measures two of the kit's rules on its own: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie (LU.b), and the space beside a wide line must be at least 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, and 0.6 um where width and run pass 10 um.
+layout/own_rules.py measures two of the kit's rules on its own: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie (LU.b), and the space beside a wide line must be at least 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um.
 
 layout/kit_lvs.sh runs the kit's run_lvs.py on each cell against its schematic. The kit's reader builds transistors only from M lines, so the script hands it a copy of the schematic in which our X instances of sg13_lv_nmos and sg13_lv_pmos become M lines (doc/failures/layout-kit-lvs-x-lines.md).
 

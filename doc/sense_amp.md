@@ -18,7 +18,7 @@ fifth shorts the two outputs, and the SR latch holds DOUT until the next read.
 
 | device | W/L (um) | reason |
 | --- | --- | --- |
-| tail XM0 | 1/1 | sets the pair's inversion level near 11 at tt; 0.5/1 is slower than the access time allows |
+| tail XM0 | 0.5/0.5 | sets the pair's inversion level near 11 at tt, with the current of a 1/1 um tail and a quarter of its gate; 0.5/1 is slower than the access time allows |
 | pair XM1, XM2 | 8/0.25, ng=2 | 2 um2 a device, 3.58 mV of pair offset from the fitted A_VT of 5.05 mV um |
 | latch NMOS XM3, XM4 | 6/0.5 | 3 um2 a device, because their threshold difference reaches the input almost undivided |
 | latch PMOS XM5, XM6 | 2/0.3 | divided by the gain before regeneration, so 0.6 um2 is enough; 1/0.3 saved 6 fJ but cost 80 ps at tt and 160 ps at ss_cold |
@@ -156,6 +156,16 @@ reset devices, the equalizer and the tail's gate. Eight amplifiers put about
 92 fF on SAE at tt (100 fF at ff_hot), before wire. The first cut had 8.8 fF on
 SAE and 14.2 fF on each data line.
 
+The table above was measured with a 1/1 um tail. The tail was then made 0.5/0.5 um,
+which carries about the same current with a quarter of the gate. On the same
+testbench at tt this gave 5.8 fF on SAE a sense amplifier, 158 / 141 fJ a read
+(flipping / repeated) and 1124 ps from SAE to DOUT at 20 mV (1493 ps at
+ss_cold). The offset testbench gave 3.89 mV over 40 samples at tt, and the read
+bench 1.67 ns of access and 2.12 pJ at tt (2.55 ns at ss_cold). These runs were
+`signoff sim signoff/sram32x8.toml sense_amp --corner tt,ss_cold`, `offset
+--corner tt --samples 40` and `read --corner tt,ss_cold`, on a copy of the tree
+with the tail changed.
+
 ## Energy
 
 The energy a read is the supply charge of one amplifier over a whole 4 ns cycle
@@ -165,7 +175,8 @@ and DOUT's 10 fF, and the repeated read is the amplifier with the latch holding.
 | design | flipping read | repeated read |
 | --- | --- | --- |
 | first cut (3/0.13 um switch tail, 12/0.25 um pair) | 173 fJ | 156 fJ |
-| present (1/1 um tail, 8/0.25 um pair) | 164 fJ | 148 fJ |
+| 1/1 um tail, 8/0.25 um pair | 164 fJ | 148 fJ |
+| present (0.5/0.5 um tail, 8/0.25 um pair) | 158 fJ | 141 fJ |
 
 The budget was 55 fJ a core. It rested on the latch's share falling with the
 level, which the weights above show it does not. With the latch NMOS at 3 um2

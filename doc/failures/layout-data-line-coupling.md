@@ -13,4 +13,4 @@ Moving DL and DLB to Metal4 for that stretch cut this to 0.22 fF, but the extrac
 | output equalizer drawn as outdl row over outdlb row, its gate bar beside outdl | drawn across the centre line, gate up the middle |
 | keeper jumper of DL 0.55 um nearer the SAE line than that of DLB | a VDD line in Metal3 between them |
 
-After these, the extracted slice turns over between +1 mV and +2 mV at tt and the schematic between -1 mV and 0 (same sweep, outside CI).
+After these, with the sense amplifier's present sizes, the extracted slice turns over between +2 mV and +3 mV at tt and the schematic between 0 and +1 mV (same sweep, outside CI).
