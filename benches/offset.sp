@@ -72,7 +72,7 @@ let bad = 0
 * it low.
 alterparam vd = $&high
 reset
-tran 5p 8.5n
+tran 5p 8.5n 0 20p
 meas tran supply find v(vdd) at=8.4n
 meas tran set_dout find v(dout) at=4.8n
 meas tran high_dout find v(dout) at=8.4n
@@ -91,7 +91,7 @@ if $hightext < 0.9 * supply
 end
 alterparam vd = $&low
 reset
-tran 5p 8.5n
+tran 5p 8.5n 0 20p
 meas tran low_dout find v(dout) at=8.4n
 set lowtext = "$&low_dout"
 setplot const
@@ -101,12 +101,14 @@ if $lowtext > 0.1 * supply
 end
 
 * bisection on the programmed split
+* Nine halvings of the 50 mV range leave 0.1 mV, and a 20 ps step ceiling moved
+* no sample by more than 0.11 mV against 5 ps, at a third of the run time.
 let step = 0
-while step < 12
+while step < 9
   let middle = 0.5 * (low + high)
   alterparam vd = $&middle
   reset
-  tran 5p 8.5n
+  tran 5p 8.5n 0 20p
   meas tran decision find v(dout) at=8.4n
   set decisiontext = "$&decision"
   setplot const

@@ -119,3 +119,97 @@ simulated.
        written to it.
      - Row pattern_start_state: every cell checked at 1 ns against the
        complement of its first write.
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block against its own results, and the plan
+was read once more against the specification and the sign-off tool. Rows R11
+to R17 come from the first of these readings and R18 to R22 from the second.
+R16, R17 and R22 belong to the model and the self-test controller, which are
+not built yet, and are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R11
+     - Read energy was 2.62 pJ at tt against 1.2 pJ, with the sense
+       amplifiers at 1.13 pJ and control at 0.77 pJ.
+     - serious
+     - Wordline kill at SAE, lower cell current and a shorter window,
+       column selects that follow A0, every control and decoder stage sized
+       to its load, a current-limited sense amplifier. The row is still
+       missed, because the sense amplifiers' latch NMOS could not shrink.
+     - read_energy at tt on the extracted slice (on the pending list with
+       its figure); `make energy-split` and the thirteen attempts in
+       doc/energy.md.
+   * - R12
+     - The pair sat near inversion level 45 with a switch tail, so the
+       latch set most of the offset.
+     - serious
+     - A long tail that limits the current. The latch's share was measured at
+       four levels: the PMOS share falls with the gain, the NMOS share barely
+       does, because the pair leaves saturation before the latch NMOS
+       conduct. The NMOS were made larger and the PMOS smaller.
+     - offset_sigma (40 samples, tt) on the extracted slice; the level table
+       and the chosen point with its neighbours in doc/sense_amp.md.
+   * - R13
+     - The wordline stayed open about 0.5 ns after SAE, the unselected
+       column ran to 0 V and the kickback reached the bitlines.
+     - moderate
+     - A kill input on every row gate, three stages from the tap. The
+       wordline now falls 0.04 to 0.11 ns after SAE.
+     - Rows wordline_open_after_sae, read_cell_dip, read_cell_rise and
+       read_data_line_dip at every corner; wordline_kill_tt on the row
+       decoder testbench, with its planted fault.
+   * - R14
+     - The differential at SAE was five to eight times what sensing needs.
+     - moderate
+     - Cell current lowered from 48 to 18 uA (1.0 um access device, 0.5 um
+       pull-up), normal tap at stage 6, early tap through a 0.8 um NAND on
+       the replica wordline, both placed from the simulated differential.
+     - dv_normal and dv_margin_ratio bit by bit at every corner on the
+       extracted slice; dv_normal_window_tt, which is missed with the
+       extracted slice and on the pending list; the read at ss 1.08 V 105 C
+       in doc/crossings.md.
+   * - R15
+     - The offset testbench held its inputs through 1 kOhm during the
+       decision.
+     - moderate
+     - The bitlines are precharged and discharged through the mux by current
+       sources that stop before SAE, so the data lines float at the decision.
+     - offset_sigma from the floating testbench. On the same 12 seeds the
+       floating version read 13% higher than the held one (doc/sense_amp.md).
+   * - R18
+     - The energy lines were smaller than the loads they must switch.
+     - serious
+     - The split is measured block by block and stage by stage on a
+       diagnostic copy of the top, written by benches/energy_split.py.
+     - `make energy-split` at each attempt, in doc/energy.md.
+   * - R19
+     - The wordline could not fall within 50 ps of SAE through WLEN.
+     - serious
+     - The kill reaches every row gate directly (tap, kill gate, row gate,
+       wordline driver).
+     - wordline_open_after_sae at every corner.
+   * - R20
+     - The top level's estimated wire on PRE_N, SAE, WDEN, the selects and
+       the data lines would count the drawn slice's metal twice.
+     - serious
+     - Those capacitors left cells/sram32x8.sp and cells/column_slice.sp
+       when the slice's layout key went in.
+     - read_energy, access, dv_normal and dv_margin_ratio on the extracted
+       slice in every column.
+   * - R21
+     - CI would pass 30 minutes, and could not fit 120 minutes on two cores.
+     - serious
+     - The pattern bench takes trapezoidal steps with a 1 ns ceiling and
+       KLU, 25% fewer iterations. The drawn-cell configurations run beside
+       the macro's. Every bench has a time-out.
+     - doc/cpu.md, with the counts of each macro bench and the CI run.

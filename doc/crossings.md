@@ -48,3 +48,26 @@ condition for a read is ss at 1.08 V and 105 C, not ss_cold: the cell gives
 9.4 uA there against 12.9 uA at ss_cold, and the sense amplifier takes 1.84 ns
 from SAE to DOUT at 20 mV against 1.49 ns. The macro's read at that condition is
 recorded below.
+
+## Macro read at ss 1.08 V 105 C
+
+`signoff sim signoff/sram32x8.toml read --corner ss_cold --at temp=105`, with
+the extracted slice in every column: access 2.98 ns, the least normal
+differential 127 mV, margin ratio 41.8% to 42.3%, no read error, one wordline
+pulse and one SAE rise a read. Every binding row of the read bench holds there.
+
+## Passives against transistors
+
+`make slice-passives` runs the slice's own row (SAE to DOUT with 50 mV on the
+pair, extracted slice) with slow transistors and best-case passives, and fast
+transistors with worst-case passives:
+
+| condition | SAE to DOUT | at the matching sign-off corner |
+| --- | --- | --- |
+| ss, 1.08 V, -40 C, res and cap bcs | 1.233 ns | 1.233 ns (ss_cold, wcs) |
+| ff, 1.32 V, 105 C, res and cap wcs | 0.812 ns | 0.812 ns (ff_hot, bcs) |
+
+The figures equal those at the sign-off corners, because the slice has no
+resistor or capacitor of the kit. Its wiring capacitance comes from the
+extraction at one value, and the kit's res and cap corners act only on its own
+resistor and capacitor devices. A spread of the wiring itself is not modelled.
