@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Plot a normal and a margin-mode read of the read bench (doc/read_tt.png).
 
-Reruns the deck that `make demo` left in build/signoff/sram32x8.sim.read with
-its checks replaced by a dump of the plotted nodes.
+Reruns the deck that `make demo` left in build/signoff/sram32x8.sim.read, with
+the extracted slice in every column, and replaces its checks by a dump of the
+plotted nodes.
 """
 
 import subprocess
@@ -53,7 +54,7 @@ def main(corner="tt"):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V")
     axes[1].legend(fontsize=8, loc="center right")
-    fig.suptitle(f"read bench, {corner}, schematic", fontsize=10)
+    fig.suptitle(f"read bench, {corner}, extracted slice", fontsize=10)
     fig.tight_layout()
     out = ROOT / f"doc/read_{corner}.png"
     fig.savefig(out, dpi=90)

@@ -28,31 +28,52 @@ Its mark is a production margin-test mode. With TM = 1 the sense amplifiers fire
 
 ## Results
 
-Every figure below is from the transistor schematic (no layout is drawn yet), with estimated wire loads, simulated in ngspice 45 with the kit's models.
+The column slice and the bitcell are drawn. In every macro run the extracted
+slice (capacitance only) stands in all 8 columns, while the array, decoder,
+control and chain are transistor schematics with wire loads taken from the
+drawn bitcell. Simulated in ngspice 45 with the kit's models, in one `bash
+.ci/run` on a clean clone of this revision (signoff 1.6c, SIGNOFF OPEN, 17.6
+minutes on 8 cores).
 
 | figure | limit | result | bench, corner | source |
 | --- | --- | --- | --- | --- |
-| read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.25 ns | read, tt | schematic |
-| read access, every corner | at most 3.5 ns | 2.00 ns | read, ss_cold (worst) | schematic |
-| checkerboard and inverse, 100 MHz | 0 bit errors, 384 bits | 0 errors, 384 bits | pattern, all five corners | schematic |
-| bitline differential at SAE, normal mode | at least 90 mV | 492 mV | read, sf_hot (worst) | schematic |
-| margin-mode differential over normal | 35% to 55% | 38.8% to 44.8% | read, all five corners | schematic |
-| sense offset sigma, 40 samples | at most 6 mV | 4.99 mV | offset, tt | schematic slice |
-| read energy, one 10 ns cycle | at most 1.2 pJ | 2.62 pJ, not met | read, tt | schematic |
-| array standby leakage (stretch) | at most 1 uA | 1.30 uA, not met | leakage, ff_hot | schematic |
+| read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.76 ns | read, tt | extracted slice |
+| read access, every corner | at most 3.5 ns | 2.74 ns | read, ss_cold (worst) | extracted slice |
+| checkerboard and inverse, 100 MHz | 0 bit errors, 384 bits | 0 errors, 384 bits | pattern, all five corners | extracted slice |
+| bitline differential at SAE, normal mode | at least 90 mV | 110 mV | read, sf_hot (worst) | extracted slice |
+| margin-mode differential over normal | 35% to 55% | 41.5% to 48.6% (45.9% at tt) | read, all five corners | extracted slice |
+| sense offset sigma, 40 samples | at most 6 mV | 5.07 mV | offset, tt | extracted slice |
+| read energy, one 10 ns cycle | at most 1.2 pJ | 2.46 pJ, not met | read, tt | extracted slice |
+| array standby leakage (stretch) | at most 1 uA | 3.11 uA, not met | leakage, ff_hot | schematic array |
+| offset sigma (stretch) | at most 4 mV | 5.07 mV, not met | offset, tt | extracted slice |
 
-The figures are from one `bash .ci/run` in a clean clone (SIGNOFF OPEN). doc/datasheet.md has them at every corner, and doc/energy.md the energy split.
+The drawn cells pass the kit's DRC and LVS in `signoff run signoff/bitcell.toml`
+and `signoff run signoff/column_slice.toml` (both SIGNOFF PASS), the kit's own
+KLayout LVS (`make kit-lvs`, run once outside CI) and our own check of LU.b and the wide-metal
+spacing rules (layout/own_rules.py).
+
+| area | figure | source |
+| --- | --- | --- |
+| bitcell | 2.80 x 3.965 um, 11.10 um2 | signoff, bitcell.area_um2 |
+| column slice (one bit, two columns) | 5.60 x 54.195 um, 303.5 um2 | signoff, column_slice.area_um2 |
+| array and 8 slices | 44.8 x 117.6 um, 5,270 um2 | from the drawn pitches |
+| macro, estimate | about 7,300 um2 | the above, plus about 2,000 um2 for the 515 transistors of decoder, control and chain at the slice's density (3.9 um2 a transistor); those blocks are not drawn |
+
+doc/datasheet.md has the figures at every corner, doc/energy.md the energy
+split, doc/sense_amp.md the sense amplifier's sizing, doc/layout.md the drawn
+cells, doc/crossings.md the runs at the crossings of the ranges and doc/cpu.md
+the simulation cost.
 
 Unmet rows and parts not built yet are listed in signoff/pending, which CI prints.
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the kit's OSDI models, Python 3.11 and the sign-off tool `signoff`. signoff judges every row of the specification from the project's benches; its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failure is on the pending list). The Python packages are pinned in requirements.txt and go into a venv of the project's own, because the system Python shares its packages with signoff.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Python 3.11 and the sign-off tool `signoff`. signoff judges every row of the specification from the project's benches; its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failure is on the pending list). The Python packages are pinned in requirements.txt and go into a venv of the project's own, because the system Python shares its packages with signoff.
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
 make demo            # one read and write run of the whole macro at tt: access time, differentials, errors
-make test PYTHON=.venv/bin/python    # the tests: generated files, pytest, signoff run on each configuration
+make test PYTHON=.venv/bin/python    # the tests: generated files, pytest, layout, signoff run on each configuration
 ```
 
 `make demo CORNER=ss_cold` runs the demo at another corner. `bash .ci/run` is what CI runs: it installs what it uses and calls `make test`.
@@ -63,10 +84,11 @@ make test PYTHON=.venv/bin/python    # the tests: generated files, pytest, signo
 | --- | --- |
 | cells/ | one hand-written SPICE subcircuit a block; cells/array.sp is typed out by cells/gen_array.py |
 | benches/ | ngspice decks; the stimulus, .ic and check includes are typed out by benches/gen_stimulus.py |
-| sizing/ | pair mismatch benches and the A_VT fit that sized the sense amplifier's input pair |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests; tests/cases/ holds inputs written for them |
-| doc/ | datasheet, design review, A_VT fit, CPU time and one note for each design failure |
+| layout/ | one klayout.db script a drawn cell (bitcell, column slice), our own rule check and the kit-LVS wrapper |
+| sizing/ | pair mismatch benches, the A_VT fit that sized the sense amplifier's input pair, and the inversion-level sweep |
+| signoff/ | the sign-off configurations (the macro, the drawn slice, the drawn bitcell), the locked limits and the pending list; signoff/crossings/ holds a configuration that only `make slice-passives` uses |
+| tests/ | pytest tests; tests/cases/ holds inputs written for them, tests/faults/ the planted faults |
+| doc/ | datasheet, design review, A_VT fit, sense amplifier, energy, layout, crossings, CPU time and one note for each design failure |
 
 ## Make targets
 
@@ -74,12 +96,17 @@ make test PYTHON=.venv/bin/python    # the tests: generated files, pytest, signo
 | --- | --- |
 | generate | types out cells/array.sp and the bench includes |
 | demo | the read bench at one corner (CORNER=tt) |
-| test | check-generated, pytest, signoff, pending |
+| test | check-generated, pytest, layout, signoff, pending |
 | check-generated | regenerates and fails if a committed generated file differs |
 | pytest | the Python tests |
-| signoff | `signoff run` on each configuration in signoff/ |
+| signoff | `signoff run` on each configuration in signoff/, side by side |
 | pending | prints signoff/pending |
 | avt | the pair mismatch benches and the A_VT fit (results in doc/avt_fit.md) |
 | pattern-cpu | the pattern bench alone at one corner, for its CPU time |
 | bitcell-margins | the bitcell margin benches with mismatch at their three conditions |
+| layout | draws build/layout/bitcell.gds and column_slice.gds and runs layout/own_rules.py on them |
+| kit-lvs | the kit's KLayout LVS on both drawn cells |
+| energy-split | read energy by block and stage on a diagnostic copy of the top (doc/energy.md) |
+| crossings | each block bench at ss 1.08 V 105 C, ff 1.08 V 105 C and ss 1.32 V -40 C (doc/crossings.md) |
+| slice-passives | the slice's row with the passives against the transistors (doc/crossings.md) |
 | clean | removes build/ |

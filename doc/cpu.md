@@ -50,5 +50,27 @@ the schematic slice, and read 384 bits with no error at each.
 
 ## CI
 
-The figures of the whole `bash .ci/run` are in the closing record of this
-revision's CI run in the README.
+One `bash .ci/run` in a clean clone of this revision, with an empty HOME, on
+8 cores: 17 min 38 s of wall time and 88 min of CPU. The three configurations
+ran side by side, the macro's with 6 cores.
+
+| bench | runs | accepted points | iterations | CPU a run |
+| --- | --- | --- | --- | --- |
+| pattern | 5 corners | 6,709 to 7,084 | 42,558 to 51,430 | 704 to 862 s (ss_cold the longest) |
+| read | 5 corners | 1,383 to 1,553 | 7,084 to 8,105 | 138 to 155 s |
+| offset | 40 samples at tt | | | 13 s at most, 424 s in all |
+| bitcell_mismatch | 6 runs | | | 34 s at most, 186 s in all |
+| row_decoder, leakage | 1 each, and the planted fault's rerun | | | 28 s and 9 s |
+
+The read bench at tt took 138 s, the measure of this machine's speed: the
+first cut's CI took 129 to 146 s for its read bench on this machine. The
+drawn-cell configurations took under a minute each beside the macro.
+
+On a machine 1.9 times slower, the slowest seen for this kind, CI would take
+about 168 core-minutes, or about 85 minutes on 2 cores, inside the 120-minute
+limit but above the 150 core-minutes aimed at. The pattern bench is 64 of the
+88 core-minutes here, and its ss_cold run (14 minutes) sets the wall time on 8
+cores.
+
+Each bench's `minutes` is at least three times its longest run here: pattern
+45, read 15, offset and the block testbenches 5, leakage and bitcell_mismatch 6.

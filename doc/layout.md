@@ -86,7 +86,7 @@ The data-line precharge sits below the bitline precharges and above the mux, on 
 
 DL and DLB leave the mux on Metal2 lines at x = 0.87 um and 4.73 um, mirror images about the slice's centre line, and run down the slice to the input pair with the same length. Below the write keepers they change to Metal4, away from the StrongARM outputs that run in Metal2 to the SR latch, and both come down to the levels of both gate pads of the pair, so their surroundings match. Whatever switches during a read is mirrored or sits on the centre line: the two SAE links, the tail's gate spines (one on each side), the output equalizer, whose gate runs along the centre line between outdl on the left and outdlb on the right, and D. A VDD line in Metal3 separates SAE from the keepers' jumpers. The write driver's stacks, the keepers, the StrongARM latches and the SR latch are each drawn as a left and a right device mirrored about the centre line, and each cross-coupling crosses on a Metal3 jumper.
 
-The input pair is one common-centroid row of fingers under the tail. Each device is split into two halves, and each half is two fingers around its own drain row, so the row reads A A B B B B A A. Both ends of the row are tail rows, and a dummy finger beyond each end has all its terminals on tail, so the dummies load only the common-mode node (doc/failures/layout-pair-dummies.md). The dummies are shorted devices, which signoff's LVS drops. The kit's KLayout LVS compares them, so the sense amplifier's schematic must list them for `make kit-lvs` to match.
+The input pair is one common-centroid row of fingers under the tail. Each device is split into two halves, and each half is two fingers around its own drain row, so the row reads A A B B B B A A. Both ends of the row are tail rows, and a dummy finger beyond each end has all its terminals on tail, so the dummies load only the common-mode node (doc/failures/layout-pair-dummies.md). The dummies are shorted devices, which signoff's LVS drops. The kit's KLayout LVS compares them, so the sense amplifier's schematic lists them (XMD1, XMD2).
 
 Every asymmetry that is left shows up as offset, because the amplifier integrates for about a nanosecond before it decides. Stepping the input of benches/slice_sense.sp at tt, outside CI, the extracted slice turns over between +2 mV and +3 mV and the schematic between 0 and +1 mV. The first drawn versions were 7 mV to 8 mV off (doc/failures/layout-data-line-coupling.md).
 
@@ -98,7 +98,7 @@ The slice's row is the sense delay of the extracted slice, from SAE at 50% to DO
 | ss_cold | 1.23 ns | 1.03 ns |
 | ff_hot | 0.81 ns | 0.69 ns |
 
-The drawn wiring costs 17% to 20%, most of it the capacitance of the StrongARM's inner nodes (about 7 fF on each of xdl and xdlb, 10 fF on each output), which the current-limiting tail has to discharge. The limit is 1.8 ns: with this slice extracted, the macro read at ss_cold reaches SAE about 1.5 ns after CLK and DOUT at 2.77 ns, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
+The drawn wiring costs 17% to 20%, most of it the capacitance of the StrongARM's inner nodes (about 7 fF on each of xdl and xdlb, 10 fF on each output), which the current-limiting tail has to discharge. The limit is 1.8 ns: with the slice extracted, the macro read at ss_cold reaches DOUT about 2.7 ns after CLK, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
 
 ## Checks
 
@@ -107,8 +107,8 @@ The drawn wiring costs 17% to 20%, most of it the capacitance of the StrongARM's
 | DRC, LVS, extraction and the row | `signoff run signoff/bitcell.toml` | pass |
 | DRC, LVS, extraction and the row | `signoff run signoff/column_slice.toml` | pass |
 | LU.b and the wide-metal spacing rules | `make layout` (layout/own_rules.py) | no violation in either cell |
-| the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | bitcell matches; the slice matches on a copy of its schematic that lists the two pair dummies, and fails on cells/sense_amp.sp until it lists them |
-| the macro on the extracted slice | `signoff sim` of the read bench with the slice's layout key, at ss_cold, once outside CI | access 2.77 ns, no read error |
+| the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | both cells match (cells/sense_amp.sp lists the two pair dummies) |
+| the macro on the extracted slice | the read bench in `signoff run signoff/sram32x8.toml`, every corner | see the README |
 | abutment | signoff's DRC (the kit's decks) on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
 
 layout/own_rules.py measures two of the kit's rules on its own: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie (LU.b), and the space beside a wide line must be at least 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um.

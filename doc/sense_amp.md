@@ -18,7 +18,7 @@ fifth shorts the two outputs, and the SR latch holds DOUT until the next read.
 
 | device | W/L (um) | reason |
 | --- | --- | --- |
-| tail XM0 | 0.5/0.5 | sets the pair's inversion level near 11 at tt, with the current of a 1/1 um tail and a quarter of its gate; 0.5/1 is slower than the access time allows |
+| tail XM0 | 1/0.5 | limits the current to about twice that of the 1/1 um tail of the table below, which puts the pair near inversion level 20; with the drawn slice's wiring the weaker tails were too slow for the access at tt |
 | pair XM1, XM2 | 8/0.25, ng=2 | 2 um2 a device, 3.58 mV of pair offset from the fitted A_VT of 5.05 mV um |
 | latch NMOS XM3, XM4 | 6/0.5 | 3 um2 a device, because their threshold difference reaches the input almost undivided |
 | latch PMOS XM5, XM6 | 2/0.3 | divided by the gain before regeneration, so 0.6 um2 is enough; 1/0.3 saved 6 fJ but cost 80 ps at tt and 160 ps at ss_cold |
@@ -105,6 +105,17 @@ sigma of the chosen point is from
 `signoff sim signoff/sram32x8.toml offset --corner tt --samples 40`, and that of
 the neighbours from the sense_point command with `--samples 40` added, which
 runs the same testbench on a copy of the cell library with the tail changed.
+
+With the drawn slice extracted, the data lines carry about 15 fF of wire and
+the StrongARM outputs about 10 fF, and the macro's access at tt rose to 1.97 ns
+with the 0.5/0.5 um tail. The tail is now 1/0.5 um. On the sense_amp testbench
+(schematic) it gives 8.3 fF on SAE, 166 / 150 fJ a read and 898 ps from SAE to
+DOUT at 20 mV at tt (1204 ps at ss_cold), and the offset testbench on the
+extracted slice gives 5.06 mV over 40 samples at tt. The runs were
+`signoff sim signoff/sram32x8.toml sense_amp --corner tt,ss_cold` and `offset
+--corner tt --samples 40` (5.07 mV in CI, after the search was given a 20 ps step ceiling and nine halvings). The chosen point of the table above is therefore
+not the one that was built: the macro needed the speed more than the offset
+margin.
 Energy and delays are from `signoff sim signoff/sram32x8.toml sense_amp --corner tt`
 (and `--corner ss_cold`) with the tail edited in the cell. The gain is the
 measured gm/ID times the latch PMOS threshold (0.37 V). gm/ID is measured
@@ -176,7 +187,8 @@ and DOUT's 10 fF, and the repeated read is the amplifier with the latch holding.
 | --- | --- | --- |
 | first cut (3/0.13 um switch tail, 12/0.25 um pair) | 173 fJ | 156 fJ |
 | 1/1 um tail, 8/0.25 um pair | 164 fJ | 148 fJ |
-| present (0.5/0.5 um tail, 8/0.25 um pair) | 158 fJ | 141 fJ |
+| 0.5/0.5 um tail, 8/0.25 um pair | 158 fJ | 141 fJ |
+| present (1/0.5 um tail, 8/0.25 um pair) | 166 fJ | 150 fJ |
 
 The budget was 55 fJ a core. It rested on the latch's share falling with the
 level, which the weights above show it does not. With the latch NMOS at 3 um2
