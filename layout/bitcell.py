@@ -125,23 +125,21 @@ for x in (x_middle - 0.34, x_middle, x_middle + 0.34):
 box(METAL1, 0, y_strap - 0.1, width, y_strap + 0.1)
 label(METAL1_LABEL, "WL", x_middle, y_strap)
 
+def device_row(y, height, gate_width, gate_length):
+    """Diffusion of one inverter row: three contact columns and the two channels between them."""
+    extend = pitch - CONT_REGION / 2 - gate_length / 2
+    for x in (x_left, x_middle, x_right):
+        box(ACTIV, x - CONT_REGION / 2, y, x + CONT_REGION / 2, y + height)
+        contact(x, y + CONT_REGION / 2)
+    for x in (x_gate1, x_gate2):
+        box(ACTIV, x - gate_length / 2 - extend, y, x + gate_length / 2 + extend, y + gate_width)
+
+
 # NMOS row: Q | PD1 | VSS | PD2 | QB
-n_gap = pitch - CONT_HALF - PD_L / 2
-extend = n_gap + CONT_HALF - CONT_REGION / 2
-for x in (x_left, x_middle, x_right):
-    box(ACTIV, x - CONT_REGION / 2, y_nmos, x + CONT_REGION / 2, y_nmos + n_height)
-    contact(x, y_nmos + CONT_REGION / 2)
-for x in (x_gate1, x_gate2):
-    box(ACTIV, x - PD_L / 2 - extend, y_nmos, x + PD_L / 2 + extend, y_nmos + PD_W)
+device_row(y_nmos, n_height, PD_W, PD_L)
 
 # PMOS row: Q | PU1 | VDD | PU2 | QB
-p_gap = pitch - CONT_HALF - PU_L / 2
-extend = p_gap + CONT_HALF - CONT_REGION / 2
-for x in (x_left, x_middle, x_right):
-    box(ACTIV, x - CONT_REGION / 2, y_pmos, x + CONT_REGION / 2, y_pmos + p_height)
-    contact(x, y_pmos + CONT_REGION / 2)
-for x in (x_gate1, x_gate2):
-    box(ACTIV, x - PU_L / 2 - extend, y_pmos, x + PU_L / 2 + extend, y_pmos + PU_W)
+device_row(y_pmos, p_height, PU_W, PU_L)
 
 # inverter gates, each with a poly pad on its own track
 pad_offset = max(0.0, x_left + CONT_HALF + METAL1_SPACE + CONT_HALF + METAL1_ENDCAP - x_gate1)
