@@ -469,34 +469,34 @@ for sign in (1, -1):
     via(VIA1, x_to, y_mid)
 equalizer = Extent(y_top, y_bottom)
 
+def latch_pair(y, width, length, fingers, edge, x_source, y_gate=None):
+    """A cross-coupled pair drawn as a left and a right device mirrored about the
+    centre line, source | outdl | source, with each gate brought to its gate line
+    at y_gate (at its own pad where None)."""
+    finger = width / fingers
+    devices = [Mos(CENTRE - 0.3 - finger, y, finger, length, fingers, [("left", edge)] * fingers),
+               Mos(CENTRE + 0.3, y, finger, length, fingers, [("right", edge)] * fingers)]
+    for device, side, sign in ((devices[0], "left", 1), (devices[1], "right", -1)):
+        x = side_of(sign)
+        for row in range(0, fingers + 1, 2):
+            device.tap(row, x(x_source))
+        for row in range(1, fingers + 1, 2):
+            device.tap(row, x(x_outdl))
+        pad = device.pads[(side, edge)]
+        gate_drop(pad, x(x_gate_line), pad[1] if y_gate is None else y_gate, levels=())
+    return devices
+
+
 # StrongARM PMOS latch: VDD | outdl | VDD, gate from the far side's output
-y = equalizer.bottom - 0.44
-finger = LATCH_P_W / LATCH_P_FINGERS
-latch_p = [Mos(CENTRE - 0.3 - finger, y, finger, LATCH_P_L, LATCH_P_FINGERS, [("left", "bottom")] * LATCH_P_FINGERS),
-           Mos(CENTRE + 0.3, y, finger, LATCH_P_L, LATCH_P_FINGERS, [("right", "bottom")] * LATCH_P_FINGERS)]
-for device, side, sign in ((latch_p[0], "left", 1), (latch_p[1], "right", -1)):
-    x = side_of(sign)
-    for row in range(0, LATCH_P_FINGERS + 1, 2):
-        device.tap(row, x(x_vdd))
-    for row in range(1, LATCH_P_FINGERS + 1, 2):
-        device.tap(row, x(x_outdl))
-    gate_drop(device.pads[(side, "bottom")], x(x_gate_line), device.pads[(side, "bottom")][1], levels=())
-    m2(x(x_vdd), y_vdd, device.rows[-1])
+latch_p = latch_pair(equalizer.bottom - 0.44, LATCH_P_W, LATCH_P_L, LATCH_P_FINGERS, "bottom", x_vdd)
+for device, sign in ((latch_p[0], 1), (latch_p[1], -1)):
+    m2(side_of(sign)(x_vdd), y_vdd, device.rows[-1])
 band_p = [keeper_left, keeper_right, inverter_p, equalizer] + resets + latch_p
 nwell(band_p, nwell_top)
 
 # StrongARM NMOS latch: xdl | outdl | xdl
-y = min(device.bottom for device in latch_p) - 1.2
-finger = LATCH_N_W / LATCH_N_FINGERS
-latch_n = [Mos(CENTRE - 0.3 - finger, y, finger, LATCH_N_L, LATCH_N_FINGERS, [("left", "top")] * LATCH_N_FINGERS),
-           Mos(CENTRE + 0.3, y, finger, LATCH_N_L, LATCH_N_FINGERS, [("right", "top")] * LATCH_N_FINGERS)]
-for device, side, sign in ((latch_n[0], "left", 1), (latch_n[1], "right", -1)):
-    x = side_of(sign)
-    for row in range(0, LATCH_N_FINGERS + 1, 2):
-        device.tap(row, x(x_xdl))
-    for row in range(1, LATCH_N_FINGERS + 1, 2):
-        device.tap(row, x(x_outdl))
-    gate_drop(device.pads[(side, "top")], x(x_gate_line), latch_p[0].pads[("left", "bottom")][1], levels=())
+latch_n = latch_pair(min(device.bottom for device in latch_p) - 1.2, LATCH_N_W, LATCH_N_L, LATCH_N_FINGERS,
+                     "top", x_xdl, latch_p[0].pads[("left", "bottom")][1])
 
 # tail under the latch: tail | VSS on SAE, with its own SAE line tied to the
 # first by two mirrored links in Metal5, which pass over the latches only
