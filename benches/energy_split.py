@@ -195,7 +195,8 @@ def split_deck(supplies):
     end = max(i for i, line in enumerate(body) if line.strip() == ".endc")
     extra = []
     for net in supplies:
-        extra += [f"let q_{net} = 0",
+        # a failed integral keeps this absurd charge, which main() refuses
+        extra += [f"let q_{net} = 1",
                   f"meas tran q_{net} integ i(v{net}) from={start} to={stop}",
                   f"let split_fj = q_{net} * vsup * 1e15",
                   f'echo "split {net} $&split_fj"']
@@ -249,7 +250,7 @@ def main(arguments):
     shares = dict((m.group(1), float(m.group(2)))
                   for m in re.finditer(r"^split (\S+) (\S+)", log, re.M))
     total = re.search(r"^energy_pj\s*=\s*(\S+)", log, re.M)
-    missing = [net for net in supplies if net not in shares]
+    missing = [net for net in supplies if net not in shares or abs(shares[net]) > 1e9]
     if missing or not total:
         sys.exit(f"energy_split: figures missing from {logs[0]}: {missing or 'energy_pj'}")
     total_fj = float(total.group(1)) * 1e3

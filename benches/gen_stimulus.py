@@ -151,19 +151,6 @@ def dout_check(reads, expect, counter, errors):
     return lines
 
 
-def simulate_words(cycles, start_pattern):
-    """Expected word values of each read, from the initial pattern and the writes."""
-    cells = {(r, c): start_pattern(r, c) for r in range(16) for c in range(16)}
-    expect = {}
-    for k, cy in enumerate(cycles):
-        if cy.op == "w":
-            for bit, rc in enumerate(word_cells(cy.addr)):
-                cells[rc] = (cy.data >> bit) & 1
-        else:
-            expect[k] = sum(cells[rc] << bit for bit, rc in enumerate(word_cells(cy.addr)))
-    return expect
-
-
 def cell_states(cycles, start_pattern):
     """The value of every cell during each read, from the initial pattern and
     the writes."""
@@ -176,6 +163,12 @@ def cell_states(cycles, start_pattern):
         else:
             states[k] = dict(cells)
     return states
+
+
+def simulate_words(cycles, start_pattern):
+    """Expected word values of each read."""
+    return {k: sum(cells[rc] << bit for bit, rc in enumerate(word_cells(cycles[k].addr)))
+            for k, cells in cell_states(cycles, start_pattern).items()}
 
 
 # pattern bench

@@ -108,7 +108,7 @@ come from the same run. Attempts 10 to 12 include the new sense amplifier.
 | 11 | 2u early NAND, 3.6u tap output, SAE driver 9/18 um, normal tap at stage 4 | 2.33 pJ | 1.23 | 0.62 | 0.23 | 0.14 | 0.11 |
 | 12 | SAE driver back to 6/12 um | 2.25 pJ | 1.21 | 0.57 | 0.23 | 0.14 | 0.11 |
 | 13 | sense-amplifier tail 1/1 to 0.5/0.5 um, the same current on a quarter of the gate | 2.12 pJ | 1.16 | 0.49 | 0.23 | 0.14 | 0.11 |
-| 14 | extracted slice in every column, tail 1/0.5 um, normal tap at stage 6, early NAND 0.8 um (read bench in CI, not split) | 2.46 pJ | | | | | |
+| 14 | extracted slice in every column, tail 1/0.5 um, normal tap at stage 6, early NAND 0.8 um | 2.46 pJ (read bench in CI, extracted slice) | 1.26 | 0.49 | 0.22 | 0.16 | 0.11 |
 
 The split of attempt 3 is the one from the first revision of this note, made
 on a copy of the top kept outside the repository. Attempt 10 drew less than 12
@@ -124,7 +124,10 @@ Fourteen attempts, eleven of them with the levers of this revision, leave the
 figure at 2.12 pJ on the schematic and 2.46 pJ with the extracted slice in every
 column, 1.26 pJ above the limit. The extracted slice adds about 15 fF of wire on
 each data line and 10 fF on each StrongARM output, and it needed a stronger
-sense-amplifier tail to keep the access at tt under 2.0 ns (attempt 14). Every budget line is over, and two
+sense-amplifier tail to keep the access at tt under 2.0 ns (attempt 14). The
+split of attempt 14 was run on the schematic slices, because the diagnostic copy
+splits the slice's own supply, and adds to 2.24 pJ, so its block columns show
+where the schematic's energy goes and not the extracted wire. Every budget line is over, and two
 of them carry most of the gap.
 
 The sense amplifiers draw 1.16 pJ against their line of 0.62 pJ (0.44 pJ for the
