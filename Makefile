@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check-generated all generate array stimulus demo test pytest signoff pending avt pattern-cpu bitcell-margins energy-split layout kit-lvs crossings slice-passives clean
+.PHONY: check-generated all generate array stimulus demo test pytest signoff pending avt pattern-cpu bitcell-margins energy-split layout kit-lvs crossings slice-passives clean bist flow setup-hold screen-corners
 
 all: generate
 
@@ -96,3 +96,25 @@ slice-passives: layout
 
 clean:
 	rm -rf build .pytest_cache
+
+# self-test controller: its Icarus benches on the macro model (doc/bist.md)
+# and the stock OpenROAD flow (doc/flow.md), run by hand into build/
+bist:
+	python3 tb/run_bist.py
+
+flow:
+	python3 flow/run_flow.py
+
+# setup and hold of every input by bisection, at the two cold corners
+# (doc/setup_hold.md)
+setup-hold:
+	signoff sim signoff/sram32x8.toml setup_hold --corner ss_cold,fs_cold --out build/setup_hold/run -j 2
+
+# the margin-mode screen at the corners beside CI's tt (doc/margin_screen.md)
+screen-corners:
+	signoff sim signoff/sram32x8.toml screen --corner ss_cold,ff_hot --out build/screen/corners -j 2
+
+# model bench (block decks, the model in Icarus, a short transistor read) at one corner (doc/model.md)
+.PHONY: model-bench
+model-bench:
+	signoff sim signoff/sram32x8.toml model --corner $(CORNER)

@@ -213,3 +213,37 @@ not built yet, and are not in this table.
        KLU, 25% fewer iterations. The drawn-cell configurations run beside
        the macro's. Every bench has a time-out.
      - doc/cpu.md, with the counts of each macro bench and the CI run.
+   * - R16
+     - Setup time was not characterised, so neither users nor the self-test
+       controller's flow had the macro's setup and hold.
+     - moderate
+     - A testbench moves ADDR, DIN, WE and TM towards the clock edge from
+       both sides until a write or a read fails, at ss_cold and fs_cold, on
+       the macro with the extracted slice.
+     - `make setup-hold` (doc/setup_hold.md): worst setup 0.22 ns, worst
+       hold -0.04 ns. Both are in the datasheet and in flow/constraint.sdc.
+   * - R17
+     - Nothing showed a column that reads in normal mode and fails in
+       margin mode, so the mode could be wired wrong and still give a 45%
+       ratio.
+     - moderate
+     - A screen testbench weakens cells of the far row by a resistance in
+       their pull-down path, in a copy of the array, and searches the
+       resistance at which each mode fails.
+     - screen_normal_threshold_tt, screen_margin_threshold_tt,
+       screen_order_tt (0.56) and screen_nominal_bits_tt (0) in CI;
+       `make screen-corners` at ss_cold and ff_hot (ratios 0.69 and 0.66),
+       doc/margin_screen.md. On the model the self-test testbench plants
+       weak cells and offsets and checks the first failing address.
+   * - R22
+     - A fault that moves a model figure moves the transistors with it, so
+       the agreement row can't catch it, and a command run has no mismatch.
+     - serious
+     - The row model_margin_window_tt holds the model's margin ratio at tt
+       to the early tap's designed 40% to 50%. The offset sigma at each
+       corner is predicted from our A_VT fit and the input weights of every
+       sense-amplifier device, simulated at that corner.
+     - The planted fault tests/faults/early_nand_width.patch moves the
+       model's ratio from 44% to 57% with model_agreement at 0.68%, and
+       model_margin_window_tt catches it. model_offset_prediction_tt: 5.41 mV
+       predicted against 5.07 mV from 40 samples (window 4.15 to 6.51 mV).

@@ -1,0 +1,212 @@
+"""Whole-macro ngspice runs for the command benches of the searches."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from benches.gen_stimulus import level, pwl
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 5.0
+EDGE_NS = 0.05
+SAMPLE_BEFORE_EDGE_NS = 0.05
+INPUTS = [f"a{i}" for i in range(5)] + [f"din{i}" for i in range(8)] + ["we", "tm"]
+ARRAY = "xdut.xarray"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def edge(cycle):
+    """Start of the rising clock ramp of a cycle, in ns."""
+    return FIRST_EDGE_NS + PERIOD_NS * cycle
+
+
+def clock_mid(cycle):
+    """CLK source at 50% in a cycle, in ns."""
+    return edge(cycle) + EDGE_NS / 2
+
+
+def sample_time(cycle):
+    return edge(cycle + 1) - SAMPLE_BEFORE_EDGE_NS
+
+
+def word_cells(addr):
+    """Cells (row, column) of a word, bit 0 first."""
+    row, parity = addr >> 1, addr & 1
+    return [(row, 2 * bit + parity) for bit in range(8)]
+
+
+class Corner:
+    """The corner that signoff runs the command at, from its environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        names = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+        missing = [name for name in names if not environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.name = environ["SIGNOFF_CORNER"]
+        self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
+        self.header = Path(environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+
+def write_spiceinit(folder):
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    osdi = sorted(root.glob("*.osdi"))
+    if not osdi:
+        raise SimulationError(f"no OSDI models under {root}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def clock_source(cycles):
+    points = [(0.0, "0")]
+    for k in range(cycles):
+        rise = edge(k)
+        fall = rise + PERIOD_NS / 2
+        points += [(rise, "0"), (rise + EDGE_NS, "{vdd}"), (fall, "{vdd}"), (fall + EDGE_NS, "0")]
+    return [f"vclk clk_src 0 {pwl(points)}", "rclk clk_src clk 200"]
+
+
+def input_sources(values, changes):
+    """values[name][k] is the level of an input in cycle k, and changes[name][k]
+    the start of its 50 ps ramp from the level of cycle k-1 (only where they
+    differ). Each pin is driven through 1 kOhm."""
+    lines = []
+    for name in INPUTS:
+        series, times = values[name], changes[name]
+        points = [(0.0, level(series[0]))]
+        for k in range(1, len(series)):
+            if series[k] == series[k - 1]:
+                continue
+            start = times[k]
+            if start <= points[-1][0]:
+                raise ValueError(f"{name}: change of cycle {k} at {start:.3f} ns is out of order")
+            points += [(start, level(series[k - 1])), (start + EDGE_NS, level(series[k]))]
+        lines += [f"v{name} {name}_src 0 {pwl(points)}", f"r{name} {name}_src {name} 1k"]
+    return lines
+
+
+def ic_lines(pattern, prefix=ARRAY):
+    """.ic lines for every cell; pattern(row, col) gives 0 or 1."""
+    lines = []
+    for row in range(16):
+        settings = []
+        for col in range(16):
+            high, low = ("{vdd}", "0") if pattern(row, col) else ("0", "{vdd}")
+            settings.append(f"v({prefix}.xr{row}c{col}.q)={high} v({prefix}.xr{row}c{col}.qb)={low}")
+        lines.append(".ic " + " ".join(settings))
+    return lines
+
+
+def macro_deck(title, corner, stimulus, control, stop_ns, array=None):
+    """A deck of the whole macro at the corner, with the extracted slice from
+    the corner's netlist. array is a bench-local array netlist, if any."""
+    array = Path(array) if array else ROOT / "cells" / "array.sp"
+    lines = [f"* {title}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {array.resolve()}",
+             f".include {ROOT / 'cells' / 'sram32x8.sp'}",
+             "",
+             "vsupply vdd 0 {vdd}",
+             "xdut clk a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7 we tm",
+             "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sram32x8"]
+    lines += [f"cl{b} dout{b} 0 10f" for b in range(8)]
+    lines += [""] + stimulus + [""]
+    lines += [".options method=gear reltol=1e-3 klu",
+              f".tran 10p {stop_ns:.4f}n 0 200p uic", ""]
+    lines += [".control", "set num_threads=1"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sample_commands(signals, times_ns):
+    """Control lines that echo 'sample INDEX SIGNAL VALUE' for each signal at
+    each time. A failed measure echoes a value below -1."""
+    lines = []
+    for index, t in enumerate(times_ns):
+        for signal in signals:
+            lines += ["let s = -9", f"meas tran s find v({signal}) at={t:.4f}n",
+                      f'echo "sample {index} {signal} $&s"']
+    return lines
+
+
+SAMPLE = re.compile(r"^sample (\d+) (\S+) (\S+)$")
+
+
+def read_samples(log, count, signals):
+    """The sampled values, as {signal: [value at each time]}."""
+    found = {signal: [None] * count for signal in signals}
+    for line in log.splitlines():
+        match = SAMPLE.match(line.strip())
+        if match:
+            index, signal, value = int(match[1]), match[2], float(match[3])
+            if signal in found and index < count:
+                found[signal][index] = value
+    for signal, values in found.items():
+        for index, value in enumerate(values):
+            if value is None or value < -1:
+                raise SimulationError(f"sample {index} of {signal} is missing or its measure failed")
+    return found
+
+
+def read_waveform(path):
+    """Time and value columns of a one-vector wrdata file."""
+    times, values = [], []
+    for line in Path(path).read_text().splitlines():
+        parts = line.split()
+        if len(parts) != 2:
+            continue
+        try:
+            times.append(float(parts[0]))
+            values.append(float(parts[1]))
+        except ValueError:
+            continue
+    if len(times) < 10:
+        raise SimulationError(f"{path} holds no waveform")
+    return times, values
+
+
+def rising_crossings(times, values, threshold):
+    """Times (s) at which the waveform crosses threshold upwards, interpolated."""
+    crossings = []
+    for i in range(1, len(times)):
+        if values[i - 1] < threshold <= values[i]:
+            span = values[i] - values[i - 1]
+            crossings.append(times[i - 1] + (threshold - values[i - 1]) / span * (times[i] - times[i - 1]))
+    return crossings
+
+
+def run(deck_text, folder, name):
+    """Run one deck in folder and return its log and the CPU seconds it took."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                          capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().lstrip().startswith(("error", "fatal"))
+           or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck}: {(bad or [done.returncode])[0]}")
+    return log, cpu

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the run folder of one `signoff run signoff/sram32x8.toml`.
+
+Usage: python doc/plot_figures.py [build/signoff/sram32x8]
+Writes doc/offset_tt.png, doc/differential_corners.png and doc/energy_split.png.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def figures(log, name):
+    """Every value printed as 'name = number' in one bench log."""
+    values = []
+    for line in Path(log).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) == name:
+            values.append(float(match.group(2)))
+    if not values:
+        raise RunError(f"{log}: no {name}")
+    return values
+
+
+def offsets(run):
+    logs = sorted((run / "spec/offset").glob("tt_sample_*/run.log"))
+    if len(logs) != 40:
+        raise RunError(f"{run}: {len(logs)} offset samples, expected 40")
+    return np.array([figures(log, "offset_mv")[0] for log in logs])
+
+
+def plot_offsets(values, path):
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    ax.hist(values, bins=np.arange(-16, 12, 2), color="tab:blue", edgecolor="white")
+    ax.axvline(values.mean(), color="black", linewidth=1)
+    ax.set_xlabel("input-referred offset (mV)")
+    ax.set_ylabel("samples")
+    ax.set_title(f"offset at tt, 40 samples: mean {values.mean():.2f} mV, "
+                 f"sigma {values.std(ddof=1):.2f} mV", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+
+
+def plot_differentials(run, path):
+    normal, ratio = [], []
+    for corner in CORNERS:
+        log = run / f"spec/read/{corner}/run.log"
+        normal.append(figures(log, "dv_normal_mv"))
+        ratio.append(figures(log, "dv_margin_pct"))
+    fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    for index, values in enumerate(normal):
+        left.plot([index] * len(values), values, "o", color="tab:blue", markersize=3)
+    left.axhline(90, color="tab:red", linewidth=1)
+    left.fill_between([-0.4, 0.4], 150, 250, color="tab:green", alpha=0.15)
+    left.set_ylabel("normal differential at SAE (mV)")
+    for index, values in enumerate(ratio):
+        right.plot([index] * len(values), values, "o", color="tab:orange", markersize=3)
+    right.axhspan(35, 55, color="tab:green", alpha=0.15)
+    right.set_ylabel("margin over normal (%)")
+    for ax in (left, right):
+        ax.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8)
+    left.set_ylim(0, 260)
+    right.set_ylim(30, 60)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+
+
+# Split of attempt 14 by block supply (doc/energy.md), schematic slices, and
+# the budget lines of the same note.
+ENERGY_BLOCKS = ["sense amplifiers", "control", "row decoder", "SAE chain", "slices"]
+ENERGY_BUDGET_PJ = [0.62, 0.17, 0.10, 0.04, 0.12]
+ENERGY_ATTEMPT_14_PJ = [1.26, 0.49, 0.22, 0.11, 0.16]
+
+
+def plot_energy(path):
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    place = np.arange(len(ENERGY_BLOCKS))
+    ax.bar(place - 0.2, ENERGY_BUDGET_PJ, 0.4, label="budget", color="tab:gray")
+    ax.bar(place + 0.2, ENERGY_ATTEMPT_14_PJ, 0.4, label="read bench, attempt 14",
+           color="tab:blue")
+    ax.set_xticks(place, ENERGY_BLOCKS, fontsize=8)
+    ax.set_ylabel("energy of one read at tt (pJ)")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+
+
+def main(argv):
+    run = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/sram32x8"
+    if not run.is_dir():
+        raise RunError(f"{run}: no run folder")
+    plot_offsets(offsets(run), ROOT / "doc/offset_tt.png")
+    plot_differentials(run, ROOT / "doc/differential_corners.png")
+    plot_energy(ROOT / "doc/energy_split.png")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

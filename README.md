@@ -32,8 +32,9 @@ The column slice and the bitcell are drawn. In every macro run the extracted
 slice (capacitance only) stands in all 8 columns, while the array, decoder,
 control and chain are transistor schematics with wire loads taken from the
 drawn bitcell. Simulated in ngspice 45 with the kit's models, in one `bash
-.ci/run` on a clean clone of this revision (signoff 1.6c, SIGNOFF OPEN, 17.6
-minutes on 8 cores).
+.ci/run` on a clean clone (signoff 1.6c, SIGNOFF OPEN); the CI run of this
+revision is recorded in doc/cpu.md. The model, the self-test controller and its
+flow are described in doc/model.md, doc/bist.md and doc/flow.md.
 
 | figure | limit | result | bench, corner | source |
 | --- | --- | --- | --- | --- |
@@ -46,6 +47,13 @@ minutes on 8 cores).
 | read energy, one 10 ns cycle | at most 1.2 pJ | 2.46 pJ, not met | read, tt | extracted slice |
 | array standby leakage (stretch) | at most 1 uA | 3.11 uA, not met | leakage, ff_hot | schematic array |
 | offset sigma (stretch) | at most 4 mV | 5.07 mV, not met | offset, tt | extracted slice |
+| model against transistors, access | within 10% | 0.68% to 2.96% | model, all five corners | model and extracted slice |
+| model against transistors, margin-mode differential (own row) | within 10% | 0.59% to 2.59% | model, all five corners | model and extracted slice |
+| offset sigma predicted against measured (own row) | 4.15 to 6.51 mV | 5.41 mV | model, tt | model (A_VT fit and simulated weights) |
+| margin ratio on the model, designed window (own row) | 40% to 50% | 43.8% to 44.0% | model, tt | model |
+| margin screen: weakest cell read in normal mode fails in margin mode (own rows) | threshold ratio at most 0.948, 0 nominal bits | 0.56, 0 bits | screen, tt | extracted slice |
+| March C- self-test around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | bist | model, Icarus |
+| self-test controller, stock flow at 100 MHz, 5% derate | 0 violations, slack at least 0 | 0; setup 5.38 / 6.39 ns, hold 0.31 / 0.09 ns (slow / fast) | flow | OpenROAD |
 
 The drawn cells pass the kit's DRC and LVS in `signoff run signoff/bitcell.toml`
 and `signoff run signoff/column_slice.toml` (both SIGNOFF PASS), the kit's own
@@ -59,6 +67,9 @@ spacing rules (layout/own_rules.py).
 | array and 8 slices | 44.8 x 117.6 um, 5,270 um2 | from the drawn pitches |
 | macro, estimate | about 7,300 um2 | the above, plus about 2,000 um2 for the 515 transistors of decoder, control and chain at the slice's density (3.9 um2 a transistor); those blocks are not drawn |
 
+Setup is 0.22 ns and hold -0.04 ns at worst over every input, at ss_cold and
+fs_cold (`make setup-hold`, doc/setup_hold.md).
+
 doc/datasheet.md has the figures at every corner, doc/energy.md the energy
 split, doc/sense_amp.md the sense amplifier's sizing, doc/layout.md the drawn
 cells, doc/crossings.md the runs at the crossings of the ranges and doc/cpu.md
@@ -68,7 +79,7 @@ Unmet rows and parts not built yet are listed in signoff/pending, which CI print
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Python 3.11 and the sign-off tool `signoff`. signoff judges every row of the specification from the project's benches; its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failure is on the pending list). The Python packages are pinned in requirements.txt and go into a venv of the project's own, because the system Python shares its packages with signoff.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice 45 with the kit's OSDI models, KLayout, Magic and Netgen, Icarus Verilog 13, Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3.11 and the sign-off tool `signoff`. signoff judges every row of the specification from the project's benches; its last line is the verdict, and only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failure is on the pending list). The Python packages are pinned in requirements.txt and go into a venv of the project's own, because the system Python shares its packages with signoff.
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
@@ -83,12 +94,16 @@ make test PYTHON=.venv/bin/python    # the tests: generated files, pytest, layou
 | folder | contents |
 | --- | --- |
 | cells/ | one hand-written SPICE subcircuit a block; cells/array.sp is typed out by cells/gen_array.py |
-| benches/ | ngspice decks; the stimulus, .ic and check includes are typed out by benches/gen_stimulus.py |
+| benches/ | ngspice decks; the stimulus, .ic and check includes are typed out by benches/gen_stimulus.py; benches/search/ holds the setup and hold search and the margin-mode screen |
 | layout/ | one klayout.db script a drawn cell (bitcell, column slice), our own rule check and the kit-LVS wrapper |
+| model/ | the real-number SystemVerilog model of the macro and its bench, which simulates the blocks at a corner and compares the model with a transistor read |
+| rtl/ | the March C- self-test controller |
+| tb/ | the controller's Icarus testbenches around the model and their runner |
+| flow/ | the stock OpenROAD flow for the controller, its constraints and timing script |
 | sizing/ | pair mismatch benches, the A_VT fit that sized the sense amplifier's input pair, and the inversion-level sweep |
-| signoff/ | the sign-off configurations (the macro, the drawn slice, the drawn bitcell), the locked limits and the pending list; signoff/crossings/ holds a configuration that only `make slice-passives` uses |
+| signoff/ | the sign-off configurations (the macro, the drawn slice, the drawn bitcell), the locked limits and the pending list; signoff/parts/ holds the macro's model, self-test and screen benches, which signoff/sram32x8.toml includes; signoff/crossings/ holds a configuration that only `make slice-passives` uses |
 | tests/ | pytest tests; tests/cases/ holds inputs written for them, tests/faults/ the planted faults |
-| doc/ | datasheet, design review, A_VT fit, sense amplifier, energy, layout, crossings, CPU time and one note for each design failure |
+| doc/ | datasheet, design review, A_VT fit, sense amplifier, energy, layout, crossings, model, self-test, flow, setup and hold, margin screen, CPU time and one note for each design failure |
 
 ## Make targets
 
@@ -109,4 +124,9 @@ make test PYTHON=.venv/bin/python    # the tests: generated files, pytest, layou
 | energy-split | read energy by block and stage on a diagnostic copy of the top (doc/energy.md) |
 | crossings | each block bench at ss 1.08 V 105 C, ff 1.08 V 105 C and ss 1.32 V -40 C (doc/crossings.md) |
 | slice-passives | the slice's row with the passives against the transistors (doc/crossings.md) |
+| model-bench | the model bench at one corner (CORNER=tt) |
+| bist | the self-test testbench and reset test in Icarus |
+| flow | the controller through the stock flow into build/flow/ |
+| setup-hold | setup and hold of every input at ss_cold and fs_cold (doc/setup_hold.md) |
+| screen-corners | the margin-mode screen at ss_cold and ff_hot (doc/margin_screen.md) |
 | clean | removes build/ |

@@ -2,7 +2,7 @@
 
 sram32x8 is a 32 x 8 single-port 6T SRAM on IHP SG13G2 (sg13_lv devices only), 1.08 V to 1.32 V, -40 C to 105 C. An access starts at the rising edge of CLK and the array precharges while CLK is low. TM = 1 selects the early sense-enable tap for margin testing.
 
-The column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer) and the bitcell are drawn. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the array, decoder, control and chain as transistor schematics, whose wire loads come from the drawn bitcell. Unless a row says otherwise, the figures are from one `signoff run signoff/sram32x8.toml` in a clean clone through `bash .ci/run` (signoff 1.6c, ngspice 45), which ended SIGNOFF OPEN with the unmet rows on signoff/pending.
+The column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer) and the bitcell are drawn. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the array, decoder, control and chain as transistor schematics, whose wire loads come from the drawn bitcell. Each figure says whether it comes from the model, the schematic or the extracted slice. Unless a row says otherwise, the transistor figures are from one `signoff run signoff/sram32x8.toml` in a clean clone through `bash .ci/run` (signoff 1.6c, ngspice 45), which ended SIGNOFF OPEN with the unmet rows on signoff/pending. The model's figures come from the model bench of the same configuration (doc/model.md).
 
 ## Ports
 
@@ -34,7 +34,16 @@ SAE    ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______
 DOUT   XXXXXXXXXXXXXXXXXXXX< new data >>>>>>>>>>>   held to the next read
 ```
 
-Inputs are captured by latches that close at the rising edge and stay closed while the replica wordline is up. The benches change every input 0.1 ns after CLK crosses 50%. The latches closed 41 ps after the edge at tt and 58 ps at ss_cold (control testbench), so the hold time is below 0.1 ns at every corner. Setup has not been characterised, and the benches give 9.9 ns.
+Inputs are captured by latches that close at the rising edge and stay closed while the replica wordline is up. Setup and hold were measured on the whole macro with the extracted slice, by moving each input towards the edge from both sides until a write or a read failed (`make setup-hold`, doc/setup_hold.md). Times run from the input's 50% crossing to CLK's, at the sources ahead of 1 kOhm (CLK 200 Ohm) with 50 ps edges. A negative hold means that the input may change that long before the edge. Each figure is the smallest skew that passed, with about 20 ps of resolution.
+
+| input | setup, ss_cold | setup, fs_cold | hold, ss_cold | hold, fs_cold |
+| --- | --- | --- | --- | --- |
+| A0 to A4 | 0.22 ns | 0.10 ns | -0.14 ns | -0.04 ns |
+| DIN0 to DIN7 | 0.22 ns | 0.12 ns | -0.16 ns | -0.06 ns |
+| WE | 0.22 ns | 0.12 ns | -0.16 ns | -0.06 ns |
+| TM | 0.18 ns | 0.10 ns | -0.12 ns | -0.04 ns |
+
+So every input needs 0.22 ns of setup, and any driver with a positive clock-to-output delay meets hold. The self-test controller's flow uses 0.22 ns and -0.04 ns as its output constraints.
 
 ## Read
 
@@ -59,9 +68,43 @@ The read energy is integrated over one whole 10 ns read cycle, precharge include
 
 The plot (doc/plot_read.py, from the CI run's read deck at tt) shows a read of 0x00 in each mode. The wordline falls shortly after SAE. Both data lines keep falling for about a nanosecond after SAE, by 0.35 to 0.5 V, while the StrongARM regenerates and the mux is still open.
 
+![Normal differential and margin ratio at each corner](differential_corners.png)
+
+The second plot (doc/plot_figures.py, from the read bench of the CI run of commit 1bfa252, whose circuits this revision keeps) gives every bit's normal differential and margin ratio at the five corners, with the 90 mV floor, the designed 150 to 250 mV window at tt and the 35% to 55% band.
+
+![Read energy by block at tt against its budget](energy_split.png)
+
+The energy plot shows the split of attempt 14 from doc/energy.md (schematic slices) against each block's budget line.
+
+## Model
+
+The real-number model (model/sram32x8_model.sv) adds the clock-to-wordline delay, the selected tap's time after the replica wordline, the tap-to-SAE delay, the sense amplifier's delay at the differential it sees and the output stage. The differential grows as I_cell (t - t0) / C_BL. Every parameter comes from block simulations at the corner in the same run, and the model bench compares the model with a short transistor read of the whole macro (extracted slice) at that corner. From `signoff sim signoff/sram32x8.toml model` at each corner (doc/model.md):
+
+| corner | access, model | access, transistors | error (limit 10%) | margin ratio, model | margin ratio, transistors | margin differential error | cell current | C_BL |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.801 ns | 1.789 ns | 0.68% | 43.8% to 44.0% | 42.5% to 44.3% | 2.46% | 18.31 uA | 44.6 fF |
+| ss_cold | 2.706 ns | 2.752 ns | 1.67% | 47.6% to 47.8% | 46.1% to 47.0% | 1.68% | 12.90 uA | 45.8 fF |
+| ff_hot | 1.464 ns | 1.422 ns | 2.96% | 39.3% to 39.6% | 38.6% to 43.7% | 0.59% | 21.22 uA | 44.2 fF |
+| sf_hot | 2.424 ns | 2.378 ns | 1.96% | 42.7% to 43.0% | 42.1% to 42.8% | 2.59% | 10.59 uA | 44.2 fF |
+| fs_cold | 1.378 ns | 1.347 ns | 2.29% | 45.2% to 45.3% | 48.3% to 48.6% | 0.92% | 29.15 uA | 45.0 fF |
+
+The model bench's own transistor read (four reads of row 15 at a 7 ns period) differs from the read bench's reads, so its access and ratios differ a little from the read table above. The model's margin ratio at tt is also held to the early tap's designed 40% to 50% (own row model_margin_window_tt), which catches a chain slip that moves the model and the transistors together.
+
+
+
 ## Margin mode on a tester
 
-Read the array once with TM = 0 and once with TM = 1. In margin mode the sense amplifier fires with 41.5% to 48.6% of the normal differential at the five corners (45.9% at tt), so a column whose cell current or sense-amplifier offset leaves less than about half the normal window reads wrong only in margin mode. A column that fails in margin mode and passes in normal mode has a weak cell or a poor sense amplifier. The screen that shows such a column on transistors, and the self-test controller that runs March C- with TM = 1, are not built yet.
+Read the array once with TM = 0 and once with TM = 1. In margin mode the sense amplifier fires with 41.5% to 48.6% of the normal differential at the five corners (45.9% at tt), so a column whose cell current or sense-amplifier offset leaves less than about half the normal window reads wrong only in margin mode. A column that fails in margin mode and passes in normal mode has a weak cell or a poor sense amplifier. The self-test controller below runs March C- with TM = 1 and reports the first failing address, and a read of that word with TM = 0 tells a weak column from a hard fault.
+
+The screen testbench shows this on transistors (extracted slice). It weakens the cells of the far row by a resistance in their pull-down path and raises it until each mode fails (doc/margin_screen.md).
+
+| corner | normal mode fails above | margin mode fails above | ratio | nominal bits failed | source |
+| --- | --- | --- | --- | --- | --- |
+| tt | 28.3 MOhm (0.239 uA, 1.31% of nominal) | 15.9 MOhm (0.251 uA) | 0.56 | 0 | CI rows, screen bench |
+| ss_cold | 24.2 MOhm (0.159 uA) | 16.7 MOhm (0.165 uA) | 0.69 | 0 | `make screen-corners` |
+| ff_hot | 31.4 MOhm (0.342 uA) | 20.6 MOhm (0.352 uA) | 0.66 | 0 | `make screen-corners` |
+
+At every corner the weakest cell that reads in normal mode fails in margin mode, and no nominal cell fails either mode. Without mismatch the sense amplifier decides within a few millivolts of zero, so these thresholds lie where the weak cell gives only about 1.3% of its nominal current. On silicon each column's own offset (sigma about 5 mV) sets where a read fails, at a far higher current. The model puts the same thresholds at 0.282 uA and 0.556 uA at tt, 18% and 122% above the transistors, because below about 3 uA the transistors' differential no longer scales with the cell's averaged current (doc/margin_screen.md).
 
 ## Write and function
 
@@ -70,6 +113,20 @@ The pattern bench writes a physical checkerboard (each word 0x00 or 0xFF) to all
 ## Sense amplifier offset
 
 Input-referred offset of the extracted column slice, untrimmed, by a binary search of the bitline differential that flips the decision, with the data lines floating from a precharged level and a real discharge: sigma 5.07 mV over 40 mismatch samples at tt, against the 6 mV limit, with a mean of -2.95 mV. The stretch target of 4 mV is not met. The schematic slice gave 3.95 mV with the 1/1 um tail and 3.89 mV with the 0.5/0.5 um tail (doc/sense_amp.md). The input pair was sized from our own A_VT fit (doc/avt_fit.md).
+
+A command run has no mismatch models, so the model bench predicts the sigma at each corner from our A_VT fit and the input-referred weight of every sense-amplifier device, simulated at that corner (doc/model.md). At tt the prediction is 5.41 mV against the 5.07 mV measured, inside the 95% interval of a 40-sample sigma (own row model_offset_prediction_tt, 4.15 to 6.51 mV).
+
+| corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+| --- | --- | --- | --- | --- | --- |
+| offset sigma, predicted (model bench) | 5.41 mV | 4.73 mV | 6.33 mV | 5.27 mV | 5.58 mV |
+| systematic offset, nominal extracted slice | -2.08 mV | -2.58 mV | -1.71 mV | -1.18 mV | -2.86 mV |
+| offset sigma, 40 samples (offset bench) | 5.07 mV | | | | |
+
+The prediction passes 6 mV at ff_hot, where the latch NMOS reach the input with a weight of 1.63 against 1.34 at tt. The specification sets the offset at typical only.
+
+![Offset of the 40 samples at tt](offset_tt.png)
+
+The histogram (doc/plot_figures.py) is from the same CI run of commit 1bfa252.
 
 ## Bitcell margins
 
@@ -96,8 +153,33 @@ Array leakage with the clock stopped low, bitlines precharged and every wordline
 | array and 8 slices, from the drawn pitches | 44.8 x 117.6 um | 5,270 um2 |
 | macro, estimate | | about 7,300 um2 |
 
-The macro estimate adds about 2,000 um2 for the 515 transistors of the decoder, control and chain, at the drawn slice's density of 3.9 um2 a transistor. Those blocks are not drawn.
+The macro estimate adds about 2,000 um2 for the 515 transistors of the decoder, control and chain, at the drawn slice's density of 3.9 um2 a transistor. Those blocks are not drawn. The self-test controller, through the stock flow, is 3,242 um2 of standard cells on a 15,851 um2 die of its own (doc/flow.md).
 
-## Not yet reported
+![The drawn bitcell](bitcell.png)
 
-The real-number model and its agreement with the transistors, the margin-mode screen, the self-test controller and its flow, and setup and hold are not built yet. They are listed on signoff/pending.
+![The drawn column slice](column_slice.png)
+
+## Self-test
+
+The March C- controller (rtl/sram32x8_bist.sv) runs {any(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); any(r0)} over the 32 words, 320 operations with TM = 1, and compares each read at the next rising edge. While it runs it drives the macro's inputs through a 2:1 mux in place of the functional ones. A run takes 321 cycles (3.21 us at 100 MHz). doc/bist.md has the timing and the testbench.
+
+| port | direction | meaning |
+| --- | --- | --- |
+| clk, rst_n | in | the macro's CLK and an asynchronous reset, active low |
+| start | in | sampled at a rising edge while idle, begins a run |
+| done, fail | out | the run has ended; a read differed from its expected word |
+| fail_addr[4:0] | out | the address of the first failing read |
+| addr, din, we, tm | in | functional inputs, passed to the macro while no run is active |
+| mem_addr, mem_din, mem_we, mem_tm | out | to the macro's A0 to A4, DIN, WE and TM |
+| mem_dout[7:0] | in | from the macro's DOUT |
+
+On a tester: hold rst_n low for a cycle, pulse start, wait for done (or 321 cycles) and read fail and fail_addr. fail = 0 passes. fail_addr names the word, a margin-mode read of it gives the bit b, and the cell is in column 2b + A0 of row A4 to A1.
+
+| figure | limit | result | source |
+| --- | --- | --- | --- |
+| failed checks of the self-checking testbench, six cases of planted weak cells and offsets | 0 | 0 | model, Icarus |
+| outputs unknown after reset | 0 | 0 | Icarus |
+| the same two on the routed netlist | 0 | 0, 0 | gate level, Icarus |
+| route violations, stock flow at 100 MHz | 0 | 0 | OpenROAD |
+| setup and hold slack, slow corner, 5% derate | at least 0 | 5.383 ns, 0.306 ns | OpenSTA |
+| setup and hold slack, fast corner, 5% derate | at least 0 | 6.389 ns, 0.092 ns | OpenSTA |
