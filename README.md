@@ -32,8 +32,8 @@ The column slice and the bitcell are drawn. In every macro run the extracted
 slice (capacitance only) stands in all 8 columns, while the array, decoder,
 control and chain are transistor schematics with wire loads taken from the
 drawn bitcell. Simulated in ngspice 45 with the kit's models, in one `bash
-.ci/run` on a clean clone (signoff 1.6c, SIGNOFF OPEN); the CI run of this
-revision is recorded in doc/cpu.md. The model, the self-test controller and its
+.ci/run` on a clean clone (signoff 1.6c, SIGNOFF OPEN); the CI run of commit
+9b16c27 is recorded in doc/cpu.md. The model, the self-test controller and its
 flow are described in doc/model.md, doc/bist.md and doc/flow.md.
 
 | figure | limit | result | bench, corner | source |

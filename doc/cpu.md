@@ -50,27 +50,34 @@ the schematic slice, and read 384 bits with no error at each.
 
 ## CI
 
-One `bash .ci/run` in a clean clone of this revision, with an empty HOME, on
-8 cores: 17 min 38 s of wall time and 88 min of CPU. The three configurations
-ran side by side, the macro's with 6 cores.
+One `bash .ci/run` in a clean clone of commit 9b16c27, with an empty HOME, on
+8 cores: 20 min 19 s of wall time and 100 min of CPU (user). The three
+configurations ran side by side, the macro's with 6 cores. The times below are
+ngspice's own analysis times or each command's own CPU count, from the run's
+folder.
 
-| bench | runs | accepted points | iterations | CPU a run |
-| --- | --- | --- | --- | --- |
-| pattern | 5 corners | 6,709 to 7,084 | 42,558 to 51,430 | 704 to 862 s (ss_cold the longest) |
-| read | 5 corners | 1,383 to 1,553 | 7,084 to 8,105 | 138 to 155 s |
-| offset | 40 samples at tt | | | 13 s at most, 424 s in all |
-| bitcell_mismatch | 6 runs | | | 34 s at most, 186 s in all |
-| row_decoder, leakage | 1 each, and the planted fault's rerun | | | 28 s and 9 s |
+| bench | runs | CPU a run |
+| --- | --- | --- |
+| pattern | 5 corners | 636 to 781 s (ss_cold the longest) |
+| read | 5 corners | 113 to 127 s |
+| offset | 40 samples at tt | 13 s at most |
+| bitcell_mismatch | 6 runs | 34 s at most |
+| model | 5 corners | 128 to 179 s (sf_hot the longest), of which the transistor read about 41 s and the offset weights about 37 s |
+| screen | tt | 239 s |
+| flow | 1 | 97 s of wall time, with NUM_CORES = 2 |
+| bist | 1 | 2 s |
+| row_decoder, leakage | 1 each | under 30 s |
+| planted faults | wordline_pulldown, bist_last_address, early_nand_width | 137 s of wall time for the three, run after the rows |
 
-The read bench at tt took 138 s, the measure of this machine's speed: the
-first cut's CI took 129 to 146 s for its read bench on this machine. The
-drawn-cell configurations took under a minute each beside the macro.
+The drawn-cell configurations took under a minute each beside the macro.
 
 On a machine 1.9 times slower, the slowest seen for this kind, CI would take
-about 168 core-minutes, or about 85 minutes on 2 cores, inside the 120-minute
-limit but above the 150 core-minutes aimed at. The pattern bench is 64 of the
-88 core-minutes here, and its ss_cold run (14 minutes) sets the wall time on 8
-cores.
+about 190 core-minutes, or about 95 minutes on 2 cores, inside the 120-minute
+limit but above the 150 core-minutes aimed at. The pattern bench is 57 of the
+100 core-minutes here, and its ss_cold run (13 minutes) sets the wall time on 8
+cores. The model bench adds 12.6 core-minutes and the screen 4.
 
 Each bench's `minutes` is at least three times its longest run here: pattern
-45, read 15, offset and the block testbenches 5, leakage and bitcell_mismatch 6.
+45, read 15, model 12, screen 20, flow 20, bist 5, offset and the block
+testbenches 5, leakage and bitcell_mismatch 6. `make setup-hold` is not part of
+CI: it took about 19 minutes of CPU a corner (doc/setup_hold.md).

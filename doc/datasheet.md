@@ -2,7 +2,7 @@
 
 sram32x8 is a 32 x 8 single-port 6T SRAM on IHP SG13G2 (sg13_lv devices only), 1.08 V to 1.32 V, -40 C to 105 C. An access starts at the rising edge of CLK and the array precharges while CLK is low. TM = 1 selects the early sense-enable tap for margin testing.
 
-The column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer) and the bitcell are drawn. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the array, decoder, control and chain as transistor schematics, whose wire loads come from the drawn bitcell. Each figure says whether it comes from the model, the schematic or the extracted slice. Unless a row says otherwise, the transistor figures are from one `signoff run signoff/sram32x8.toml` in a clean clone through `bash .ci/run` (signoff 1.6c, ngspice 45), which ended SIGNOFF OPEN with the unmet rows on signoff/pending. The model's figures come from the model bench of the same configuration (doc/model.md).
+The column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer) and the bitcell are drawn. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the array, decoder, control and chain as transistor schematics, whose wire loads come from the drawn bitcell. Each figure says whether it comes from the model, the schematic or the extracted slice. Unless a row says otherwise, the transistor figures are from one `signoff run signoff/sram32x8.toml` in a clean clone of commit 9b16c27 through `bash .ci/run` (signoff 1.6c, ngspice 45), which ended SIGNOFF OPEN with the unmet rows on signoff/pending. The model's figures come from the model bench of the same configuration (doc/model.md).
 
 ## Ports
 
@@ -70,7 +70,7 @@ The plot (doc/plot_read.py, from the CI run's read deck at tt) shows a read of 0
 
 ![Normal differential and margin ratio at each corner](differential_corners.png)
 
-The second plot (doc/plot_figures.py, from the read bench of the CI run of commit 1bfa252, whose circuits this revision keeps) gives every bit's normal differential and margin ratio at the five corners, with the 90 mV floor, the designed 150 to 250 mV window at tt and the 35% to 55% band.
+The second plot (doc/plot_figures.py, from the read bench of the CI run of commit 9b16c27) gives every bit's normal differential and margin ratio at the five corners, with the 90 mV floor, the designed 150 to 250 mV window at tt and the 35% to 55% band.
 
 ![Read energy by block at tt against its budget](energy_split.png)
 
@@ -126,7 +126,7 @@ The prediction passes 6 mV at ff_hot, where the latch NMOS reach the input with 
 
 ![Offset of the 40 samples at tt](offset_tt.png)
 
-The histogram (doc/plot_figures.py) is from the same CI run of commit 1bfa252.
+The histogram (doc/plot_figures.py) is from the same CI run of commit 9b16c27.
 
 ## Bitcell margins
 
