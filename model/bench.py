@@ -5,9 +5,7 @@ signoff runs it as bench model from the project root. By hand it needs the SIGNO
 and SPICE_USERINIT_DIR of a signoff run folder.
 """
 
-import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -17,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches.command import Corner, SimulationError, children_cpu_s, run  # noqa: E402
 from model import decks  # noqa: E402
 from model.measure import (MeasureError, bisect_step, crossing, device_sigma_mv, error_pct,  # noqa: E402
                            input_sigma_mv, input_weight, inversion_from_gm_id, lag, least, linear_growth,
@@ -55,47 +54,13 @@ class BenchError(RuntimeError):
     pass
 
 
-class Corner:
-    def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        except (KeyError, ValueError) as error:
-            raise BenchError(f"signoff environment incomplete: {error}") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"missing {path}")
-        self.folder.mkdir(parents=True, exist_ok=True)
-
-
 DECK_CPU_S = {}
 
 
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_ngspice(corner, name, text):
-    before = children_cpu_s()
-    deck = corner.folder / f"{name}.sp"
-    deck.write_text(text)
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        raise BenchError("SPICE_USERINIT_DIR is not set, so ngspice would load no device models")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name}: {(bad or ['exit ' + str(done.returncode)])[0]}")
+    log, cpu = run(text, corner.folder, name)
     group = name.split("_")[0]
-    DECK_CPU_S[group] = DECK_CPU_S.get(group, 0.0) + children_cpu_s() - before
+    DECK_CPU_S[group] = DECK_CPU_S.get(group, 0.0) + cpu
     return log
 
 
@@ -510,5 +475,5 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasureError, decks.DeckError, OSError) as error:
+    except (BenchError, SimulationError, MeasureError, decks.DeckError, OSError) as error:
         sys.exit(f"model bench: {error}")

@@ -5,6 +5,7 @@ import csv
 import sys
 from pathlib import Path
 
+from benches.gen_stimulus import gen_array
 from benches.search import spice
 from benches.search.spice import SimulationError, clock_mid, edge, sample_time
 
@@ -291,7 +292,7 @@ def worst(values):
 def simulate(corner, skews, folder, name):
     cycles, read_din, tests, _ = sequence()
     stimulus = stimulus_for(skews, cycles, read_din, tests)
-    stimulus += spice.ic_lines(initial_cell)
+    stimulus += gen_array.ic_lines(initial_cell, spice.ARRAY)
     signals = cell_signals()
     outputs = [f"dout{b}" for b in range(8)]
     times = [INITIAL_SAMPLE_NS] + [sample_time(k) for k in range(len(cycles))]

@@ -1,29 +1,14 @@
 """Whole-macro ngspice runs for the command benches of the searches."""
 
-import os
 import re
-import resource
-import subprocess
 from pathlib import Path
 
-from benches.gen_stimulus import level, pwl
+from benches.command import Corner, SimulationError, run  # noqa: F401
+from benches.gen_stimulus import (ARRAY, EDGE_NS, SAMPLE_BEFORE_EDGE_NS, clock_pwl,  # noqa: F401
+                                  edge, level, pwl, word_cells)
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-PERIOD_NS = 10.0
-FIRST_EDGE_NS = 5.0
-EDGE_NS = 0.05
-SAMPLE_BEFORE_EDGE_NS = 0.05
 INPUTS = [f"a{i}" for i in range(5)] + [f"din{i}" for i in range(8)] + ["we", "tm"]
-ARRAY = "xdut.xarray"
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def edge(cycle):
-    """Start of the rising clock ramp of a cycle, in ns."""
-    return FIRST_EDGE_NS + PERIOD_NS * cycle
 
 
 def clock_mid(cycle):
@@ -35,48 +20,8 @@ def sample_time(cycle):
     return edge(cycle + 1) - SAMPLE_BEFORE_EDGE_NS
 
 
-def word_cells(addr):
-    """Cells (row, column) of a word, bit 0 first."""
-    row, parity = addr >> 1, addr & 1
-    return [(row, 2 * bit + parity) for bit in range(8)]
-
-
-class Corner:
-    """The corner that signoff runs the command at, from its environment."""
-
-    def __init__(self, environ=None):
-        environ = os.environ if environ is None else environ
-        names = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-        missing = [name for name in names if not environ.get(name)]
-        if missing:
-            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
-        self.name = environ["SIGNOFF_CORNER"]
-        self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
-        self.header = Path(environ["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
-        self.vdd = float(environ["SIGNOFF_VDD"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SimulationError(f"{path} is missing")
-
-
-def write_spiceinit(folder):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    osdi = sorted(root.glob("*.osdi"))
-    if not osdi:
-        raise SimulationError(f"no OSDI models under {root}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def clock_source(cycles):
-    points = [(0.0, "0")]
-    for k in range(cycles):
-        rise = edge(k)
-        fall = rise + PERIOD_NS / 2
-        points += [(rise, "0"), (rise + EDGE_NS, "{vdd}"), (fall, "{vdd}"), (fall + EDGE_NS, "0")]
-    return [f"vclk clk_src 0 {pwl(points)}", "rclk clk_src clk 200"]
+    return [f"vclk clk_src 0 {clock_pwl(cycles)}", "rclk clk_src clk 200"]
 
 
 def input_sources(values, changes):
@@ -95,18 +40,6 @@ def input_sources(values, changes):
                 raise ValueError(f"{name}: change of cycle {k} at {start:.3f} ns is out of order")
             points += [(start, level(series[k - 1])), (start + EDGE_NS, level(series[k]))]
         lines += [f"v{name} {name}_src 0 {pwl(points)}", f"r{name} {name}_src {name} 1k"]
-    return lines
-
-
-def ic_lines(pattern, prefix=ARRAY):
-    """.ic lines for every cell; pattern(row, col) gives 0 or 1."""
-    lines = []
-    for row in range(16):
-        settings = []
-        for col in range(16):
-            high, low = ("{vdd}", "0") if pattern(row, col) else ("0", "{vdd}")
-            settings.append(f"v({prefix}.xr{row}c{col}.q)={high} v({prefix}.xr{row}c{col}.qb)={low}")
-        lines.append(".ic " + " ".join(settings))
     return lines
 
 
@@ -186,27 +119,3 @@ def rising_crossings(times, values, threshold):
             span = values[i] - values[i - 1]
             crossings.append(times[i - 1] + (threshold - values[i - 1]) / span * (times[i] - times[i - 1]))
     return crossings
-
-
-def run(deck_text, folder, name):
-    """Run one deck in folder and return its log and the CPU seconds it took."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                          capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if line.lower().lstrip().startswith(("error", "fatal"))
-           or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {deck}: {(bad or [done.returncode])[0]}")
-    return log, cpu
