@@ -1,4 +1,4 @@
-# Small layouts for tests/test_own_rules.py: python tests/cases/rules/make_cases.py [FOLDER]
+# Small layouts for tests/test_own_rules.py, which writes them to a temporary folder: python tests/cases/rules/make_cases.py FOLDER
 import sys
 from pathlib import Path
 
@@ -135,4 +135,6 @@ def write(folder):
 
 
 if __name__ == "__main__":
-    write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_cases.py FOLDER")
+    write(sys.argv[1])
