@@ -265,26 +265,58 @@ rail("VDD", y_vdd, (1.40, CENTRE, 4.20), grow=-1)
 y = y_vdd - CONT_REGION / 2 - TIE_TO_ACTIV
 precharges = []
 for offset in (0.0, BITCELL_WIDTH):
-    device = Mos(1.40 + offset - PRE_W / 2, y, PRE_W, PRE_L, 3, [("left", "bottom")] * 3)
+    device = Mos(1.40 + offset - PRE_W / 2, y, PRE_W, PRE_L, 3, [("both", "bottom")] * 3)
     device.tap(1, BITLINES["BL0"] + offset)
     device.tap(2, BITLINES["BLB0"] + offset)
     precharges.append(device)
-x_pad, y_pre_n = precharges[0].pads[("left", "bottom")]
+_, y_pre_n = precharges[0].pads[("left", "bottom")]
 
-# data-line precharge below, its spine tied to both others in poly
-dpre = Mos(CENTRE - PRE_W / 2, y_pre_n - 0.44 + CONT_REGION / 2, PRE_W, PRE_L, 3, [("left", "top")] * 3)
-x_dpre, _ = dpre.pads[("left", "top")]
-box(GATPOLY, x_pad + 0.15, y_pre_n - 0.065, x_dpre - 0.15, y_pre_n + 0.065)
-box(GATPOLY, x_dpre + 0.15, y_pre_n - 0.065, precharges[1].pads[("left", "bottom")][0] - 0.15, y_pre_n + 0.065)
-gate_drop(dpre.pads[("left", "top")], CENTRE, y_pre_n)
-via(VIA2, CENTRE, y_pre_n)
+# data-line precharge below, on the same PRE_N poly
+dpre = Mos(CENTRE - PRE_W / 2, y_pre_n - 0.44 + CONT_REGION / 2, PRE_W, PRE_L, 3, [("both", "top")] * 3)
 control("PRE_N", y_pre_n)
 for device, x in zip(precharges, (1.40, 4.20)):
     device.tap(0, x)
     device.tap(3, x)
-    dpre.tap(0, x)
-    dpre.tap(3, x)
     m2(x, y_vdd, dpre.rows[3])
+
+# PRE_N alike under BL and BLB
+# Whatever PRE_N puts under one bitline of a column is drawn again under the
+# other, mirrored about the column's centre, so that its rising edge lifts BL and
+# BLB by the same amount. The data-line precharge's spines lie under BLB0 and
+# BL1, so bare poly twins lie under BL0 and BLB1.
+column_centres = (BITCELL_WIDTH / 2, 3 * BITCELL_WIDTH / 2)
+x_spine_left, _ = dpre.pads[("left", "top")]
+x_spine_right, _ = dpre.pads[("right", "top")]
+y_spine_low = min(dpre.gates) - PRE_L / 2
+for x_spine, centre in ((x_spine_left, column_centres[0]), (x_spine_right, column_centres[1])):
+    x_twin = 2 * centre - x_spine
+    box(GATPOLY, x_twin - 0.15, y_spine_low, x_twin + 0.15, y_pre_n + 0.15)
+    contact(x_twin, y_pre_n)
+x_poly_end = 2 * column_centres[0] - x_spine_left - 0.15
+box(GATPOLY, x_poly_end, y_pre_n - 0.065, mirror(x_poly_end), y_pre_n + 0.065)
+
+# PRE_N's Metal1 and its stacks to Metal3, two in each column. The precharge's
+# VDD rows span the column too, so the BL and BLB rows between them see the
+# same neighbours.
+half = x_spine_left + 0.18 - column_centres[0]
+for centre, device in zip(column_centres, precharges):
+    for y_strip in (y_pre_n, device.rows[0], device.rows[-1]):
+        box(METAL1, centre - half, y_strip - 0.13, centre + half, y_strip + 0.13)
+    for x in (centre - 0.47, centre + 0.47):
+        stack(x, y_pre_n)
+
+# data-line precharge rows across the slice (VDD, DL, DLB, VDD), where the data
+# lines of both columns meet
+x_dl, x_dlb = BITLINES["BL0"] + 0.41, mirror(BITLINES["BL0"] + 0.41)
+data_lines = {"DL": (x_dl, x_dl + BITCELL_WIDTH), "DLB": (x_dlb - BITCELL_WIDTH, x_dlb)}
+for row in dpre.rows:
+    box(METAL1, 0.18, row - 0.13, mirror(0.18), row + 0.13)
+for x in (1.40, 4.20):
+    via(VIA1, x, dpre.rows[0])
+    via(VIA1, x, dpre.rows[3])
+for row, xs in ((dpre.rows[1], data_lines["DL"]), (dpre.rows[2], data_lines["DLB"])):
+    for x in xs:
+        via(VIA1, x, row)
 
 # column mux: BL | DL | BL in each device, the two devices of a column on one spine
 def mux_row(y, width):
@@ -307,48 +339,41 @@ def mux_row(y, width):
     return devices
 
 
+def select_lines(devices, names):
+    """Both columns' gates dropped alike to their two select lines, the first at the gates' level."""
+    (x_first, y_gate), (x_second, _) = devices[0], devices[3]
+    for x, y_line in ((x_first, y_gate), (x_second, y_gate - CONTROL_PITCH)):
+        via(VIA1, x, y_gate)
+        m2(x, y_gate, y_gate - CONTROL_PITCH)
+        via(VIA2, x, y_line)
+    control(names[0], y_gate)
+    control(names[1], y_gate - CONTROL_PITCH)
+    return y_gate
+
+
 y = dpre.bottom - ACTIV_SPACE
 mux_p = mux_row(y, MUX_P_W)
-(x_sel0, y_sel), (x_sel1, _) = mux_p[0], mux_p[3]
-stack(x_sel0, y_sel)
-control("SEL0_N", y_sel)
-via(VIA1, x_sel1, y_sel)
-m2(x_sel1, y_sel, y_sel - CONTROL_PITCH)
-via(VIA2, x_sel1, y_sel - CONTROL_PITCH)
-control("SEL1_N", y_sel - CONTROL_PITCH)
+y_sel = select_lines(mux_p, ("SEL0_N", "SEL1_N"))
 nwell(precharges + [dpre] + mux_p[1:3] + mux_p[4:6], nwell_top)
 
 # column mux, NMOS
 y = min(device.bottom for device in mux_p[1:3]) - 2 * NWELL_OVER_PACTIV
 mux_n = mux_row(y, MUX_N_W)
-(x_sel0, y_sel), (x_sel1, _) = mux_n[0], mux_n[3]
-stack(x_sel0, y_sel)
-control("SEL0", y_sel)
-via(VIA1, x_sel1, y_sel)
-m2(x_sel1, y_sel, y_sel - CONTROL_PITCH)
-via(VIA2, x_sel1, y_sel - CONTROL_PITCH)
-control("SEL1", y_sel - CONTROL_PITCH)
+y_sel = select_lines(mux_n, ("SEL0", "SEL1"))
 
 # bitlines from the array edge to the last mux row
 for name, x in BITLINES.items():
     box(METAL2, x - 0.1, mux_n[1].rows[-1] - VIA_REACH, x + 0.1, 0)
     label(METAL2, name, x, -0.1)
 
-# data lines gathered from both columns, then down the slice as a pair
-x_dl, x_dlb = BITLINES["BL0"] + 0.41, mirror(BITLINES["BL0"] + 0.41)
-y_dl = y_sel - 0.44
-y_dlb = y_dl - 0.44
-for y_line, xs in ((y_dl, (x_dl, x_dl + BITCELL_WIDTH)), (y_dlb, (x_dlb - BITCELL_WIDTH, x_dlb))):
-    box(METAL1, xs[0] - VIA_REACH, y_line - 0.13, xs[1] + VIA_REACH, y_line + 0.13)
-    for x in xs:
-        via(VIA1, x, y_line)
-m2(x_dl + BITCELL_WIDTH, dpre.rows[1], y_dl)
-m2(x_dlb - BITCELL_WIDTH, dpre.rows[2], y_dlb)
-dpre.tap(1, x_dl + BITCELL_WIDTH)
-dpre.tap(2, x_dlb - BITCELL_WIDTH)
+# The data lines of each column run from the precharge rows past the select
+# lines beside their bitlines, all four over the same length. DL and DLB then go
+# on down the slice from the outer ones.
+for x in data_lines["DL"][1:] + data_lines["DLB"][:1]:
+    m2(x, dpre.rows[1], y_sel - CONTROL_PITCH)
 
 # write driver: DL | lowdl | VSS stacks under WDEN and the data, mirrored
-y = y_dlb - 0.88 + CONT_REGION / 2
+y = y_sel - 1.76 + CONT_REGION / 2
 driver_left = Mos(0.50, y, WD_STACK_W, WD_L, 2, [("left", "top"), ("right", "bottom")])
 driver_right = Mos(mirror(0.50) - WD_STACK_W, y, WD_STACK_W, WD_L, 2, [("right", "top"), ("left", "bottom")])
 driver_left.tap(0, x_dl)
@@ -415,13 +440,16 @@ def up_to_metal4(x, y):
     via(VIA3, x, y)
 
 
-# D keeps to the centre line in Metal4, so it couples equally to DL and DLB
+# D keeps to the centre line in Metal4, so it couples equally to DL and DLB. Its
+# step to the inverter sits right under the VDD rail, as far as it can get from
+# the upper keeper jumper (DLB), which has no twin on DL's side.
 x_pad, y_pad = keeper_left.pads[("right", "bottom")]
 y_d_stack = y_pad + (y_vdd - 0.2 - y_pad - 0.15) / 2
-m2(x_d_line, y_gate, y_d_stack)
-via(VIA2, x_d_line, y_d_stack)
-box(METAL3, CENTRE - 0.19, y_d_stack - 0.19, x_d_line + 0.19, y_d_stack + 0.19)
-via(VIA3, CENTRE, y_d_stack)
+y_d_step = y_vdd - 0.2 - 0.24 - 0.19
+m2(x_d_line, y_gate, y_d_step)
+via(VIA2, x_d_line, y_d_step)
+box(METAL3, CENTRE - 0.19, y_d_step - 0.19, x_d_line + 0.19, y_d_step + 0.19)
+via(VIA3, CENTRE, y_d_step)
 
 # StrongARM resets: xdl | VDD | outdl on SAE, mirrored
 x_outdl, x_vdd, x_xdl, x_tail = 1.30, 1.72, 2.25, CENTRE
@@ -541,6 +569,14 @@ for row, net in enumerate(rows):
     pair.tap(row, lines[net])
 gate_drop(pair.pads[("left", "bottom")], x_dl, pair.pads[("left", "bottom")][1], levels=())
 gate_drop(pair.pads[("right", "top")], x_dlb, pair.pads[("right", "top")][1], levels=())
+
+# A's spine runs to its outer fingers at the far end of the row, B's only to the
+# middle ones, so B's spine goes on in bare poly as far past its last gate as A's
+# reaches, to give DL and DLB the same length of gate line.
+x_pad, _ = pair.pads[("right", "top")]
+gates_a = [gate for gate, name in zip(pair.gates, pattern) if name == "A"]
+gates_b = [gate for gate, name in zip(pair.gates, pattern) if name == "B"]
+box(GATPOLY, x_pad - 0.15, min(gates_a) - PAIR_L / 2, x_pad + 0.15, min(gates_b) - PAIR_L / 2)
 for end in (("left", "top"), ("right", "bottom")):
     x_pad, y_pad = pair.pads[end]
     box(METAL1, min(x_pad, x_tail) - 0.18, y_pad - 0.13, max(x_pad, x_tail) + 0.18, y_pad + 0.13)
@@ -561,7 +597,7 @@ for x_from, x_to, y_at in ((mirror(x_outdl), x_gate_line, y_jumper), (x_outdl, m
 # levels, so their surroundings match.
 y_keeper_jumper = keeper_right.pads[("left", "bottom")][1] - CONTROL_PITCH
 for x in (x_dl, x_dlb):
-    m2(x, mux_p[1].rows[1], y_keeper_jumper)
+    m2(x, dpre.rows[1], y_keeper_jumper)
     up_to_metal4(x, y_d_stack)
     for y_gate_pad in (y_pair_gate, pair.pads[("right", "top")][1]):
         m2(x, y_gate_pad, y_gate_pad)
@@ -675,12 +711,14 @@ m2(x_qn, stage1_p[0].rows[1], stage2_n.pads[("left", "top")][1])
 m2(mirror(x_qn), stage1_p[1].rows[1], stage1_n[1].rows[1])
 box(METAL2, x_dout - 0.1, y_edge, x_dout + 0.1, stage2_p.rows[1] + VIA_REACH)
 label(METAL2, "DOUT", x_dout, y_edge + 0.1)
-box(METAL4, CENTRE - 0.1, y_edge, CENTRE + 0.1, y_d_stack + VIA_REACH)
+box(METAL4, CENTRE - 0.1, y_edge, CENTRE + 0.1, y_d_step + VIA_REACH)
 label(METAL4, "D", CENTRE, y_edge + 0.1)
 
-# supply straps in Metal4 tie the rails of all bands together
+# Supply straps in Metal4 tie the rails of all bands together. Both run the full
+# height, so DL and DLB each have a strap beside them all the way down.
+every_rail = rails["VDD"] + rails["VSS"]
 for name, x in (("VDD", 0.3), ("VSS", mirror(0.3))):
-    box(METAL4, x - 0.1, min(rails[name]) - VIA_REACH, x + 0.1, max(rails[name]) + VIA_REACH)
+    box(METAL4, x - 0.1, min(every_rail) - VIA_REACH, x + 0.1, max(every_rail) + VIA_REACH)
     for y_rail in rails[name]:
         via(VIA3, x, y_rail)
 
