@@ -55,12 +55,14 @@ The slice is 5.60 um wide, two bitcells, and 54.20 um tall, 303.5 um2 (`signoff 
 
 ![column slice](column_slice.png)
 
+The picture is the slice of commit 82c4e10, from `$PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220`.
+
 The devices are stacked in bands, from the array edge down:
 
 | band | well | contents |
 | --- | --- | --- |
-| 1 | NWell | bitline precharges (xpre0, xpre1), data-line precharge (xpred), mux PMOS |
-| 2 | PWell | mux NMOS, the DL and DLB gathering lines, write-driver stacks and data inverter NMOS |
+| 1 | NWell | bitline precharges (xpre0, xpre1), data-line precharge (xpred), where DL and DLB of both columns meet, mux PMOS |
+| 2 | PWell | mux NMOS, write-driver stacks and data inverter NMOS |
 | 3 | NWell | write keepers, data inverter PMOS, StrongARM resets, output equalizer and PMOS latch |
 | 4 | PWell | StrongARM NMOS latch, tail, input pair |
 | 5 | NWell | SR latch PMOS, first output stage PMOS and its dummy on qb |
@@ -70,7 +72,7 @@ The devices are stacked in bands, from the array edge down:
 
 Each band begins or ends with its tie strip under a Metal3 rail, so no N+ diffusion is more than a few um from a substrate tie. Two Metal4 straps tie the VDD rails and the VSS rails of all bands together.
 
-Metal1 is local. Metal2 runs vertically: the bitlines, DL and DLB down to the write keepers, and the collector line of every net, each on a named track. Metal3 runs horizontally: the control lines, the rails and a few short jumpers for the cross-coupled pairs. Metal4 runs vertically: DL and DLB from the keepers to the input pair, each with a VSS shield on its inner side, D from the lower edge up the centre line to the write driver, and the two supply straps. Two mirrored Metal5 links tie the second SAE line (at the tail) to the first (at the resets).
+Metal1 is local. Metal2 runs vertically: the bitlines, DL and DLB down to the write keepers, and the collector line of every net, each on a named track. Metal3 runs horizontally: the control lines, the rails and a few short jumpers for the cross-coupled pairs. Metal4 runs vertically: DL and DLB from the keepers to the input pair, D from the lower edge up the centre line to the write driver, and the two supply straps, which run the full height beside DL (VDD) and DLB (VSS). Two mirrored Metal5 links tie the second SAE line (at the tail) to the first (at the resets).
 
 | port | layer | place |
 | --- | --- | --- |
@@ -80,21 +82,42 @@ Metal1 is local. Metal2 runs vertically: the bitlines, DL and DLB down to the wr
 | D | Metal4 | lower edge, x = 2.80 um |
 | DOUT | Metal2 | lower edge, x = 2.80 um |
 
-The data-line precharge sits below the bitline precharges and above the mux, on the same PRE_N poly, with DL and DLB brought up to it from the mux.
+The data-line precharge sits below the bitline precharges and above the mux, on the same PRE_N poly. Its four contact rows (VDD, DL, DLB, VDD) run across the whole slice in Metal1, and the data lines of both columns meet on them.
 
 ### Matching
 
-DL and DLB leave the mux on Metal2 lines at x = 0.87 um and 4.73 um, mirror images about the slice's centre line, and run down the slice to the input pair with the same length. Below the write keepers they change to Metal4, away from the StrongARM outputs that run in Metal2 to the SR latch, and both come down to the levels of both gate pads of the pair, so their surroundings match. Whatever switches during a read is mirrored or sits on the centre line: the two SAE links, the tail's gate spines (one on each side), the output equalizer, whose gate runs along the centre line between outdl on the left and outdlb on the right, and D. A VDD line in Metal3 separates SAE from the keepers' jumpers. The write driver's stacks, the keepers, the StrongARM latches and the SR latch are each drawn as a left and a right device mirrored about the centre line, and each cross-coupling crosses on a Metal3 jumper.
+Every control line and rail crosses the slice as a full-width Metal3 line, so it crosses DL and DLB alike, and whatever else a net draws is mirrored about the centre line (x = 2.80 um) or sits on it. The two Metal4 supply straps are each other's mirror image, VDD beside DL and VSS beside DLB, which is the same to the data lines while the rails are quiet. Inside the two columns the drawing is also mirrored about each column's own centre (x = 1.40 um and 4.20 um). The second symmetry is needed because a read connects only one column to the data lines, so BL0 has to look like BLB0 and BL1 like BLB1, while the slice's mirror pairs BL0 with BLB1.
+
+- In the precharge band, each bitline precharge has a gate spine on both sides, PRE_N's Metal1 and its four stacks to Metal3 are placed in pairs about each column's centre, and the data-line precharge's spines under BLB0 and BL1 have bare poly twins under BL0 and BLB1. The precharges' VDD rows span the column, so the BL and BLB rows between them see the same neighbours (doc/failures/layout-precharge-row-kick.md).
+- The four data-line tracks (x = 0.87, 1.93, 3.67 and 4.73 um) all run from the data-line precharge's rows past both select lines, each beside its own bitline over the same length. DL and DLB go on down the slice from the outer two.
+- Both columns' select gates drop to their Metal3 lines in the same way.
+- D comes up the centre line in Metal4 and steps across to the data inverter just under the VDD rail of the keeper band, as far as it can from the keepers' jumpers (doc/failures/layout-d-step-wide-metal.md).
+- Input A's gate spine reaches fingers at both ends of the pair's row and B's only the middle ones, so B's spine goes on in bare poly to the same length.
+
+Below the write keepers DL and DLB change to Metal4, away from the StrongARM outputs that run in Metal2 to the SR latch, and both come down to the levels of both gate pads of the pair, so their surroundings match. Whatever switches during a read is mirrored or sits on the centre line: the two SAE links, the tail's gate spines (one on each side), the output equalizer, whose gate runs along the centre line between outdl on the left and outdlb on the right, and D. A VDD line in Metal3 separates SAE from the keepers' jumpers. The write driver's stacks, the keepers, the StrongARM latches and the SR latch are each drawn as a left and a right device mirrored about the centre line, and each cross-coupling crosses on a Metal3 jumper.
 
 The input pair is one common-centroid row of fingers under the tail. Each device is split into two halves, and each half is two fingers around its own drain row, so the row reads A A B B B B A A. Both ends of the row are tail rows, and a dummy finger beyond each end has all its terminals on tail, so the dummies load only the common-mode node (doc/failures/layout-pair-dummies.md). The dummies are shorted devices, which signoff's LVS drops. The kit's KLayout LVS compares them, so the sense amplifier's schematic lists them (XMD1, XMD2).
 
-Every asymmetry that is left shows up as offset, because the amplifier integrates for about a nanosecond before it decides. Stepping the input of benches/slice_sense.sp at tt, outside CI, the extracted slice turns over between +2 mV and +3 mV and the schematic between 0 and +1 mV. The first drawn versions were 7 mV to 8 mV off (doc/failures/layout-data-line-coupling.md).
+Every asymmetry that is left shows up as offset, because the amplifier integrates for about a nanosecond before it decides, and as a start-up differential, which PRE_N's rising edge leaves on the data lines before the wordline rises. Both come from the model bench at tt on the nominal extracted slice (`make model-bench PYTHON=.venv/bin/python`, which runs `signoff sim signoff/sram32x8.toml model --corner tt`). The offset is offset_mv, from benches/offset.sp with column 0 selected. The start-up differential is DL - DLB 50 ps before the wordline's 50% crossing in the column deck, where a read of a 0 and a 1 through each column starts. The first column of figures is the slice as drawn at commit 254680a, the second as redrawn at commit 82c4e10.
+
+| figure | before | after |
+| --- | --- | --- |
+| systematic offset (offset_mv) | -2.08 mV | -0.04 mV |
+| start-up differential, column 0 reading 0 / 1 | -3.4 / -3.5 mV | -0.2 / -0.3 mV |
+| start-up differential, column 1 reading 0 / 1 | +3.9 / +3.8 mV | +0.5 / +0.4 mV |
+| kick0_mv, kick1_mv (mean for each column) | -3.43, +3.84 mV | -0.22, +0.48 mV |
+| data-line capacitance, c_bl_ff and c_blb_ff | 44.6, 44.0 fF | 46.6, 46.3 fF |
+| normal-mode differential at SAE (dv_normal_mv) | 143.1 mV | 140.3 mV |
+
+The own row model_slice_offset_tt (signoff/parts/model.toml) holds the offset within 1 mV of zero at tt. The schematic slice turns over between 0 and +1 mV when the input of benches/slice_sense.sp is stepped at tt. The first drawn versions were 7 mV to 8 mV off (doc/failures/layout-data-line-coupling.md). The Metal1 rows and longer tracks that carry the symmetry add about 2 fF to each side, which costs about 2% of the differential.
 
 The slice's row is the sense delay of the extracted slice, from SAE at 50% to DOUT at 50% into 10 fF with 50 mV on the selected bitline pair (benches/slice_sense.sp). The bitlines are held from sources through 2 kOhm so that the start-up kicks settle before SAE rises at 1 ns (doc/failures/layout-sense-bench-startup.md).
 
+The extracted slice's figures are from `signoff run signoff/column_slice.toml` at commit 82c4e10.
+
 | corner | extracted slice | schematic slice |
 | --- | --- | --- |
-| tt | 0.91 ns | 0.76 ns |
+| tt | 0.90 ns | 0.76 ns |
 | ss_cold | 1.23 ns | 1.03 ns |
 | ff_hot | 0.81 ns | 0.69 ns |
 

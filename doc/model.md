@@ -39,7 +39,7 @@ where t_clk_wl runs from CLK 50% to the far wordline's 50%, t_wlr is the replica
 
 with the sign positive for a stored 1. A stored 1 discharges BLB, so C is c_blb for a 1 and c_bl for a 0. The second term is the cell of the unselected column on the same row (current I_u, sign_u of its data), which discharges its own bitline behind the mux and couples a little of that into the data line on the same side. An unwritten neighbour adds nothing. With the checkerboard it works against the read, and when both columns hold the same data, as for much of a March C- run, it helps. The bit reads 1 when dv exceeds the column's offset (the corner's systematic offset plus any planted one), and 0 otherwise. t_sense is the sense amplifier's delay from SAE to its SR latch at the overdrive |dv - offset|, interpolated in the logarithm of the overdrive between the simulated points and carried on below the first point with the first segment's slope, so a vanishing overdrive gives a delay without bound. t_out is the latch-to-DOUT delay into 10 fF, rising or falling as decided. When the access would pass the next rising edge the bit takes the wrong value. The model takes the period from the last two edges, so the first read of a simulation is never failed for being late. Note that the macro really loses such a read when CLK falls and SAE resets the amplifier, so this rule is lenient by up to the low phase.
 
-The kick is the differential that the data lines start a read with. The extracted slice couples PRE_N's rising edge unequally into DL and DLB, which leaves them about 3.4 mV apart with column 0 selected and 3.8 mV the other way with column 1 (tt). We keep it as its own term because it depends on the column and not on the data. With the checkerboard of the transistor read it works against every read.
+The kick is the differential that the data lines start a read with, left on them by PRE_N's rising edge. The extracted slice is drawn symmetric about DL and DLB, so the kick is small: about -0.2 mV with column 0 selected and +0.5 mV with column 1 at tt (doc/layout.md, Matching). We keep it as its own term because it depends on the column and not on the data. With the checkerboard of the transistor read it works against every read.
 
 ## Where the parameters come from
 
