@@ -295,9 +295,9 @@ for x_spine, centre in ((x_spine_left, column_centres[0]), (x_spine_right, colum
 x_poly_end = 2 * column_centres[0] - x_spine_left - 0.15
 box(GATPOLY, x_poly_end, y_pre_n - 0.065, mirror(x_poly_end), y_pre_n + 0.065)
 
-# PRE_N's Metal1 and its stacks to Metal3, two in each column. The precharge's
-# VDD rows span the column too, so the BL and BLB rows between them see the
-# same neighbours.
+# PRE_N's Metal1 and its stacks to Metal3, two in each column, each 0.47 um off
+# the column's VDD line, halfway to its bitline. The precharge's VDD rows span
+# the column too, so the BL and BLB rows between them see the same neighbours.
 half = x_spine_left + 0.18 - column_centres[0]
 for centre, device in zip(column_centres, precharges):
     for y_strip in (y_pre_n, device.rows[0], device.rows[-1]):
