@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check-generated all generate array stimulus demo test pytest signoff pending avt pattern-cpu bitcell-margins energy-split layout kit-lvs crossings slice-passives clean bist flow setup-hold screen-corners
+.PHONY: check-generated all generate array stimulus demo test pytest signoff pending avt pattern-cpu bitcell-margins energy-split sense-amp-split layout kit-lvs crossings slice-passives clean bist flow setup-hold screen-corners
 
 all: generate
 
@@ -76,6 +76,11 @@ kit-lvs: layout
 # read energy by block and stage on a diagnostic copy of the top (doc/energy.md)
 energy-split:
 	$(PYTHON) benches/energy_split.py $(CORNER)
+
+# one sense amplifier's charge a read by device group, for three tails and
+# with and without the inner-node reset (doc/energy.md)
+sense-amp-split:
+	$(PYTHON) benches/sense_amp_split.py $(CORNER)
 
 # each block bench once at the crossings of the ranges (doc/crossings.md)
 CROSSING_BENCHES ?= precharge write_driver sae_chain row_decoder control bitcell sense_amp
