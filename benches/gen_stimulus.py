@@ -367,6 +367,20 @@ def read_files():
                       "let dip = 100 * (vsup - vmin) / vsup",
                       'echo "data_line_dip_pct = $&dip"']
 
+    # Both data lines and all four bitlines of each bit, over the whole read
+    # cycle, so that the reset at the falling edge is taken in.
+    for k in reads:
+        window = f"from={edge(k):.4f}n to={edge(k + 1):.4f}n"
+        for bit in range(8):
+            lines_of_bit = [f"xdut.xs{bit}.dl", f"xdut.xs{bit}.dlb"]
+            for col in (2 * bit, 2 * bit + 1):
+                lines_of_bit += [f"xdut.bl{col}", f"xdut.blb{col}"]
+            for node in lines_of_bit:
+                lines += ["let vmax = 99",
+                          f"meas tran vmax max v({node}) {window}",
+                          "let over = 1000 * (vmax - vsup)",
+                          'echo "line_over_vdd_mv = $&over"']
+
     # energy of one whole read cycle, rising edge to rising edge
     k = index["energy"]
     lines += ["let q = -1",
@@ -383,6 +397,7 @@ def read_files():
     saves = ["clk", "vdd", "xdut.sae"] + [f"xdut.wl{r}" for r in range(16)]
     saves += [f"dout{b}" for b in range(8)]
     saves += [f"xdut.xs{b}.{n}" for b in range(8) for n in ("dl", "dlb")]
+    saves += [f"xdut.{n}{c}" for c in range(16) for n in ("bl", "blb")]
     body = [HEADER] + save_lines(saves + nodes) + [".save i(vsupply)"] + lines
     return {
         "read_stimulus.inc": stimulus(cycles),
