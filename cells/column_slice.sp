@@ -4,7 +4,9 @@
 * bitline and data-line precharge
 xpre0 BL0 BLB0 PRE_N VDD precharge
 xpre1 BL1 BLB1 PRE_N VDD precharge
-xpred DL DLB PRE_N VDD precharge
+* The sense amplifier's reset drives its pair's channel charge onto the data
+* lines, and 2 um pull-ups hold them within 50 mV of VDD while it arrives.
+xpred DL DLB PRE_N VDD precharge wpull=2u
 
 xmux BL0 BLB0 BL1 BLB1 SEL0 SEL0_N SEL1 SEL1_N DL DLB VDD VSS colmux
 xwd D WDEN DL DLB VDD VSS write_driver

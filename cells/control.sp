@@ -75,8 +75,11 @@ XMPH QB G m VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * clock buffer and precharge
 xclkn CLK clkn VDD VSS ctl_inv wn=1.0u wp=2.0u   ; fanout 3, keeps PRE_N ahead of WLEN
-* PRE_N drives 24 precharge cells (0.6 fF each) and 48 um of wire, about 25 fF
-xpre clkn PRE_N VDD VSS ctl_inv wn=2.0u wp=4.0u   ; fanout 4 into 25 fF, rises ahead of WLEN
+* PRE_N drives 24 precharge cells and 48 um of wire, the data lines' 2 um
+* pull-ups the largest part. Only its rise is timed. The narrow NMOS turns the precharge
+* on more slowly, so part of the sense amplifier's reset charge refills lines that
+* are still below VDD instead of returning to the supply (doc/sense_amp.md, Reset).
+xpre clkn PRE_N VDD VSS ctl_inv wn=0.5u wp=4.0u   ; rises ahead of WLEN
 
 * WLR is buffered to keep its load near one gate, since extra load on the
 * replica wordline would delay SAE against the real wordline.

@@ -8,6 +8,7 @@ except ImportError:
 
 # device sizes (um): W, L and fingers; W is the total of all fingers
 PRE_W, PRE_L = 0.15, 0.13
+DATA_PRE_W = 2.0
 MUX_P_W, MUX_N_W, MUX_L, MUX_FINGERS = 0.8, 0.4, 0.13, 2
 WD_INV_P_W, WD_INV_N_W, WD_L = 0.3, 0.15, 0.13
 WD_STACK_W = 1.0
@@ -16,7 +17,7 @@ TAIL_W, TAIL_L, TAIL_FINGERS = 1.0, 0.5, 1
 PAIR_W, PAIR_L, PAIR_FINGERS = 8.0, 0.25, 4
 LATCH_N_W, LATCH_N_L, LATCH_N_FINGERS = 6.0, 0.5, 4
 LATCH_P_W, LATCH_P_L, LATCH_P_FINGERS = 2.0, 0.3, 2
-RESET_W, RESET_L = 0.5, 0.13
+RESET_W, RESET_L = 0.15, 0.13
 EQUAL_W, EQUAL_L = 0.5, 0.13
 SR_SET_P_W, SR_HOLD_P_W, SR_HOLD_N_W, SR_SET_N_W, SR_L = 0.5, 0.5, 0.6, 0.6, 0.13
 STAGE1_P_W, STAGE1_N_W, STAGE2_P_W, STAGE2_N_W, BUF_L = 0.6, 0.3, 1.6, 0.8, 0.13
@@ -272,7 +273,8 @@ for offset in (0.0, BITCELL_WIDTH):
 x_pad, y_pre_n = precharges[0].pads[("left", "bottom")]
 
 # data-line precharge below, its spine tied to both others in poly
-dpre = Mos(CENTRE - PRE_W / 2, y_pre_n - 0.44 + CONT_REGION / 2, PRE_W, PRE_L, 3, [("left", "top")] * 3)
+dpre = Mos(CENTRE - DATA_PRE_W / 2, y_pre_n - 0.44 + CONT_REGION / 2, [DATA_PRE_W, PRE_W, DATA_PRE_W], PRE_L, 3,
+           [("left", "top")] * 3)
 x_dpre, _ = dpre.pads[("left", "top")]
 box(GATPOLY, x_pad + 0.15, y_pre_n - 0.065, x_dpre - 0.15, y_pre_n + 0.065)
 box(GATPOLY, x_dpre + 0.15, y_pre_n - 0.065, precharges[1].pads[("left", "bottom")][0] - 0.15, y_pre_n + 0.065)
