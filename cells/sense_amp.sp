@@ -28,9 +28,11 @@ XM6 outdlb outdl VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 
 * output resets and short
 * The inner nodes have no reset of their own and come up through the latch NMOS to
-* about a threshold below VDD. The short starts every read from equal outputs.
-XM9 outdl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XM10 outdlb SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+* about a threshold below VDD. The output resets are minimum width because, as the
+* inner nodes and the tail rise, the pair's channel charge leaves through its gates
+* onto DL and DLB. The short starts every read from equal outputs.
+XM9 outdl SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XM10 outdlb SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XM25 outdl SAE outdlb VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * NAND SR latch
