@@ -26,11 +26,15 @@ XM4 outdlb outdl xdlb VSS sg13_lv_nmos w=6u l=0.5u ng=1
 XM5 outdl outdlb VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 XM6 outdlb outdl VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1
 
-* output resets and short
-* The inner nodes have no reset of their own and come up through the latch NMOS to
-* about a threshold below VDD. The output resets are minimum width because, as the
-* inner nodes and the tail rise, the pair's channel charge leaves through its gates
-* onto DL and DLB. The short starts every read from equal outputs.
+* reset of all four inner nodes, and the outputs shorted
+* The short starts every read from equal outputs. With 0.3 um resets and no short the
+* larger latch kept about 20 mV of the previous read.
+* The resets are minimum width because, as the inner nodes and the tail rise, the pair's
+* channel charge leaves through its gates onto DL and DLB. At 0.5 um it arrived within
+* 0.3 ns and pushed the lines 210 mV above VDD at ff_hot. At 0.15 um the nodes still
+* reach VDD about 1.5 ns after SAE falls at tt, inside the offset testbench's 2.1 ns.
+XM7 xdl SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XM8 xdlb SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XM9 outdl SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XM10 outdlb SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XM25 outdl SAE outdlb VDD sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -425,18 +425,19 @@ via(VIA2, x_d_line, y_d_stack)
 box(METAL3, CENTRE - 0.19, y_d_stack - 0.19, x_d_line + 0.19, y_d_stack + 0.19)
 via(VIA3, CENTRE, y_d_stack)
 
-# StrongARM output resets: VDD | outdl on SAE, mirrored
+# StrongARM resets: xdl | VDD | outdl on SAE, mirrored
 x_outdl, x_vdd, x_xdl, x_tail = 1.30, 1.72, 2.25, CENTRE
 x_gate_line = 0.28
 # 1.2 um below the keepers' jumpers, to make room for a shield above SAE
 y = y_pad - CONTROL_PITCH - 0.15 - 1.2 - 0.44 - 0.15 - CONT_REGION / 2
-resets = [Mos(1.50, y, RESET_W, RESET_L, 1, [("left", "top")]),
-          Mos(mirror(1.50) - RESET_W, y, RESET_W, RESET_L, 1, [("right", "top")])]
+resets = [Mos(1.50, y, RESET_W, RESET_L, 2, [("left", "top")] * 2),
+          Mos(mirror(1.50) - RESET_W, y, RESET_W, RESET_L, 2, [("right", "top")] * 2)]
 y_sae = resets[0].pads[("left", "top")][1]
 for device, side, sign in ((resets[0], "left", 1), (resets[1], "right", -1)):
     x = side_of(sign)
-    device.tap(0, x(x_vdd))
-    device.tap(1, x(x_outdl))
+    device.tap(0, x(x_xdl))
+    device.tap(1, x(x_vdd))
+    device.tap(2, x(x_outdl))
     x_pad, _ = device.pads[(side, "top")]
     stack(x_pad, y_sae, grow=-1)
 control("SAE", y_sae)
@@ -571,8 +572,8 @@ for x in (x_dl, x_dlb):
 
 # StrongARM collector lines; xdl and xdlb both run past the pair's lower dummy
 # pad, so each crosses the same tail rows and one dummy's Metal1
-for x, device in ((x_xdl, latch_n[0]), (mirror(x_xdl), latch_n[1])):
-    m2(x, device.rows[0], y_pair_gate)
+for x, reset in ((x_xdl, resets[0]), (mirror(x_xdl), resets[1])):
+    m2(x, reset.rows[0], y_pair_gate)
 m2(x_tail, tail.rows[0], y_pair_gate)
 
 y_vss = ptap_strip(y_pair_gate - 0.65 + CONT_REGION / 2)
@@ -668,7 +669,7 @@ y_edge = y_vss - CONT_REGION / 2 - 0.105
 # vertical lines of the lower bands
 for sign in (1, -1):
     x = side_of(sign)
-    m2(x(x_outdl), resets[0].rows[1], sr_n[0].pads[("left", "top")][1])
+    m2(x(x_outdl), resets[0].rows[2], sr_n[0].pads[("left", "top")][1])
     m2(x(x_q), sr_p[0].rows[0], stage1_n[0].pads[("right", "top")][1])
     m2(x(x_qb_gate), sr_p[0].pads[("right", "bottom")][1], sr_n[0].pads[("right", "top")][1])
     m2(x(x_vdd5), sr_n[0].rows[2], rails["VSS"][2])

@@ -41,8 +41,8 @@ HIGH_NS = 4.0
 PATH_PERIOD_NS = 7.0
 CAPACITANCE_UA = 12.0
 SENSE_MV = (5, 10, 20, 50, 100, 200, 400)
-WEIGHT_DEVICES = ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XM0", "XM9")
-MIRRORS = {"XM10": "XM9"}
+WEIGHT_DEVICES = ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XM0", "XM7", "XM9")
+MIRRORS = {"XM8": "XM7", "XM10": "XM9"}
 GATE_STEP_MV = 10.0
 # The schematic amplifier is exactly symmetric, so the range is off centre to keep
 # every bisection step away from a split of exactly zero.
