@@ -59,7 +59,7 @@ The devices are stacked in bands, from the array edge down:
 
 | band | well | contents |
 | --- | --- | --- |
-| 1 | NWell | bitline precharges (xpre0, xpre1), data-line precharge (xpred), mux PMOS |
+| 1 | NWell | bitline precharges (xpre0, xpre1), data-line precharge (xpred, with 2 um pull-ups), mux PMOS |
 | 2 | PWell | mux NMOS, the DL and DLB gathering lines, write-driver stacks and data inverter NMOS |
 | 3 | NWell | write keepers, data inverter PMOS, StrongARM resets, output equalizer and PMOS latch |
 | 4 | PWell | StrongARM NMOS latch, tail, input pair |
@@ -94,11 +94,15 @@ The slice's row is the sense delay of the extracted slice, from SAE at 50% to DO
 
 | corner | extracted slice | schematic slice |
 | --- | --- | --- |
-| tt | 0.91 ns | 0.76 ns |
-| ss_cold | 1.23 ns | 1.03 ns |
-| ff_hot | 0.81 ns | 0.69 ns |
+| tt | 0.91 ns | 0.78 ns |
+| ss_cold | 1.24 ns | 1.05 ns |
+| ff_hot | 0.81 ns | 0.71 ns |
 
-The drawn wiring costs 17% to 20%, most of it the capacitance of the StrongARM's inner nodes (about 7 fF on each of xdl and xdlb, 10 fF on each output), which the current-limiting tail has to discharge. The limit is 1.8 ns: with the slice extracted, the macro read at ss_cold reaches DOUT about 2.7 ns after CLK, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
+These are from `signoff run signoff/column_slice.toml` and `signoff sim
+signoff/column_slice.toml slice_sense --schematic` at commit 762617d, with the
+sense amplifier's 0.15 um resets and the data lines' 2 um pull-ups.
+
+The drawn wiring costs 14% to 18%, most of it the capacitance of the StrongARM's inner nodes (about 7 fF on each of xdl and xdlb, 10 fF on each output), which the current-limiting tail has to discharge. The limit is 1.8 ns: with the slice extracted, the macro read at ss_cold reaches DOUT about 2.7 ns after CLK, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
 
 ## Checks
 

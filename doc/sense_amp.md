@@ -22,7 +22,8 @@ fifth shorts the two outputs, and the SR latch holds DOUT until the next read.
 | pair XM1, XM2 | 8/0.25, ng=2 | 2 um2 a device, 3.58 mV of pair offset from the fitted A_VT of 5.05 mV um |
 | latch NMOS XM3, XM4 | 6/0.5 | 3 um2 a device, because their threshold difference reaches the input almost undivided |
 | latch PMOS XM5, XM6 | 2/0.3 | divided by the gain before regeneration, so 0.6 um2 is enough; 1/0.3 saved 6 fJ but cost 80 ps at tt and 160 ps at ss_cold |
-| reset XM7 to XM10, equalizer XM25 | 0.5/0.13 | bring the outputs back to equal in 1.5 ns of reset (see below) |
+| reset XM7 to XM10 | 0.15/0.13 | minimum width, so that the pair's channel charge reaches the data lines slowly enough for their pull-ups (see Reset) |
+| equalizer XM25 | 0.5/0.13 | brings the outputs back to equal about 1.5 ns after SAE falls at tt, inside the offset testbench's 2.1 ns |
 | SR latch XM11 to XM18 | 0.5/0.13 PMOS, 0.6/0.13 NMOS | the StrongARM outputs drive the bottom NMOS of each stack |
 | buffer XM19 to XM24 | 0.6 and 0.3 um, then 1.6 and 0.8 um (PMOS and NMOS, L = 0.13 um) | small first stage on q, dummy first stage on qb, 2:1 last stage into 10 fF |
 
@@ -163,7 +164,8 @@ against 2.0 ns and 3.5 ns.
 | DL or DLB input capacitance | 9.5 fF | sense_amp testbench, `dl_cin_ff` |
 
 The SAE figure is the charge into SAE during its rise, so it includes the
-reset devices, the equalizer and the tail's gate. Eight amplifiers put about
+reset devices, the equalizer and the tail's gate. It was measured with 0.5 um
+resets, so the present amplifier loads SAE slightly less. Eight amplifiers put about
 92 fF on SAE at tt (100 fF at ff_hot), before wire. The first cut had 8.8 fF on
 SAE and 14.2 fF on each data line.
 
@@ -176,6 +178,85 @@ bench 1.67 ns of access and 2.12 pJ at tt (2.55 ns at ss_cold). These runs were
 `signoff sim signoff/sram32x8.toml sense_amp --corner tt,ss_cold`, `offset
 --corner tt --samples 40` and `read --corner tt,ss_cold`, on a copy of the tree
 with the tail changed.
+
+## Reset
+
+When SAE falls, the resets pull the inner nodes (xdl, xdlb) and the outputs
+back to VDD and the tail follows through the pair. At the end of an evaluation
+the pair is fully on with its source and drains near 0 V. As they rise to about
+a threshold below DL, the pair's channel disappears and its charge leaves
+through the gates onto DL and DLB, and through the open mux onto the selected
+bitlines. With the first cut's 0.5 um resets this happened within about 0.3 ns,
+faster than the 0.15 um precharge devices could take it away, and the lines went
+165 mV above VDD at tt and 210 mV at ff_hot. The read bench's row
+read_line_over_vdd now holds every data line and bitline within 50 mV of VDD
+over each read cycle.
+
+Note that the write driver's keepers do not bring the high data line back to VDD
+during the high phase. In the first read at tt (bit 7, on the diagnostic copy
+below) the data lines sit at 0.69 V and 0.87 V when CLK falls, so the precharge still has most of its work to do when
+the reset starts.
+
+Three changes hold the push:
+
+| change | block | effect |
+| --- | --- | --- |
+| resets XM7 to XM10 from 0.5 to 0.15 um | sense amplifier | the inner nodes rise over about 1 ns and are back at VDD about 1.5 ns after SAE falls at tt |
+| data-line pull-ups (XM1, XM2 of xpred) from 0.15 to 2 um | column slice | hold DL and DLB, and through the mux the bitlines, against the charge |
+| PRE_N driver NMOS from 2 to 0.5 um | control | the precharge comes on more slowly, so part of the charge refills lines still below VDD |
+
+Weaker resets alone can't do it. At 0.15/0.3 um for all five devices, with
+0.3 um pull-ups, the push stayed under 50 mV at tt, ss_cold and ff_hot (52 mV at
+fs_cold), but the reset took 3.3 ns at tt and every offset sample failed,
+because the testbench leaves only 2.1 ns between its set read and its test read
+(failure note Slow resets failed the offset testbench).
+The wider pull-ups then take the faster charge. On their own they cost about
+80 fJ a read at tt, nearly all of it in the low phase, and the slower PRE_N fall
+recovers it. On diagnostic copies of the read bench (first read, bit 7, device
+lines of the extracted slice and of control edited, kept outside the
+repository) the resets and pull-ups gave 37 mV at ff_hot, and with the slower
+PRE_N fall 40 mV at the same read energy as the first cut. Slowing SAE's falling
+edge instead did not help (failure note Slower SAE fall did not limit the reset
+push).
+
+Read bench, extracted slice, `signoff sim signoff/sram32x8.toml read --corner C`,
+before (commit c328701, the design of 4b78c66 with the new row) and after (commit
+762617d). sf_hot was not run before.
+
+| corner | lines above VDD (mV) | access (ns) | normal differential, least (mV) | margin ratio (%) | data-line dip (%) | read energy (pJ) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 165.3 / 36.4 | 1.762 / 1.755 | 135.5 / 130.4 | 45.9 / 45.2 to 45.6 | 32.2 / 30.8 | 2.465 / 2.468 |
+| ss_cold | 124.4 / 33.9 | 2.743 / 2.714 | 168.5 / 160.1 | 46.8 / 46.6 to 46.8 | 30.3 / 28.5 | 1.929 / 1.924 |
+| ff_hot | 209.7 / 39.8 | 1.413 / 1.419 | 116.4 / 116.6 | 41.5 to 41.8 / 39.2 to 39.8 | 31.1 / 30.0 | 3.356 / 3.381 |
+| sf_hot | / 31.8 | / 2.381 | / 103.6 | / 41.9 to 42.9 | / 28.4 | / 1.992 |
+| fs_cold | 184.2 / 41.0 | 1.358 / 1.346 | 166.1 / 157.1 | 48.5 to 48.6 / 48.4 to 48.7 | 34.0 / 32.6 | 3.046 / 3.060 |
+
+Every other row of the read bench holds at every corner, with no read errors.
+fs_cold, with fast NMOS in the pair and slow PMOS in the precharge, is the
+hardest corner, not ff_hot. The normal differential lost 5 to 9 mV at the slow
+and cold corners and the margin ratio 2.4 points at ff_hot. We expect most of it
+from the pull-ups' junctions on the data lines, since a faster PRE_N rise (a 6 um
+PMOS in its driver) recovered only 0.3 mV at tt on the diagnostic copy.
+
+The inner-node resets XM7 and XM8 must stay. Without them the inner nodes come
+up only through the latch NMOS to about a threshold below VDD, and the offset
+testbench loses its range. Offset testbench, `signoff sim signoff/sram32x8.toml
+offset --corner tt --samples 40 -j 2`, extracted slice, and the weights that
+`make model-bench PYTHON=.venv/bin/python` prints at tt:
+
+| design | offset sigma, 40 samples (mV) | samples outside 25 mV | XM1, XM2 | XM3, XM4 | XM5, XM6 | XM7, XM8 | XM9, XM10 | predicted sigma (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| present, commit 762617d (weights c132ed8) | 4.66 | 0 | 1.006 | 1.50 | 0.288, 0.282 | 0.0010 | 0.011 | 5.80 |
+| without XM7, XM8, commit a5785d1 | not measured | 13 | 1.146 | 1.32, 1.317 | 0.252, 0.246 | | 0.0045 | 5.73 |
+| without XM7, XM8, 0.5 um XM9, XM10, commit 0cb8cbe | not measured, 5.34 over the other 38 | 2 | | | | | | |
+
+The weights deck makes a single read from rest and predicts no loss, so it does
+not see what the testbench's earlier read leaves behind in an amplifier whose
+inner nodes start low. Both trial commits are reverted on the branch. The figure
+before the reset change was 5.07 mV (CI run of 9b16c27, README).
+
+The sense_amp testbench's figures in the sections above were taken with 0.5 um
+resets and have not been rerun.
 
 ## Energy
 
