@@ -203,7 +203,7 @@ Three changes hold the push:
 | --- | --- | --- |
 | resets XM7 to XM10 from 0.5 to 0.15 um | sense amplifier | the inner nodes rise over about 1 ns and are back at VDD about 1.5 ns after SAE falls at tt |
 | data-line pull-ups (XM1, XM2 of xpred) from 0.15 to 2 um | column slice | hold DL and DLB, and through the mux the bitlines, against the charge |
-| PRE_N driver NMOS from 2 to 0.5 um | control | the precharge comes on more slowly, so part of the charge refills lines still below VDD |
+| PRE_N driver NMOS from 2 to 0.4 um | control | the precharge comes on more slowly, so part of the charge refills lines still below VDD |
 
 Weaker resets alone can't do it. At 0.15/0.3 um for all five devices, with
 0.3 um pull-ups, the push stayed under 50 mV at tt, ss_cold and ff_hot (52 mV at
@@ -215,28 +215,40 @@ The wider pull-ups then take the faster charge. On their own they cost about
 recovers it. On diagnostic copies of the read bench (first read, bit 7, device
 lines of the extracted slice and of control edited, kept outside the
 repository) the resets and pull-ups gave 37 mV at ff_hot, and with the slower
-PRE_N fall 40 mV at the same read energy as the first cut. Slowing SAE's falling
+PRE_N fall 40 mV at the first cut's read energy with a 0.5 um NMOS, and 25 fJ
+less with 0.4 um for 1 mV more at fs_cold. Slowing SAE's falling
 edge instead did not help (failure note Slower SAE fall did not limit the reset
 push).
 
 Read bench, extracted slice, `signoff sim signoff/sram32x8.toml read --corner C`,
 before (commit c328701, the design of 4b78c66 with the new row) and after (commit
-762617d). sf_hot was not run before.
+968f7be). sf_hot was not run before; CI gave 110 mV of normal differential there
+at 9b16c27 (README).
 
 | corner | lines above VDD (mV) | access (ns) | normal differential, least (mV) | margin ratio (%) | data-line dip (%) | read energy (pJ) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 165.3 / 36.4 | 1.762 / 1.755 | 135.5 / 130.4 | 45.9 / 45.2 to 45.6 | 32.2 / 30.8 | 2.465 / 2.468 |
-| ss_cold | 124.4 / 33.9 | 2.743 / 2.714 | 168.5 / 160.1 | 46.8 / 46.6 to 46.8 | 30.3 / 28.5 | 1.929 / 1.924 |
-| ff_hot | 209.7 / 39.8 | 1.413 / 1.419 | 116.4 / 116.6 | 41.5 to 41.8 / 39.2 to 39.8 | 31.1 / 30.0 | 3.356 / 3.381 |
-| sf_hot | / 31.8 | / 2.381 | / 103.6 | / 41.9 to 42.9 | / 28.4 | / 1.992 |
-| fs_cold | 184.2 / 41.0 | 1.358 / 1.346 | 166.1 / 157.1 | 48.5 to 48.6 / 48.4 to 48.7 | 34.0 / 32.6 | 3.046 / 3.060 |
+| tt | 165.3 / 36.5 | 1.762 / 1.755 | 135.5 / 130.6 | 45.9 / 44.7 to 45.5 | 32.2 / 30.8 | 2.465 / 2.438 |
+| ss_cold | 124.4 / 34.0 | 2.743 / 2.714 | 168.5 / 160.2 | 46.8 / 46.6 to 46.8 | 30.3 / 28.5 | 1.929 / 1.884 |
+| ff_hot | 209.7 / 41.6 | 1.413 / 1.421 | 116.4 / 117.2 | 41.5 to 41.8 / 39.1 to 39.6 | 31.1 / 30.0 | 3.356 / 3.367 |
+| sf_hot | / 31.9 | / 2.379 | / 99.5 | / 44.0 to 44.5 | / 28.4 | / 1.973 |
+| fs_cold | 184.2 / 41.0 | 1.358 / 1.346 | 166.1 / 157.1 | 48.5 to 48.6 / 48.4 to 48.7 | 34.0 / 32.6 | 3.046 / 3.019 |
 
 Every other row of the read bench holds at every corner, with no read errors.
-fs_cold, with fast NMOS in the pair and slow PMOS in the precharge, is the
-hardest corner, not ff_hot. The normal differential lost 5 to 9 mV at the slow
-and cold corners and the margin ratio 2.4 points at ff_hot. We expect most of it
-from the pull-ups' junctions on the data lines, since a faster PRE_N rise (a 6 um
-PMOS in its driver) recovered only 0.3 mV at tt on the diagnostic copy.
+ff_hot and fs_cold are now about equal, and at both the highest level comes
+about as much from PRE_N's rise as from the reset. The rising PRE_N couples onto
+the data lines through the pull-ups' gate overlap, and with 2 um pull-ups this
+takes them 35 mV to 40 mV above VDD about 0.4 ns after CLK rises, against about
+19 mV before (diagnostic copy, first read, bit 7). Wider pull-ups would trade
+one for the other.
+
+The normal differential lost 5 to 9 mV at tt, ss_cold and fs_cold, and the
+margin ratio 2.4 points at ff_hot. We expect most of it from the pull-ups'
+junctions on the data lines, since a faster PRE_N rise (a 6 um PMOS in its
+driver) recovered only 0.3 mV at tt on the diagnostic copy. At sf_hot the least
+normal differential is 99.5 mV. There SAE also rises about 20 ps earlier with
+the 0.4 um PRE_N driver NMOS than with 0.5 um (bit 7 of the normal read gave
+99.5 against 106.8 mV on the diagnostic copy). The SAE chain's taps were not
+retuned for any of this.
 
 The inner-node resets XM7 and XM8 must stay. Without them the inner nodes come
 up only through the latch NMOS to about a threshold below VDD, and the offset
@@ -246,7 +258,7 @@ offset --corner tt --samples 40 -j 2`, extracted slice, and the weights that
 
 | design | offset sigma, 40 samples (mV) | samples outside 25 mV | XM1, XM2 | XM3, XM4 | XM5, XM6 | XM7, XM8 | XM9, XM10 | predicted sigma (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| present, commit 762617d (weights c132ed8) | 4.66 | 0 | 1.006 | 1.50 | 0.288, 0.282 | 0.0010 | 0.011 | 5.80 |
+| present, offset at commit 762617d, weights at 968f7be | 4.66 | 0 | 1.006 | 1.50 | 0.288, 0.282 | 0.0010 | 0.011 | 5.80 |
 | without XM7, XM8, commit a5785d1 | not measured | 13 | 1.146 | 1.32, 1.317 | 0.252, 0.246 | | 0.0045 | 5.73 |
 | without XM7, XM8, 0.5 um XM9, XM10, commit 0cb8cbe | not measured, 5.34 over the other 38 | 2 | | | | | | |
 
