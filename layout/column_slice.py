@@ -8,6 +8,7 @@ except ImportError:
 
 # device sizes (um): W, L and fingers; W is the total of all fingers
 PRE_W, PRE_L = 0.15, 0.13
+DATA_PRE_W, DATA_PRE_FINGERS = 2.1, 3
 MUX_P_W, MUX_N_W, MUX_L, MUX_FINGERS = 0.8, 0.4, 0.13, 2
 WD_INV_P_W, WD_INV_N_W, WD_L = 0.3, 0.15, 0.13
 WD_STACK_W = 1.0
@@ -16,7 +17,7 @@ TAIL_W, TAIL_L, TAIL_FINGERS = 1.0, 0.5, 1
 PAIR_W, PAIR_L, PAIR_FINGERS = 8.0, 0.25, 4
 LATCH_N_W, LATCH_N_L, LATCH_N_FINGERS = 6.0, 0.5, 4
 LATCH_P_W, LATCH_P_L, LATCH_P_FINGERS = 2.0, 0.3, 2
-RESET_W, RESET_L = 0.5, 0.13
+RESET_W, RESET_L = 0.15, 0.13
 EQUAL_W, EQUAL_L = 0.5, 0.13
 SR_SET_P_W, SR_HOLD_P_W, SR_HOLD_N_W, SR_SET_N_W, SR_L = 0.5, 0.5, 0.6, 0.6, 0.13
 STAGE1_P_W, STAGE1_N_W, STAGE2_P_W, STAGE2_N_W, BUF_L = 0.6, 0.3, 1.6, 0.8, 0.13
@@ -272,12 +273,20 @@ for offset in (0.0, BITCELL_WIDTH):
 _, y_pre_n = precharges[0].pads[("left", "bottom")]
 
 # data-line precharge below, on the same PRE_N poly
-dpre = Mos(CENTRE - PRE_W / 2, y_pre_n - 0.44 + CONT_REGION / 2, PRE_W, PRE_L, 3, [("both", "top")] * 3)
+# The pull-ups are folded into fingers between VDD and data-line rows, so the
+# stack stays as narrow as the spines and PRE_N's stacks beside it allow.
+assert DATA_PRE_FINGERS % 2 == 1, "the equalizer must lie between a DL row and a DLB row"
+pull_finger = DATA_PRE_W / DATA_PRE_FINGERS
+dpre_widths = [pull_finger] * DATA_PRE_FINGERS + [PRE_W] + [pull_finger] * DATA_PRE_FINGERS
+dpre = Mos(CENTRE - pull_finger / 2, y_pre_n - 0.44 + CONT_REGION / 2, dpre_widths, PRE_L, len(dpre_widths),
+           [("both", "top")] * len(dpre_widths))
+dpre_nets = (["VDD", "DL"] * DATA_PRE_FINGERS)[:DATA_PRE_FINGERS + 1]
+dpre_nets += [{"DL": "DLB", "VDD": "VDD"}[net] for net in reversed(dpre_nets)]
 control("PRE_N", y_pre_n)
 for device, x in zip(precharges, (1.40, 4.20)):
     device.tap(0, x)
     device.tap(3, x)
-    m2(x, y_vdd, dpre.rows[3])
+    m2(x, y_vdd, dpre.rows[-1])
 
 # PRE_N alike under BL and BLB
 # Whatever PRE_N puts under one bitline of a column is drawn again under the
@@ -292,8 +301,11 @@ for x_spine, centre in ((x_spine_left, column_centres[0]), (x_spine_right, colum
     x_twin = 2 * centre - x_spine
     box(GATPOLY, x_twin - 0.15, y_spine_low, x_twin + 0.15, y_pre_n + 0.15)
     contact(x_twin, y_pre_n)
+# The bar is as tall as the spines' pads: with the folded pull-ups the data-line
+# precharge's spines stand 0.16 um from the bitline precharges' spines, and a
+# thinner bar left a notch between each pair (Gat.b).
 x_poly_end = 2 * column_centres[0] - x_spine_left - 0.15
-box(GATPOLY, x_poly_end, y_pre_n - 0.065, mirror(x_poly_end), y_pre_n + 0.065)
+box(GATPOLY, x_poly_end, y_pre_n - 0.15, mirror(x_poly_end), y_pre_n + 0.15)
 
 # PRE_N's Metal1 and its stacks to Metal3, two in each column, each 0.47 um off
 # the column's VDD line, halfway to its bitline. The precharge's VDD rows span
@@ -311,11 +323,9 @@ x_dl, x_dlb = BITLINES["BL0"] + 0.41, mirror(BITLINES["BL0"] + 0.41)
 data_lines = {"DL": (x_dl, x_dl + BITCELL_WIDTH), "DLB": (x_dlb - BITCELL_WIDTH, x_dlb)}
 for row in dpre.rows:
     box(METAL1, 0.18, row - 0.13, mirror(0.18), row + 0.13)
-for x in (1.40, 4.20):
-    via(VIA1, x, dpre.rows[0])
-    via(VIA1, x, dpre.rows[3])
-for row, xs in ((dpre.rows[1], data_lines["DL"]), (dpre.rows[2], data_lines["DLB"])):
-    for x in xs:
+row_taps = dict(data_lines, VDD=(1.40, 4.20))
+for row, net in zip(dpre.rows, dpre_nets):
+    for x in row_taps[net]:
         via(VIA1, x, row)
 
 # column mux: BL | DL | BL in each device, the two devices of a column on one spine

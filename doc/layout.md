@@ -51,17 +51,17 @@ The limit is 5 uA. At 11 uA the selected bitline reaches 200 mV in about 0.4 ns 
 
 ## Column slice
 
-The slice is 5.60 um wide, two bitcells, and 54.20 um tall, 303.5 um2 (`signoff run signoff/column_slice.toml`, figure column_slice.area_um2). Its bitlines enter at the top edge exactly where the array's Metal2 lines end. Eight slices abut side by side, since every control line and rail crosses the full width in Metal3.
+The slice is 5.60 um wide, two bitcells, and 56.235 um tall, 314.9 um2 (`signoff run signoff/column_slice.toml` on the tree that merged the folded pull-ups into the symmetric slice, figure column_slice.area_um2). Its bitlines enter at the top edge exactly where the array's Metal2 lines end. Eight slices abut side by side, since every control line and rail crosses the full width in Metal3.
 
 ![column slice](column_slice.png)
 
-The picture is the slice of commit 82c4e10, from `$PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220`.
+The picture is the slice with the folded pull-ups, from `$PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220`.
 
 The devices are stacked in bands, from the array edge down:
 
 | band | well | contents |
 | --- | --- | --- |
-| 1 | NWell | bitline precharges (xpre0, xpre1), data-line precharge (xpred), where DL and DLB of both columns meet, mux PMOS |
+| 1 | NWell | bitline precharges (xpre0, xpre1), data-line precharge (xpred, with 2.1 um pull-ups folded into three fingers a side), where DL and DLB of both columns meet, mux PMOS |
 | 2 | PWell | mux NMOS, write-driver stacks and data inverter NMOS |
 | 3 | NWell | write keepers, data inverter PMOS, StrongARM resets, output equalizer and PMOS latch |
 | 4 | PWell | StrongARM NMOS latch, tail, input pair |
@@ -113,15 +113,19 @@ The own row model_slice_offset_tt (signoff/parts/model.toml) holds the offset wi
 
 The slice's row is the sense delay of the extracted slice, from SAE at 50% to DOUT at 50% into 10 fF with 50 mV on the selected bitline pair (benches/slice_sense.sp). The bitlines are held from sources through 2 kOhm so that the start-up kicks settle before SAE rises at 1 ns (doc/failures/layout-sense-bench-startup.md).
 
-The extracted slice's figures are from `signoff run signoff/column_slice.toml` at commit 82c4e10.
+The extracted slice's figures are from `signoff run signoff/column_slice.toml` on the tree that merged the folded 2.1 um pull-ups and the 0.15 um resets into the symmetric slice; the symmetric slice alone (commit 82c4e10) gave the same three figures to 0.01 ns.
 
 | corner | extracted slice | schematic slice |
 | --- | --- | --- |
-| tt | 0.90 ns | 0.76 ns |
-| ss_cold | 1.23 ns | 1.03 ns |
-| ff_hot | 0.81 ns | 0.69 ns |
+| tt | 0.91 ns | 0.78 ns |
+| ss_cold | 1.24 ns | 1.05 ns |
+| ff_hot | 0.81 ns | 0.71 ns |
 
-The drawn wiring costs 17% to 20%, most of it the capacitance of the StrongARM's inner nodes (about 7 fF on each of xdl and xdlb, 10 fF on each output), which the current-limiting tail has to discharge. The limit is 1.8 ns: with the slice extracted, the macro read at ss_cold reaches DOUT about 2.7 ns after CLK, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
+The schematic slice's figures are from `signoff sim signoff/column_slice.toml
+slice_sense --schematic` at commit 762617d, with the sense amplifier's 0.15 um
+resets and the data lines' 2 um pull-ups.
+
+The drawn wiring costs 14% to 18%, most of it the capacitance of the StrongARM's inner nodes (about 7 fF on each of xdl and xdlb, 10 fF on each output), which the current-limiting tail has to discharge. The limit is 1.8 ns: with the slice extracted, the macro read at ss_cold reaches DOUT about 2.7 ns after CLK, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
 
 ## Checks
 
