@@ -25,10 +25,10 @@ GROUPS = [
     (r"XM(1[1-9]|2[0-4])$", "output_stage"),
 ]
 
-# The inner-node resets as drawn before they were taken out, for the variant
-# that puts them back.
-INNER_RESET = ["XM7 xdl SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1",
-               "XM8 xdlb SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1"]
+# The inner-node resets at the cell's width, added by the variant that resets
+# the inner nodes if the cell is ever drawn without them.
+INNER_RESET = ["XM7 xdl SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1",
+               "XM8 xdlb SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1"]
 
 # name, tail width and length, inner nodes reset
 VARIANTS = [
@@ -45,6 +45,14 @@ LINE_FF = 35
 
 class SplitError(Exception):
     pass
+
+
+class WrongDecision(SplitError):
+    """DOUT did not follow the input; the charges were still measured."""
+
+    def __init__(self, message, shares):
+        super().__init__(message)
+        self.shares = shares
 
 
 def group_of(instance):
@@ -177,13 +185,13 @@ def parse(log, name):
         delay, final = float(delay.group(1)), float(final.group(1))
     except ValueError as error:
         raise SplitError(f"{name}: {error}") from None
-    if not math.isfinite(delay) or delay <= 0:
-        raise SplitError(f"{name}: DOUT did not rise after SAE")
     if any(abs(value) > 1e5 for value in shares.values()):
         raise SplitError(f"{name}: a charge integral failed")
     # a group can only draw charge; a clearly negative share means a reversed source
     if any(value < -1 for value in shares.values()):
         raise SplitError(f"{name}: a group returned charge to the supply")
+    if not math.isfinite(delay) or delay <= 0:
+        raise WrongDecision(f"{name}: DOUT did not rise after SAE", shares)
     return delay, final, shares
 
 
@@ -198,18 +206,26 @@ def main(arguments):
     print(f"sense amplifier charge a read at {corner}, {DV_MV} mV in, {LINE_FF} fF a data line (fC)")
     print(f"{'variant':<22} {'SAE-DOUT':>9} {'latch P':>8} {'inner rst':>9} {'out rst':>8} "
           f"{'stage rep':>9} {'stage flip':>10} {'core':>7}")
+    wrong = []
     for name, *_ in VARIANTS:
         logs = list(run.glob(f"spec/split_{name}/{corner}*/run.log"))
         if not logs:
             sys.exit(f"sense_amp_split: no run log for {name}\n{result.stdout}\n{result.stderr}")
         try:
             delay, final, shares = parse(logs[0].read_text(), name)
+            timing = f"{delay:8.3f}n"
+        except WrongDecision as error:
+            # printed with its charges, and the run still fails at the end
+            wrong.append(str(error))
+            shares, timing = error.shares, f"{'wrong':>9}"
         except SplitError as error:
             sys.exit(f"sense_amp_split: {error}")
         core = sum(shares[("repeat", g)] for g in ("latch_pmos", "inner_reset", "output_reset"))
-        print(f"{name:<22} {delay:8.3f}n {shares[('repeat', 'latch_pmos')]:8.1f} "
+        print(f"{name:<22} {timing} {shares[('repeat', 'latch_pmos')]:8.1f} "
               f"{shares[('repeat', 'inner_reset')]:9.1f} {shares[('repeat', 'output_reset')]:8.1f} "
               f"{shares[('repeat', 'output_stage')]:9.1f} {shares[('flip', 'output_stage')]:10.1f} {core:7.1f}")
+    if wrong:
+        sys.exit("sense_amp_split: a variant decided against its input: " + "; ".join(wrong))
     return 0
 
 

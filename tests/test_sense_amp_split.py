@@ -1,7 +1,7 @@
 """The sense amplifier's charge split: its cell copies and its log reader."""
 import pytest
 
-from benches.sense_amp_split import GROUPS, SplitError, parse, split_cell
+from benches.sense_amp_split import GROUPS, SplitError, WrongDecision, parse, split_cell
 
 
 def log_with(shares, delay="0.76", final="1.2"):
@@ -40,6 +40,12 @@ def test_reversed_source_fails():
 def test_no_decision_fails():
     with pytest.raises(SplitError):
         parse(log_with({}, delay="-1e+09"), "built")
+
+
+def test_wrong_decision_keeps_its_charges():
+    with pytest.raises(WrongDecision) as caught:
+        parse(log_with({}, delay="-3.4"), "tail_3_0p13")
+    assert ("repeat", "latch_pmos") in caught.value.shares
 
 
 def test_garbled_delay_fails():
