@@ -36,17 +36,21 @@ XPT tm_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * tap mux, TAP = TM ? early : normal
 * Both taps are even stages, with WLR as stage 0. A tap moves by renaming the
-* stage node on the two lines of its NAND input (XNEA and XPEA, XNNA and XPNA).
-* The early NAND's width sets its delay and so the margin ratio: 0.8u gave
-* 45.9% at tt with the extracted slice, 1u 42.5%, and 2u on stage 2 50%.
-XNEA early_n WLR early_x VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XPEA early_n WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNEB early_x TM VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+* stage node on the two lines of its NAND input (XNEA and XPEA, XNNA and XPNA),
+* and each NAND's width trims it between stages.
+* The early tap sits on stage 2, so that it tracks the chain as the normal tap
+* does. 0.8u put the ratio at 47.5% at tt and 0.6u at 44.7% (extracted slice).
+XNEA early_n s2 early_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XPEA early_n s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNEB early_x TM VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XPEB early_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-* normal NAND, falling edge through a 0.6u stack
-XNNA normal_n s6 normal_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.114p ps=0.38u ad=0.204p pd=1.88u
-XPNA normal_n s6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ps=1.88u ad=0.114p pd=0.38u
+* normal NAND on stage 8
+* The narrow stack delays the falling edge: 0.3u gives 164 mV at tt with 1.885 ns
+* of access (read bench, extracted slice). Stage 10 gave 169 mV with 0.6u and
+* 188 mV with 0.3u, but 1.954 ns of access and a 35.3% ratio at ff_hot.
+XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ps=0.38u ad=0.102p pd=1.28u
+XPNA normal_n s8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ps=1.28u ad=0.057p pd=0.38u
 XPNB normal_n tm_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * output NAND, rises through 3.6u PMOS into about 25 fF of done, kill and SAE gates
