@@ -16,23 +16,23 @@ module sram32x8_model (input CLK, input [4:0] ADDR, input [7:0] DIN, input WE, i
   localparam int MAX_KEYS = 128;
 
   // Block parameters. The defaults are the tt figures of the model bench
-  // (signoff sim signoff/sram32x8.toml model --corner tt, extracted slice).
+  // (signoff sim signoff/sram32x8.toml model --corner tt, extracted slice, commit 4f9e60b).
   real clk_to_wl_ns = 0.5031;     // path deck, CLK 50% to the far wordline's 50%
-  real wl_to_wlr_ns = 0.0163;     // path deck, far wordline to the replica wordline
-  real tap_normal_ns = 0.3390;    // path deck, TM = 0, replica wordline to TAP
-  real tap_early_ns = 0.1317;     // path deck, TM = 1, replica wordline to TAP
-  real tap_to_sae_ns = 0.1153;    // path deck, TAP to SAE
+  real wl_to_wlr_ns = 0.0126;     // path deck, far wordline to the replica wordline
+  real tap_normal_ns = 0.4676;    // path deck, TM = 0, replica wordline to TAP
+  real tap_early_ns = 0.1934;     // path deck, TM = 1, replica wordline to TAP
+  real tap_to_sae_ns = 0.1182;    // path deck, TAP to SAE
   real cell_current_ua = 18.31;   // bitcell read current deck, bitlines at VDD
-  real c_bl_ff = 44.60;           // column deck, a stored 0 discharging BL and DL
-  real c_blb_ff = 43.95;          // column deck, a stored 1 discharging BLB and DLB
-  real t0_ns = 0.0917;            // column deck, start of the differential after the wordline
-  real c_cross_ff = 808.6;        // capacitance deck, the unselected column's pull on DL - DLB
-  real kick0_mv = -3.43;          // column deck, DL - DLB before the wordline, column 0 selected
-  real kick1_mv = 3.84;           // column deck, the same with column 1 selected
-  real offset_mv = -2.081;        // offset testbench, nominal extracted slice
-  real offset_sigma_mv = 5.41;    // A_VT fit and the input weights of the sense amplifier
-  real out_rise_ns = 0.1767;      // sense deck, latch to DOUT rising into 10 fF
-  real out_fall_ns = 0.1411;      // sense deck, latch to DOUT falling into 10 fF
+  real c_bl_ff = 51.12;           // column deck, a stored 0 discharging BL and DL
+  real c_blb_ff = 50.88;          // column deck, a stored 1 discharging BLB and DLB
+  real t0_ns = 0.0935;            // column deck, start of the differential after the wordline
+  real c_cross_ff = 715.9;        // capacitance deck, the unselected column's pull on DL - DLB
+  real kick0_mv = -0.13;          // column deck, DL - DLB before the wordline, column 0 selected
+  real kick1_mv = 0.49;           // column deck, the same with column 1 selected
+  real offset_mv = -0.081;        // offset testbench, nominal extracted slice
+  real offset_sigma_mv = 5.82;    // A_VT fit and the input weights of the sense amplifier
+  real out_rise_ns = 0.1771;      // sense deck, latch to DOUT rising into 10 fF
+  real out_fall_ns = 0.1412;      // sense deck, latch to DOUT falling into 10 fF
   // sense deck, SAE 50% to the latch's 50% against the differential at SAE,
   // index 1 for a decision to read 1 and 0 for a 0
   int sense_points [0:1];
@@ -60,10 +60,10 @@ module sram32x8_model (input CLK, input [4:0] ADDR, input [7:0] DIN, input WE, i
     real one_ns [0:6];
     real zero_mv [0:6];
     real zero_ns [0:6];
-    one_mv = '{5.44, 10.44, 20.44, 50.44, 100.4, 200.2, 397.9};
-    one_ns = '{0.8028, 0.7557, 0.7003, 0.6198, 0.5616, 0.5214, 0.4871};
-    zero_mv = '{4.56, 9.56, 19.55, 49.53, 99.46, 199.1, 395.6};
-    zero_ns = '{1.1020, 0.9797, 0.8866, 0.7790, 0.7092, 0.6634, 0.6298};
+    one_mv = '{5.634, 10.65, 20.68, 50.76, 100.8, 200.6, 395.2};
+    one_ns = '{0.8151, 0.7629, 0.7041, 0.6210, 0.5611, 0.5185, 0.4839};
+    zero_mv = '{4.383, 9.394, 19.42, 49.46, 99.44, 199.0, 392.8};
+    zero_ns = '{1.0653, 0.9669, 0.8816, 0.7777, 0.7084, 0.6611, 0.6276};
     sense_points[0] = 7;
     sense_points[1] = 7;
     for (int k = 0; k < 7; k++) begin

@@ -2,35 +2,50 @@
 
 The read energy is the charge drawn from the supply over one whole 10 ns read
 cycle of the read bench (the last read, rising edge to rising edge), times the
-supply, at tt, 1.2 V and 27 C. The limit is 1.2 pJ and the budget on the
-schematic is 1.05 pJ, which leaves room for the drawn slice's own wiring.
+supply, at tt, 1.2 V and 27 C. The limit is 1.2 pJ.
 
-The read bench now gives 2.25 pJ at tt, against 2.62 pJ for the first cut, so
-the row is still not met. The split of that run by block, from
-`make energy-split` on the tree as it stands:
+The read bench with the extracted slice in every column gives 2.50 pJ at tt
+(`signoff sim signoff/sram32x8.toml read --corner tt,ss_cold,ff_hot,sf_hot,fs_cold`
+on commit 4f9e60b), so the row is missed. The limit is out of reach with the
+untrimmed StrongARM that the specification names, sized for its offset: the
+blocks' floors add to about 1.9 pJ (section The floor). The locked limits file
+holds the row out of reach, with attempts 3, 13 and 14 below as its records,
+and the row still runs in every CI run and is printed on signoff/pending with
+its best figure.
+
+The split of the read deck by block, from `make energy-split
+PYTHON=.venv/bin/python` at tt on commit 4f9e60b. The diagnostic copy splits
+the slice's own supply, so it runs on the schematic slices and adds to 2.28 pJ;
+the 0.22 pJ between it and the read bench is the drawn slice's own wire. The
+budget column is the first plan's.
 
 | block | budget (pJ) | now (pJ) | over by (pJ) |
 | --- | --- | --- | --- |
-| sense amplifiers (8), cores, SR latches and outputs | 0.62 | 1.21 | 0.59 |
-| control | 0.17 | 0.57 | 0.40 |
-| row decoder with replica row | 0.10 | 0.23 | 0.13 |
+| sense amplifiers (8), cores, SR latches and outputs | 0.62 | 1.22 | 0.60 |
+| control | 0.17 | 0.53 | 0.36 |
+| row decoder with replica row | 0.10 | 0.22 | 0.12 |
 | SAE chain | 0.04 | 0.11 | 0.07 |
-| column slices without sense amplifiers | 0.12 | 0.14 | 0.02 |
+| column slices without sense amplifiers | 0.12 | 0.21 | 0.09 |
 | array | 0 | 0.00 | |
-| total | 1.05 | 2.25 | 1.20 |
+| total, schematic slices | 1.05 | 2.28 | 1.23 |
 
-Within control and the decoder the split goes stage by stage (fJ):
+Within control and the decoder the split goes stage by stage (fJ, same run):
 
 | stage | fJ | stage | fJ |
 | --- | --- | --- | --- |
-| SAE gate and driver | 277 | wordline drivers | 61 |
-| latch gate (gate, gaten, WLR buffer) | 63 | replica row | 84 |
-| wordline kill gate | 63 | predecode drivers | 40 |
-| WLEN gate and driver | 59 | predecode gates | 22 |
-| PRE_N driver | 48 | row gates | 20 |
-| done latch | 36 | chain delay stages | 39 |
-| clock buffer | 22 | chain tap output (TAP) | 43 |
-| input latches, WDEN, selects | 1 | chain normal and write taps | 24 |
+| SAE gate and driver | 186 | wordline drivers | 59 |
+| PRE_N driver | 104 | replica row | 79 |
+| wordline kill gate | 65 | predecode drivers | 39 |
+| latch gate (gate, gaten, WLR buffer) | 63 | predecode gates | 22 |
+| WLEN gate and driver | 59 | row gates | 18 |
+| done latch | 36 | chain delay stages | 41 |
+| clock buffer | 17 | chain tap output (TAP) | 43 |
+| input latches, WDEN, selects | 1 | chain normal, early and write taps | 25 |
+
+The PRE_N driver took 48 fJ in attempt 12. It now drives the 2.1 um data-line
+pull-ups that hold the lines near VDD against the sense amplifier's reset
+(doc/sense_amp.md, Reset), and those pull-ups are also most of the slices'
+rise from 0.14 to 0.21 pJ.
 
 ## How the split is made
 
@@ -109,6 +124,7 @@ come from the same run. Attempts 10 to 12 include the new sense amplifier.
 | 12 | SAE driver back to 6/12 um | 2.25 pJ | 1.21 | 0.57 | 0.23 | 0.14 | 0.11 |
 | 13 | sense-amplifier tail 1/1 to 0.5/0.5 um, the same current on a quarter of the gate | 2.12 pJ | 1.16 | 0.49 | 0.23 | 0.14 | 0.11 |
 | 14 | extracted slice in every column, tail 1/0.5 um, normal tap at stage 6, early NAND 0.8 um | 2.46 pJ (read bench in CI, extracted slice) | 1.26 | 0.49 | 0.22 | 0.16 | 0.11 |
+| 15 | 0.15 um resets, 2.1 um data-line pull-ups and a 0.5 um PRE_N driver NMOS to hold the lines near VDD; normal tap on stage 8 behind a 0.3 um NAND, early tap on stage 2 | 2.50 pJ (read bench, extracted slice, commit 4f9e60b) | 1.22 | 0.53 | 0.22 | 0.21 | 0.11 |
 
 The split of attempt 3 is the one from the first revision of this note, made
 on a copy of the top kept outside the repository. Attempt 10 drew less than 12
@@ -118,37 +134,127 @@ early tap path to bring it back to 237 mV at 45.0%, and the larger SAE driver
 of attempt 11 cost 0.15 pJ (0.08 pJ in the driver, the rest in the sense
 amplifiers' faster edge), so it was taken out again.
 
+## The floor
+
+The limit can't be met with the untrimmed StrongARM that the specification
+names, sized for its offset. The architecture's Energy budget section sets out
+the argument; this section gives our measurements behind it.
+
+### One sense amplifier
+
+`make sense-amp-split PYTHON=.venv/bin/python` (benches/sense_amp_split.py,
+commit dd4cbe9, cell as at 4f9e60b) runs the sense_amp testbench at tt with
+20 mV between the data lines and 35 fF on each, on copies of the cell in which
+each device group draws from its own supply: the latch PMOS (XM5, XM6), the
+inner-node resets (XM7, XM8), the output resets and equalizer (XM9, XM10,
+XM25), and the SR latch with its buffers and DOUT. Each figure is the charge of
+one read, in fC, on a read that repeats the last one (rep) and, for the output
+stage, on one that flips it. Core is the latch PMOS and both resets.
+
+| tail (W/L) | SAE to DOUT | latch PMOS | inner resets | output resets | output stage, rep | output stage, flip | core |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.5/1 um | 1.427 ns | 41.6 | 47.1 | 18.5 | 0.9 | 29.1 | 107.3 |
+| 1/0.5 um, as built | 0.765 ns | 59.2 | 55.7 | 23.0 | 3.2 | 28.6 | 137.9 |
+| 3/0.13 um, switch | decided wrong | 70.8 | 56.6 | 23.4 | 7.8 | 28.0 | 150.9 |
+| 1/0.5 um, inner nodes not reset | 0.702 ns | 67.8 | 0 | 59.3 | 2.7 | 28.5 | 127.1 |
+
+The stronger the tail, the more the latch PMOS draw. Both outputs fall
+together until the latch takes over, and the PMOS then pull the winner back up
+from wherever it got to, so a faster tail or a second, later tail spends more
+and not less. The resets put back what the evaluation took, the inner nodes
+and the output that fell, whose load is mostly the opposite latch NMOS gate;
+they hardly depend on the tail. Left unreset, the inner nodes save 10.8 fC
+(8%) and 63 ps, but the output resets then draw 36 fC more, because the inner
+nodes recharge through the latch NMOS from the outputs. We kept the inner
+resets for the offset (doc/sense_amp.md, Reset).
+
+With the switch tail the testbench's first read decided against its 20 mV
+input, so the script prints the charges and fails; we did not find out why.
+With the first cut's 0.5 um resets the same variant read correctly in 0.437 ns
+and drew 152.3 fC of core charge (commit ac7f4ea), within 1.4 fC of the figure
+above.
+
+At 1.2 V the built amplifier's core draws 165 fJ, and eight of them 1.32 pJ
+before the SR latches, the SAE net and the data lines are counted. The weakest
+tail brings that to 1.03 pJ, but costs 0.66 ns of SAE to DOUT, which the
+2.0 ns access at tt can't give (1.885 ns today).
+
+### Offset-limited areas
+
+The offset sets the device areas. With A_VT = 5.05 mV um from our fit
+(doc/avt_fit.md) and the latch NMOS reaching the input with a weight w, the
+input-referred sigma is
+
+    sigma = A_VT * sqrt(1 / A_pair + w^2 / A_latch)
+
+With the built pair of 2 um2 (8/0.25 um), 5.0 mV needs A_latch = w^2 / 0.4803
+um2 for each latch NMOS:
+
+| latch weight w | latch NMOS area for 5.0 mV |
+| --- | --- |
+| 0.8 | 1.33 um2 |
+| 1.0 | 2.08 um2 |
+| 1.2 | 3.00 um2 |
+| 1.34 | 3.74 um2 |
+| 1.5 | 4.69 um2 |
+
+The built latch NMOS are 3 um2 (6/0.5 um). The model bench at tt on commit
+4f9e60b measured their weight at 1.51 and the pair's at 1.005, for which the
+formula gives 5.67 mV; with every device's weight the model bench predicts
+5.82 mV. The offset testbench measured 4.90 mV over 40 samples on the same
+commit (`signoff sim signoff/sram32x8.toml offset --corner tt --samples 40`),
+just inside the 95% interval of a 40-sample sigma around the prediction; we
+have not traced the difference. Either way the latch can't shrink by much. The
+design review's estimate (finding R28) is that the losing output alone, about
+40 fF of latch gate and 10 fF of wire, costs about 0.58 pJ for eight
+amplifiers every read.
+
+### Each block's floor
+
+The today column is `make energy-split PYTHON=.venv/bin/python` at tt on
+commit 4f9e60b (schematic slices; see What is left). The floors are estimates
+from the loads each block must switch, as in the architecture's Energy budget
+section.
+
+| block | today (pJ) | floor (pJ) | reason |
+| --- | --- | --- | --- |
+| 8 sense amplifiers, SR latches, buffers, DOUT | 1.22 | about 1.0 | the offset-limited latch of the section above; the weak tail that draws least costs 0.66 ns of access |
+| control | 0.53 | about 0.38 | the SAE net carries at least 61 fF (88 fJ before its driver); latch gate, kill, WLEN, PRE_N, done latch and clock buffer drew about 0.29 pJ in the split |
+| row decoder with replica row | 0.22 | about 0.18 | the wordline and the replica wordline carry about 35 fF of gate each; the predecode lines |
+| SAE chain | 0.11 | about 0.08 | the TAP net carries the done latch, the kill gate and the SAE gate |
+| column slices without sense amplifiers | 0.21 | about 0.11 | the selected bitline pairs, the data lines' swing and the precharge gates |
+| the drawn slice's wire beyond the schematic | 0.22 | about 0.15 | about 15 fF on each data line and 10 fF on each StrongARM output |
+| total | 2.50 (read bench) | about 1.9 | against 1.2 |
+
+Closing the gap would need a sense amplifier whose latch does not reach the
+input undivided (a preamplifier or a double-tail latch) or a trimmed offset.
+Each is another circuit than the specification's, so the row stays unmet and
+printed.
+
 ## What is left
 
-Fourteen attempts, eleven of them with the levers of this revision, leave the
-figure at 2.12 pJ on the schematic and 2.46 pJ with the extracted slice in every
-column, 1.26 pJ above the limit. The extracted slice adds about 15 fF of wire on
-each data line and 10 fF on each StrongARM output, and it needed a stronger
-sense-amplifier tail to keep the access at tt under 2.0 ns (attempt 14). The
-split of attempt 14 was run on the schematic slices, because the diagnostic copy
-splits the slice's own supply, and adds to 2.24 pJ, so its block columns show
-where the schematic's energy goes and not the extracted wire. Every budget line is over, and two
-of them carry most of the gap.
+Fifteen attempts leave the figure at 2.12 pJ on the schematic (attempt 13) and
+2.50 pJ with the extracted slice in every column (attempt 15), 1.30 pJ above
+the limit and about 0.6 pJ above the floor. Attempt 15 drew 0.04 pJ more than
+attempt 14, with the normal tap later for 164 mV at tt against 136 mV. Against
+attempt 12's split, the SAE gate and driver draw 91 fJ less, with 0.15 um
+resets on the SAE net, and the PRE_N driver 56 fJ and the slices 70 fJ more,
+with the 2.1 um pull-ups.
 
-The sense amplifiers draw 1.16 pJ against their line of 0.62 pJ (0.44 pJ for the
-StrongARM cores and 0.18 pJ for the SR latches, buffers and DOUT). Their budget
-assumed that the latch's share of the offset falls with the pair's inversion
-level, so that the latch devices could shrink. The offset testbench showed that
-the latch NMOS still reach the input almost undivided (doc/sense_amp.md), so
-their gate area stayed and each amplifier draws about 141 fJ on a repeated read.
-Closing this line needs another latch topology (a double-tail latch), which was
-not tried.
+Where the gap to the floor is, block by block:
 
-Control draws 0.49 pJ against 0.17 pJ. About 0.2 pJ of it is the SAE gate, its
-driver and the SAE net, which carries about 80 fF with the 0.5/0.5 um tails and
-the resets, against the 40 to 80 fF the budget assumed. The driver can't be made
-smaller without lengthening the delay that both windows share, which would move
-the margin ratio above 45% or the differential above 250 mV.
+- The sense amplifiers draw 1.22 pJ against about 1.0 pJ. The weak tail that
+  would reach the floor costs 0.66 ns of SAE to DOUT, and the access at tt
+  is 1.885 ns against 2.0 ns.
+- Control draws 0.53 pJ against about 0.38 pJ. The SAE gate and driver take
+  186 fJ, and the PRE_N driver 104 fJ now that it drives the 2.1 um
+  pull-ups. A smaller PRE_N driver NMOS saves about 30 fJ at ff_hot but
+  brings the lines to 49.3 mV above VDD there (doc/sense_amp.md, Reset).
+- The row decoder is 0.04 pJ over its floor: the 1.0 um access device puts
+  about 35 fF of gate on the wordline and the replica row carries the same
+  per column.
+- The slices are 0.10 pJ over, most of it the data-line pull-ups.
+- The drawn slice's wire adds 0.22 pJ against about 0.15 pJ.
 
-The row decoder is 0.13 pJ over. The 1.0 um access device puts about 35 fF of
-gate on the wordline, and the replica carries the same per column, so those
-two nets alone take about 0.12 pJ. Halving the replica saved 0.05 pJ.
-
-The chain is 0.07 pJ over, mostly the TAP net, which carries the done latch,
-the kill gate and the SAE gate. The slices are within 0.02 pJ of their line
-now that the wordline closes 0.04 to 0.11 ns after SAE.
+No attempt here changes the circuit that the specification names, so the row
+stays unmet.
