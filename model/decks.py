@@ -336,7 +336,9 @@ def weight_deck(header, netlist, table, devices, splits_mv, line_ff, step_mv, pr
         saves += [f"v(xsa{k}.outdl)", f"v(xsa{k}.outdlb)", f"v(dl{k})", f"v(dlb{k})"]
     saves += ["v(sae0)"] + probes
     lines += [".options method=gear reltol=1e-4"]
-    lines += control(saves, table, "tran 2p 3.5n 0 10p uic")
+    # 4 ns after SAE: at sf_hot a split close to a copy's offset left both
+    # outputs near 0.48 V, less than 1 mV apart, 2 ns after SAE (commit 4f9e60b).
+    lines += control(saves, table, "tran 2p 5.5n 0 10p uic")
     return "\n".join(lines), names
 
 

@@ -145,3 +145,51 @@ def test_a_weak_cell_counts_as_flipped_only_when_its_nodes_cross():
                f"{prefix}.xr15c2.q": [1.2, 0.9], f"{prefix}.xr15c2.qb": [0.0, 0.3],
                f"{prefix}.xr15c3.q": [0.0, 1.2], f"{prefix}.xr15c3.qb": [1.2, 0.0]}
     assert screen.flipped_cells(samples, cells) == 1
+
+
+SLICE = """* column_slice, extracted
+.subckt column_slice DL DLB SAE VDD VSS
+X1 xsa_tail dl xsa_xdl VSS sg13_lv_nmos w=2u l=0.25u
+X2 xsa_xdl dl xsa_tail VSS sg13_lv_nmos w=2u l=0.25u
+X3 xsa_tail dlb xsa_xdlb VSS sg13_lv_nmos w=2u l=0.25u
+X4 xsa_xdlb dlb xsa_tail VSS sg13_lv_nmos w=2u l=0.25u
+X5 dl PRE_N VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+X6 xsa_outdl dl VDD VDD sg13_lv_nmos w=1u l=0.13u
+.ends column_slice
+.subckt bitcell BL BLB WL VDD VSS
+X1 q wl bl VSS sg13_lv_nmos w=1u l=0.13u
+.ends bitcell
+"""
+
+
+def test_offset_moves_only_the_dl_side_of_the_pair():
+    lines = screen.offset_netlist(SLICE, 15.0).splitlines()
+    assert "X1 xsa_tail dl_offset xsa_xdl VSS sg13_lv_nmos w=2u l=0.25u" in lines
+    assert "X2 xsa_xdl dl_offset xsa_tail VSS sg13_lv_nmos w=2u l=0.25u" in lines
+    assert "X3 xsa_tail dlb xsa_xdlb VSS sg13_lv_nmos w=2u l=0.25u" in lines
+    # a device on DL that is not in the pair keeps its gate
+    assert "X6 xsa_outdl dl VDD VDD sg13_lv_nmos w=1u l=0.13u" in lines
+    source = lines.index("voffset dl_offset dl 0.015")
+    assert lines[source + 1] == ".ends column_slice"
+    assert "X1 q wl bl VSS sg13_lv_nmos w=1u l=0.13u" in lines
+
+
+def test_offset_sign_and_size_follow_the_argument():
+    assert "voffset dl_offset dl -0.005" in screen.offset_netlist(SLICE, -5.0)
+
+
+def test_offset_refuses_a_pair_of_unequal_widths():
+    with pytest.raises(ValueError):
+        screen.offset_netlist(SLICE.replace("X4 xsa_xdlb dlb xsa_tail VSS sg13_lv_nmos w=2u",
+                                            "X4 xsa_xdlb dlb xsa_tail VSS sg13_lv_nmos w=1u"), 15.0)
+
+
+def test_offset_refuses_a_slice_without_the_pair():
+    text = "\n".join(line for line in SLICE.splitlines() if not line.startswith(("X1 ", "X2 ")))
+    with pytest.raises(ValueError):
+        screen.offset_netlist(text, 15.0)
+
+
+def test_offset_refuses_a_netlist_without_the_slice():
+    with pytest.raises(ValueError):
+        screen.offset_netlist(SLICE.replace("column_slice", "other_slice"), 15.0)

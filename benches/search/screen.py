@@ -5,6 +5,7 @@ import csv
 import math
 import re
 import sys
+from pathlib import Path
 
 from benches.search import spice
 from benches.search.spice import ROOT, SimulationError, sample_time
@@ -30,6 +31,15 @@ LOW_OHM = 1e4
 HIGH_OHM = 1e8
 REFINE_RUNS = 2
 REFINE_POINTS = 4
+
+# Without mismatch the symmetric slice decides within about 0.1 mV of zero, and
+# a weak cell gave 2 mV in normal mode at tt even at 100 MOhm, from its own
+# nodes charging, so no resistance made a normal read fail. On silicon a column
+# fails where its offset eats the differential, so every slice here carries the
+# offset of a column at three sigmas of the 5.0 mV design, against reading 0:
+# the DL side of the input pair sees DL plus 15 mV. Word 31 (every bit 0) then
+# fails first, and word 30 is helped by the same amount.
+SCREEN_OFFSET_MV = 15.0
 
 
 def resolution():
@@ -60,6 +70,46 @@ def weak_bitcell(text=None):
         lines.append(line)
     if found != 2:
         raise ValueError(f"found {found} pull-down devices in the bitcell, expected 2")
+    return "\n".join(lines) + "\n"
+
+
+def _width_um(fields):
+    for field in fields:
+        if field.lower().startswith("w="):
+            value = field[2:].lower()
+            if not value.endswith("u"):
+                raise ValueError(f"width without a micrometre unit: {field}")
+            return float(value[:-1])
+    raise ValueError("device line without a width: " + " ".join(fields))
+
+
+def offset_netlist(text, offset_mv):
+    """The corner's cells with a source from DL to the gates of the column
+    slice's DL-side input pair, so that every sense amplifier sees DL plus
+    offset_mv. The pair's fingers are found by their nets; the DLB side must
+    have the same total width."""
+    lines, inside, seen = [], False, False
+    width = {"dl": 0.0, "dlb": 0.0}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "column_slice"]:
+            inside, seen = True, True
+        elif inside and fields and fields[0].lower() == ".ends":
+            lines.append(f"voffset dl_offset dl {offset_mv * 1e-3:g}")
+            inside = False
+        elif inside and len(fields) > 5 and fields[0][0] in "Xx" and fields[5] == "sg13_lv_nmos":
+            drain, gate, source = (name.lower() for name in fields[1:4])
+            for side in ("dl", "dlb"):
+                if gate == side and {drain, source} == {f"xsa_x{side}", "xsa_tail"}:
+                    width[side] += _width_um(fields)
+                    if side == "dl":
+                        fields[2] = "dl_offset"
+                        line = " ".join(fields)
+        lines.append(line)
+    if not seen or inside:
+        raise ValueError("no whole column_slice subcircuit in the netlist")
+    if width["dl"] <= 0 or abs(width["dl"] - width["dlb"]) > 1e-6:
+        raise ValueError(f"input pair widths {width['dl']:g} and {width['dlb']:g} um on DL and DLB")
     return "\n".join(lines) + "\n"
 
 
@@ -125,8 +175,10 @@ def simulate(corner, cycles, resistances, name):
     control += spice.sample_commands(outputs + weak_nodes, times)
     control += differential_commands(cycles, corner.vdd)
     stop = gen_stimulus.stop_ns(cycles)
+    netlist = corner.folder / "cells_offset.spice"
+    netlist.write_text(offset_netlist(Path(corner.netlist).read_text(), SCREEN_OFFSET_MV))
     deck = spice.macro_deck("sram32x8 margin-mode screen, weak cells on row 15", corner,
-                            stimulus, control, stop, array=array)
+                            stimulus, control, stop, array=array, netlist=netlist)
     log, cpu = spice.run(deck, corner.folder, name)
     samples = spice.read_samples(log, len(times), outputs + weak_nodes)
     samples["dv_mv"] = read_differentials(log, len(cycles))

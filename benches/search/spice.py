@@ -43,13 +43,15 @@ def input_sources(values, changes):
     return lines
 
 
-def macro_deck(title, corner, stimulus, control, stop_ns, array=None):
+def macro_deck(title, corner, stimulus, control, stop_ns, array=None, netlist=None):
     """A deck of the whole macro at the corner, with the extracted slice from
-    the corner's netlist. array is a bench-local array netlist, if any."""
+    the corner's netlist. array is a bench-local array netlist, if any, and
+    netlist a bench-local copy of the corner's cells."""
     array = Path(array) if array else ROOT / "cells" / "array.sp"
+    netlist = Path(netlist).resolve() if netlist else corner.netlist
     lines = [f"* {title}",
              f".include {corner.header}",
-             f".include {corner.netlist}",
+             f".include {netlist}",
              f".include {array.resolve()}",
              f".include {ROOT / 'cells' / 'sram32x8.sp'}",
              "",
