@@ -74,14 +74,14 @@ XMPH QB G m VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 .ends ctl_latch
 
 * clock buffer and precharge
-xclkn CLK clkn VDD VSS ctl_inv wn=1.0u wp=2.0u   ; fanout 3, keeps PRE_N ahead of WLEN
+xclkn CLK clkn VDD VSS ctl_inv wn=1.0u wp=2.0u   ; fanout 3, turns the precharge off well before the wordline
 * PRE_N drives 24 precharge cells and 48 um of wire, the data lines' 2 um
 * pull-ups the largest part. Only its rise is timed. The narrow NMOS turns the precharge
 * on more slowly, so part of the sense amplifier's reset charge refills lines that
 * are still below VDD instead of returning to the supply; too narrow, and the rest
 * of the charge lifts the lines above VDD. At ff_hot 0.4u gave 49.3 mV over VDD,
 * 0.5u 43.0 mV for 30 fJ more a read, 0.7u 36.9 mV for 56 fJ (doc/sense_amp.md, Reset).
-xpre clkn PRE_N VDD VSS ctl_inv wn=0.5u wp=4.0u   ; rises ahead of WLEN
+xpre clkn PRE_N VDD VSS ctl_inv wn=0.5u wp=4.0u   ; rises 0.14 ns after CLK at tt, 0.36 ns before the far wordline
 
 * WLR is buffered to keep its load near one gate, since extra load on the
 * replica wordline would delay SAE against the real wordline.

@@ -126,8 +126,8 @@ Review of the first cut
 The first cut was read block by block against its own results, and the plan
 was read once more against the specification and the sign-off tool. Rows R11
 to R17 come from the first of these readings and R18 to R22 from the second.
-R16, R17 and R22 belong to the model and the self-test controller, which are
-not built yet, and are not in this table.
+R16, R17 and R22 belong to the model and the self-test controller, and were
+added to this table when those were built.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +174,7 @@ not built yet, and are not in this table.
      - Cell current lowered from 48 to 18 uA (1.0 um access device, 0.5 um
        pull-up), normal tap at stage 6, early tap through a 0.8 um NAND on
        the replica wordline, both placed from the simulated differential.
+       Both taps have moved since (R31).
      - dv_normal and dv_margin_ratio bit by bit at every corner on the
        extracted slice; dv_normal_window_tt, which is missed with the
        extracted slice and on the pending list; the read at ss 1.08 V 105 C
@@ -244,6 +245,116 @@ not built yet, and are not in this table.
        corner is predicted from our A_VT fit and the input weights of every
        sense-amplifier device, simulated at that corner.
      - The planted fault tests/faults/early_nand_width.patch moves the
-       model's ratio from 44% to 57% with model_agreement at 0.68%, and
-       model_margin_window_tt catches it. model_offset_prediction_tt: 5.41 mV
-       predicted against 5.07 mV from 40 samples (window 4.15 to 6.51 mV).
+       model's ratio from 45.7% to 50.4% with model_agreement at 1.5%, and
+       model_margin_window_tt catches it, by 0.4 points (model bench at tt,
+       commit 55a019f, on a patched copy). model_offset_prediction_tt:
+       5.82 mV predicted against 4.90 mV from 40 samples (commit 4f9e60b,
+       window 4.15 to 6.51 mV).
+
+Review of the extracted core
+----------------------------
+
+The landing with the extracted slice in every column was read once more
+against its measured figures. Rows R23 to R27 come from that reading, and R28
+to R32 from a reading of the next revision's first draft, which hunted budgets
+that can't close and contradictions between the parts. The figures below are
+from the read bench at the five corners and the model bench at tt on commit
+4f9e60b (`signoff sim signoff/sram32x8.toml read` and `model`), the offset
+testbench with 40 samples at tt on the same commit, and the runs that each row
+names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R23
+     - Read energy was 2.46 pJ at tt after fourteen attempts, and the
+       specification's StrongARM, sized for its offset, can't reach 1.2 pJ.
+     - serious
+     - The row is held out of reach in the locked limits file with three
+       attempts as its records, and still runs and is printed with its best
+       figure. The energy note gives the floor block by block, about 1.9 pJ.
+     - read_energy at tt, 2.50 pJ on the extracted slice, on
+       signoff/pending; the floor, the amplifier's charge split and the
+       offset-limited areas in doc/energy.md.
+   * - R24
+     - The sense amplifier's reset pushed the data lines and bitlines up to
+       165 mV above VDD at tt and 210 mV at ff_hot on every read.
+     - serious
+     - Resets XM7 to XM10 from 0.5 to 0.15 um, data-line pull-ups from
+       0.15 to 2.1 um, and a 0.5 um PRE_N driver NMOS that turns the
+       precharge on more slowly. A later precharge was tried and made it
+       worse (failure note A later precharge made the reset push worse).
+     - Own row read_line_over_vdd at every corner: at most 43.0 mV (ff_hot),
+       36.9 mV at tt. read_data_line_dip stays, at most 30.9% (fs_cold).
+       The trials are in doc/sense_amp.md, Reset.
+   * - R25
+     - The inner-node resets cost charge that seemed to buy little offset.
+     - moderate
+     - Measured without them: 13 of 40 offset samples fell outside the
+       testbench's 25 mV range (commit a5785d1), and 2 of 40 with 0.5 um
+       output resets (commit 0cb8cbe). The resets stay, at 0.15 um.
+     - offset_sigma, 40 samples at tt: 4.90 mV; both trials and the weights
+       in doc/sense_amp.md, Reset.
+   * - R26
+     - The drawn slice was not symmetric about DL and DLB: each read started
+       3.4 to 3.8 mV apart and the nominal offset was -2.1 to -2.95 mV.
+     - moderate
+     - The slice was redrawn symmetric about its centre line (commit
+       82c4e10): PRE_N mirrored within each column, every crossing net
+       mirrored or on the centre line.
+     - Own row model_slice_offset_tt: -0.08 mV. The start-up differential of
+       both columns, -0.1 to +0.5 mV, in doc/layout.md. column_slice.toml
+       with its planted fault in CI.
+   * - R27
+     - GDS inputs of the rule script's tests were committed.
+     - moderate
+     - tests/cases/rules/make_cases.py writes them into a temporary folder
+       for each test run (commit 254680a).
+     - tests/test_own_rules.py on every case in CI; git ls-files lists no
+       GDS.
+   * - R28
+     - The draft's sense-amplifier line was smaller than its own loads.
+     - serious
+     - The line is taken at its floor, and read energy is held out of reach
+       (R23).
+     - The amplifier's charge split for three tails and for inner nodes left
+       unreset (`make sense-amp-split`, commit dd4cbe9) in doc/energy.md.
+   * - R29
+     - The draft's control, decoder and chain lines were below what they
+       switch.
+     - serious
+     - The floor table is rebuilt block by block from the split.
+     - The floor table in doc/energy.md, with `make energy-split` at tt on
+       commit 4f9e60b.
+   * - R30
+     - Opening the mux at SAE would cost more than it saves and put the
+       push on the data lines alone.
+     - serious
+     - Dropped. The mux stays open and the push is limited at the reset
+       (R24).
+     - read_line_over_vdd at every corner.
+   * - R31
+     - The draft spent the faster regeneration on a smaller differential,
+       137 mV at tt against the designed 150 to 250 mV.
+     - serious
+     - Normal tap on stage 8 behind a 0.3 um NAND, early tap on stage 2
+       behind a 0.6 um NAND. This gives 164 mV at tt, not the 180 mV asked
+       for: with the reset repairs the access at tt is 1.885 ns, and the
+       stage-10 tap that gave 188 mV took it to 1.954 ns with 35.3% of ratio
+       at ff_hot.
+     - dv_normal_window_tt: 164.1 to 165.4 mV. dv_margin_ratio at every
+       corner: 40.9% (ff_hot) to 48.0% (ss_cold). model_margin_window_tt:
+       45.5% to 45.7%, and model_agreement 1.5% at tt.
+   * - R32
+     - CI would not fit a slower 2-core machine with the whole core
+       extracted in every run.
+     - serious
+     - Belongs to the drawn core, which is not built yet: the array,
+       decoder, chain and control are still schematic in every macro bench.
+     - Not covered yet. doc/cpu.md holds the last CI run's times.

@@ -78,18 +78,18 @@ def plot_differentials(run, path):
     fig.savefig(path, dpi=110)
 
 
-# Split of attempt 14 by block supply (doc/energy.md), schematic slices, and
-# the budget lines of the same note.
+# Split of attempt 15 by block supply (doc/energy.md, make energy-split at tt
+# on commit 4f9e60b), schematic slices, and the budget lines of the same note.
 ENERGY_BLOCKS = ["sense amplifiers", "control", "row decoder", "SAE chain", "slices"]
 ENERGY_BUDGET_PJ = [0.62, 0.17, 0.10, 0.04, 0.12]
-ENERGY_ATTEMPT_14_PJ = [1.26, 0.49, 0.22, 0.11, 0.16]
+ENERGY_ATTEMPT_15_PJ = [1.22, 0.53, 0.22, 0.11, 0.21]
 
 
 def plot_energy(path):
     fig, ax = plt.subplots(figsize=(6, 3.2))
     place = np.arange(len(ENERGY_BLOCKS))
     ax.bar(place - 0.2, ENERGY_BUDGET_PJ, 0.4, label="budget", color="tab:gray")
-    ax.bar(place + 0.2, ENERGY_ATTEMPT_14_PJ, 0.4, label="read bench, attempt 14",
+    ax.bar(place + 0.2, ENERGY_ATTEMPT_15_PJ, 0.4, label="energy split, attempt 15",
            color="tab:blue")
     ax.set_xticks(place, ENERGY_BLOCKS, fontsize=8)
     ax.set_ylabel("energy of one read at tt (pJ)")

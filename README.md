@@ -31,29 +31,35 @@ Its mark is a production margin-test mode. With TM = 1 the sense amplifiers fire
 The column slice and the bitcell are drawn. In every macro run the extracted
 slice (capacitance only) stands in all 8 columns, while the array, decoder,
 control and chain are transistor schematics with wire loads taken from the
-drawn bitcell. Simulated in ngspice 45 with the kit's models, in one `bash
-.ci/run` on a clean clone (signoff 1.6c, SIGNOFF OPEN); the CI run of commit
-9b16c27 is recorded in doc/cpu.md. The model, the self-test controller and its
-flow are described in doc/model.md, doc/bist.md and doc/flow.md.
+drawn bitcell. Simulated in ngspice 45 with the kit's models (signoff 1.6c).
+Unless the source says otherwise, each figure is from `signoff sim
+signoff/sram32x8.toml BENCH` on commit 4f9e60b; the screen and the sf_hot
+model run are on commit 531bf18, which changed only those benches. CI runs
+every row below at its corners on every landing. The model, the self-test
+controller and its flow are described in doc/model.md, doc/bist.md and
+doc/flow.md.
 
 | figure | limit | result | bench, corner | source |
 | --- | --- | --- | --- | --- |
-| read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.76 ns | read, tt | extracted slice |
-| read access, every corner | at most 3.5 ns | 2.74 ns | read, ss_cold (worst) | extracted slice |
-| checkerboard and inverse, 100 MHz | 0 bit errors, 384 bits | 0 errors, 384 bits | pattern, all five corners | extracted slice |
-| bitline differential at SAE, normal mode | at least 90 mV | 110 mV | read, sf_hot (worst) | extracted slice |
-| margin-mode differential over normal | 35% to 55% | 41.5% to 48.6% (45.9% at tt) | read, all five corners | extracted slice |
-| sense offset sigma, 40 samples | at most 6 mV | 5.07 mV | offset, tt | extracted slice |
-| read energy, one 10 ns cycle | at most 1.2 pJ | 2.46 pJ, not met | read, tt | extracted slice |
+| read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.885 ns | read, tt | extracted slice |
+| read access, every corner | at most 3.5 ns | 2.956 ns | read, ss_cold (worst) | extracted slice |
+| checkerboard and inverse, 100 MHz | 0 bit errors, 384 bits | 0 errors, 384 bits (commit 531bf18) | pattern, all five corners | extracted slice |
+| bitline differential at SAE, normal mode | at least 90 mV | 134 mV | read, sf_hot (worst) | extracted slice |
+| the same, designed window at tt (own row) | 150 to 250 mV | 164 to 165 mV | read, tt | extracted slice |
+| margin-mode differential over normal | 35% to 55% | 40.9% to 48.0% (44.7% to 44.9% at tt) | read, all five corners | extracted slice |
+| data lines and bitlines above VDD in a read cycle (own row) | at most 50 mV | 43.0 mV | read, ff_hot (worst) | extracted slice |
+| sense offset sigma, 40 samples | at most 6 mV | 4.90 mV | offset, tt | extracted slice |
+| read energy, one 10 ns cycle | at most 1.2 pJ | 2.50 pJ, not met; out of reach with this sense amplifier (doc/energy.md) | read, tt | extracted slice |
 | array standby leakage (stretch) | at most 1 uA | 3.11 uA, not met | leakage, ff_hot | schematic array |
-| offset sigma (stretch) | at most 4 mV | 5.07 mV, not met | offset, tt | extracted slice |
-| model against transistors, access | within 10% | 0.68% to 2.96% | model, all five corners | model and extracted slice |
-| model against transistors, margin-mode differential (own row) | within 10% | 0.59% to 2.59% | model, all five corners | model and extracted slice |
-| offset sigma predicted against measured (own row) | 4.15 to 6.51 mV | 5.41 mV | model, tt | model (A_VT fit and simulated weights) |
-| margin ratio on the model, designed window (own row) | 40% to 50% | 43.8% to 44.0% | model, tt | model |
-| margin screen: weakest cell read in normal mode fails in margin mode (own rows) | threshold ratio at most 0.948, 0 nominal bits | 0.56, 0 bits | screen, tt | extracted slice |
-| March C- self-test around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | bist | model, Icarus |
-| self-test controller, stock flow at 100 MHz, 5% derate | 0 violations, slack at least 0 | 0; setup 5.38 / 6.39 ns, hold 0.31 / 0.09 ns (slow / fast) | flow | OpenROAD |
+| offset sigma (stretch) | at most 4 mV | 4.90 mV, not met | offset, tt | extracted slice |
+| model against transistors, access | within 10% | 0.21% to 3.80% | model, all five corners | model and extracted slice |
+| model against transistors, margin-mode differential (own row) | within 10% | 2.08% to 5.04% | model, all five corners | model and extracted slice |
+| offset sigma predicted against measured (own row) | 4.15 to 6.51 mV | 5.82 mV | model, tt | model (A_VT fit and simulated weights) |
+| systematic offset of the nominal extracted slice (own row) | within 1 mV of zero | -0.08 mV | model, tt | extracted slice |
+| margin ratio on the model, designed window (own row) | 40% to 50% | 45.5% to 45.7% | model, tt | model |
+| margin screen: weakest cell read in normal mode fails in margin mode, 15 mV of offset (own rows) | threshold ratio at most 0.948, 0 nominal bits | 0.69, 0 bits | screen, tt | extracted slice |
+| March C- self-test around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | bist (`make bist`, commit 55a019f) | model, Icarus |
+| self-test controller, stock flow at 100 MHz, 5% derate | 0 violations, slack at least 0 | 0; setup 5.38 / 6.39 ns, hold 0.31 / 0.09 ns (slow / fast) | flow (CI run of commit 9b16c27) | OpenROAD |
 
 The drawn cells pass the kit's DRC and LVS in `signoff run signoff/bitcell.toml`
 and `signoff run signoff/column_slice.toml` (both SIGNOFF PASS), the kit's own
@@ -63,12 +69,13 @@ spacing rules (layout/own_rules.py).
 | area | figure | source |
 | --- | --- | --- |
 | bitcell | 2.80 x 3.965 um, 11.10 um2 | signoff, bitcell.area_um2 |
-| column slice (one bit, two columns) | 5.60 x 54.195 um, 303.5 um2 | signoff, column_slice.area_um2 |
-| array and 8 slices | 44.8 x 117.6 um, 5,270 um2 | from the drawn pitches |
-| macro, estimate | about 7,300 um2 | the above, plus about 2,000 um2 for the 515 transistors of decoder, control and chain at the slice's density (3.9 um2 a transistor); those blocks are not drawn |
+| column slice (one bit, two columns) | 5.60 x 56.235 um, 314.9 um2 | signoff, column_slice.area_um2 |
+| array and 8 slices | 44.8 x 119.7 um, 5,360 um2 | from the drawn pitches |
+| macro, estimate | about 7,400 um2 | the above, plus about 2,000 um2 for the 515 transistors of decoder, control and chain at the slice's density (3.9 um2 a transistor); those blocks are not drawn |
 
 Setup is 0.22 ns and hold -0.04 ns at worst over every input, at ss_cold and
-fs_cold (`make setup-hold`, doc/setup_hold.md).
+fs_cold (`make setup-hold` on commit 9b16c27, doc/setup_hold.md; not rerun
+since the taps and the sense amplifier's resets changed).
 
 doc/datasheet.md has the figures at every corner, doc/energy.md the energy
 split, doc/sense_amp.md the sense amplifier's sizing, doc/layout.md the drawn

@@ -47,13 +47,13 @@ Weaknesses are planted with the model's set_cell_current and set_offset. Their l
 | case | planted | found on the model | first failing read (predicted) | reported |
 | --- | --- | --- | --- | --- |
 | 0 | nothing, plus functional writes and reads of words 13 and 30 | | none | fail = 0 |
-| 1 | weak cells at word 21 bit 3, word 9 bit 0, word 14 bit 7 | 0.396 uA each, normal fails below 0.282 uA and margin below 0.556 uA, margin fails reading 0 | word 9 | fail_addr = 9 |
-| 2 | offset +149.6 mV on bit 5 | normal fails beyond 197.5 mV, margin beyond 101.7 mV, margin fails reading 1 | word 0 (first r1) | fail_addr = 0 |
-| 3 | weak cells at word 6 bit 1 and word 27 bit 4, offset +149.6 mV on bit 6 | as cases 1 and 2 | word 6 (element 1 before element 2) | fail_addr = 6 |
-| 4 | weak cells at word 11 bit 0 and word 25 bit 5, offset -143.6 mV on bit 3 | offset band 95.7 to 191.5 mV, margin fails reading 0 | word 0 (first r0) | fail_addr = 0 |
+| 1 | weak cells at word 21 bit 3, word 9 bit 0, word 14 bit 7 | 0.086 uA for the cells that hold 0 (normal fails below 0.058 uA, margin below 0.127 uA) and 0.007 uA for word 14 bit 7, which holds 1 (0.005 and 0.011 uA) | word 9 | fail_addr = 9 |
+| 2 | offset +132.3 mV on bit 5 | normal fails beyond 181.6 mV, margin beyond 83.0 mV, margin fails reading 1 | word 0 (first r1) | fail_addr = 0 |
+| 3 | weak cells at word 6 bit 1 and word 27 bit 4, offset +132.3 mV on bit 6 | as cases 1 and 2 | word 27 | fail_addr = 27 |
+| 4 | weak cells at word 11 bit 0 and word 25 bit 5, offset -131.8 mV on bit 3 | offset band 82.7 to 180.9 mV, margin fails reading 0 | word 0 (first r0) | fail_addr = 0 |
 | 5 | weak cell at word 31 bit 2 | as case 1 | word 31, the last of an ascending element | fail_addr = 31 |
 
-The model's band for a weak cell is narrow, about 1.5% to 3% of the nominal 18.3 uA, because its differential is linear in the cell current and the column offset is only -3 mV. A cell at a third of the nominal current still gives about 65 mV in normal mode and 33 mV in margin mode, and passes both (see doc/failures/bist-weak-cell-level.md).
+The table is from `make bist` on commit 55a019f, whose model carries the tt parameters of the model bench on commit 4f9e60b (log build/bist/run/bist_tb.log). The model's band for a weak cell is narrow, 0.3% to 0.7% of the nominal 18.3 uA for a cell that holds 0, because its differential is linear in the cell current and the column's systematic offset is only -0.08 mV. By the model's equation at those parameters, a cell at a third of the nominal current still gives about 60 mV in normal mode and 27 mV in margin mode, and passes both (see doc/failures/bist-weak-cell-level.md).
 
 The reset test (tb/reset_tb.sv) puts the controller and the model together with known functional inputs and DOUT unknown, as on silicon before the first read. It asserts rst_n with the clock stopped, runs the clock in reset, releases rst_n between edges, starts a run, and asserts rst_n again in the middle of it. The 22 output bits are sampled 55 times over this sequence, and any bit that is ever X or Z counts once.
 
@@ -66,6 +66,6 @@ The reset test (tb/reset_tb.sv) puts the controller and the model together with 
 | bist.failures, failed checks over the six cases | at most 0 | 0 |
 | bist.unknown_outputs, output bits unknown after reset | at most 0 | 0 |
 
-From `signoff sim signoff/sram32x8.toml bist --corner tt --out build/bist/final -j 1` on this revision, about 2 s of wall time and 2.6 s of CPU. The planted fault tests/faults/bist_last_address.patch ends every ascending element at word 30. On a patched copy the testbench counts 13 failed checks (the operation sequence and the early done in every case, and a fail at word 31 on the healthy macro, because word 31 is never written), so the row bist_bench catches it.
+From `signoff sim signoff/sram32x8.toml bist --corner tt --out build/bist/final -j 1` on the revision that added the controller, about 2 s of wall time and 2.6 s of CPU. The planted fault tests/faults/bist_last_address.patch ends every ascending element at word 30. On a patched copy the testbench counts 13 failed checks (the operation sequence and the early done in every case, and a fail at word 31 on the healthy macro, because word 31 is never written), so the row bist_bench catches it.
 
 The flow bench runs both testbenches again on the routed netlist of the controller, with the kit's Verilog cell models and no delays, so the synthesised logic meets the same cases (own rows bist_gate_bench and bist_gate_reset, both 0 in the flow run named in doc/flow.md).

@@ -25,7 +25,8 @@ three times the longest time measured here.
 | the same | first cut | trapezoidal, 1 ns ceiling, KLU | 461 | 2,834 | 43 s |
 | whole deck | first cut | gear, 200 ps ceiling, Sparse | | about 61,000 (scaled from 200 ns) | 1,162 s wall |
 | whole deck | first cut | trapezoidal, 1 ns ceiling, KLU | 7,654 | 47,294 | 767 s |
-| whole deck, `signoff sim ... pattern`, five corners side by side | this revision, schematic slice | trapezoidal, 1 ns ceiling, KLU | 7,131 to 7,773 | 43,101 to 50,975 | 722 to 844 s |
+| whole deck, `signoff sim ... pattern`, five corners side by side | the revision that moved to trapezoidal steps, schematic slice | trapezoidal, 1 ns ceiling, KLU | 7,131 to 7,773 | 43,101 to 50,975 | 722 to 844 s |
+| whole deck, `signoff sim signoff/sram32x8.toml pattern`, five corners side by side | commit 531bf18, extracted slice | trapezoidal, 1 ns ceiling, KLU | 6,804 to 7,430 | 42,548 to 52,603 | 635 to 776 s |
 
 The runs were made while other simulations shared the 8 cores, so the CPU
 seconds of different rows are only roughly comparable. The counts are exact.
@@ -45,8 +46,10 @@ Trapezoidal steps leave a low DOUT a few microvolts below zero, which counted
 192 of 384 bits as unread on the first whole run, so a bit now counts as read
 when its measure replaced the -1 it starts from.
 
-The trapezoidal pattern bench was run at all five corners on this revision with
-the schematic slice, and read 384 bits with no error at each.
+The trapezoidal pattern bench was run at all five corners on that revision with
+the schematic slice, and read 384 bits with no error at each. On commit 531bf18,
+with the extracted slice, it read 384 bits with no error at each corner, in 635
+to 776 s of ngspice's analysis time with five runs side by side on 8 cores.
 
 ## CI
 

@@ -160,8 +160,8 @@ stage, on one that flips it. Core is the latch PMOS and both resets.
 
 The stronger the tail, the more the latch PMOS draw. Both outputs fall
 together until the latch takes over, and the PMOS then pull the winner back up
-from wherever it got to, so a faster tail or a second, later tail spends more
-and not less. The resets put back what the evaluation took, the inner nodes
+from wherever it got to, so a faster tail spends more and not less (and, we
+expect, so would a second, later tail; not run). The resets put back what the evaluation took, the inner nodes
 and the output that fell, whose load is mostly the opposite latch NMOS gate;
 they hardly depend on the tail. Left unreset, the inner nodes save 10.8 fC
 (8%) and 63 ps, but the output resets then draw 36 fC more, because the inner
@@ -174,10 +174,12 @@ With the first cut's 0.5 um resets the same variant read correctly in 0.437 ns
 and drew 152.3 fC of core charge (commit ac7f4ea), within 1.4 fC of the figure
 above.
 
-At 1.2 V the built amplifier's core draws 165 fJ, and eight of them 1.32 pJ
-before the SR latches, the SAE net and the data lines are counted. The weakest
-tail brings that to 1.03 pJ, but costs 0.66 ns of SAE to DOUT, which the
-2.0 ns access at tt can't give (1.885 ns today).
+At 1.2 V the built amplifier's core draws 165 fJ here, and eight of them
+1.32 pJ. In the read bench's split the eight amplifiers with their SR latches
+and outputs draw 1.22 pJ: there the input is about 164 mV and not 20 mV, and we
+expect the faster decision to let the outputs dip less. The weakest tail takes
+22% off the core, but costs 0.66 ns of SAE to DOUT, which the 2.0 ns access at
+tt can't give (1.885 ns today).
 
 ### Offset-limited areas
 

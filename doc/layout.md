@@ -98,18 +98,18 @@ Below the write keepers DL and DLB change to Metal4, away from the StrongARM out
 
 The input pair is one common-centroid row of fingers under the tail. Each device is split into two halves, and each half is two fingers around its own drain row, so the row reads A A B B B B A A. Both ends of the row are tail rows, and a dummy finger beyond each end has all its terminals on tail, so the dummies load only the common-mode node (doc/failures/layout-pair-dummies.md). The dummies are shorted devices, which signoff's LVS drops. The kit's KLayout LVS compares them, so the sense amplifier's schematic lists them (XMD1, XMD2).
 
-Every asymmetry that is left shows up as offset, because the amplifier integrates for about a nanosecond before it decides, and as a start-up differential, which PRE_N's rising edge leaves on the data lines before the wordline rises. Both come from the model bench at tt on the nominal extracted slice (`make model-bench PYTHON=.venv/bin/python`, which runs `signoff sim signoff/sram32x8.toml model --corner tt`). The offset is offset_mv, from benches/offset.sp with column 0 selected. The start-up differential is DL - DLB 50 ps before the wordline's 50% crossing in the column deck, where a read of a 0 and a 1 through each column starts. The first column of figures is the slice as drawn at commit 254680a, the second as redrawn at commit 82c4e10.
+Every asymmetry that is left shows up as offset, because the amplifier integrates for about a nanosecond before it decides, and as a start-up differential, which PRE_N's rising edge leaves on the data lines before the wordline rises. Both come from the model bench at tt on the nominal extracted slice (`make model-bench PYTHON=.venv/bin/python`, which runs `signoff sim signoff/sram32x8.toml model --corner tt`). The offset is offset_mv, from benches/offset.sp with column 0 selected. The start-up differential is DL - DLB 50 ps before the wordline's 50% crossing in the column deck, where a read of a 0 and a 1 through each column starts. The first column of figures is the slice as drawn at commit 254680a, the second as redrawn at commit 82c4e10, and the third the slice with the folded 2.1 um data-line pull-ups, with the later SAE chain and control of commit 4f9e60b.
 
-| figure | before | after |
-| --- | --- | --- |
-| systematic offset (offset_mv) | -2.08 mV | -0.04 mV |
-| start-up differential, column 0 reading 0 / 1 | -3.4 / -3.5 mV | -0.2 / -0.3 mV |
-| start-up differential, column 1 reading 0 / 1 | +3.9 / +3.8 mV | +0.5 / +0.4 mV |
-| kick0_mv, kick1_mv (mean for each column) | -3.43, +3.84 mV | -0.22, +0.48 mV |
-| data-line capacitance, c_bl_ff and c_blb_ff | 44.6, 44.0 fF | 46.6, 46.3 fF |
-| normal-mode differential at SAE (dv_normal_mv) | 143.1 mV | 140.3 mV |
+| figure | before | after | commit 4f9e60b |
+| --- | --- | --- | --- |
+| systematic offset (offset_mv) | -2.08 mV | -0.04 mV | -0.08 mV |
+| start-up differential, column 0 reading 0 / 1 | -3.4 / -3.5 mV | -0.2 / -0.3 mV | -0.1 / -0.2 mV |
+| start-up differential, column 1 reading 0 / 1 | +3.9 / +3.8 mV | +0.5 / +0.4 mV | +0.5 / +0.4 mV |
+| kick0_mv, kick1_mv (mean for each column) | -3.43, +3.84 mV | -0.22, +0.48 mV | -0.13, +0.49 mV |
+| data-line capacitance, c_bl_ff and c_blb_ff | 44.6, 44.0 fF | 46.6, 46.3 fF | 51.1, 50.9 fF |
+| normal-mode differential at SAE (dv_normal_mv) | 143.1 mV | 140.3 mV | 167.4 mV, normal tap later |
 
-The own row model_slice_offset_tt (signoff/parts/model.toml) holds the offset within 1 mV of zero at tt. The schematic slice turns over between 0 and +1 mV when the input of benches/slice_sense.sp is stepped at tt. The first drawn versions were 7 mV to 8 mV off (doc/failures/layout-data-line-coupling.md). The Metal1 rows and longer tracks that carry the symmetry add about 2 fF to each side, which costs about 2% of the differential.
+The own row model_slice_offset_tt (signoff/parts/model.toml) holds the offset within 1 mV of zero at tt. The schematic slice turns over between 0 and +1 mV when the input of benches/slice_sense.sp is stepped at tt. The first drawn versions were 7 mV to 8 mV off (doc/failures/layout-data-line-coupling.md). The Metal1 rows and longer tracks that carry the symmetry add about 2 fF to each side, which costs about 2% of the differential. The folded 2.1 um pull-ups and their wiring add about 4.5 fF more to each side.
 
 The slice's row is the sense delay of the extracted slice, from SAE at 50% to DOUT at 50% into 10 fF with 50 mV on the selected bitline pair (benches/slice_sense.sp). The bitlines are held from sources through 2 kOhm so that the start-up kicks settle before SAE rises at 1 ns (doc/failures/layout-sense-bench-startup.md).
 

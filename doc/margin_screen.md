@@ -1,6 +1,6 @@
 # Margin-mode screen
 
-With TM = 1 the sense amplifiers fire from the early tap of the sense-enable chain, when the bitlines carry about 45% of the normal differential (45.9% at tt in the read testbench). A tester reads the array once in each mode, and a column that reads right in normal mode and wrong in margin mode has a weak cell or a poor sense amplifier. The screen testbench shows this on the whole macro, on transistors, with the extracted column slice in all 8 columns. It weakens cells by a resistance in their pull-down path and raises it until the read fails, once in normal mode and once in margin mode. The weakest cell that still reads in normal mode must fail in margin mode, and no nominal cell may fail in either.
+With TM = 1 the sense amplifiers fire from the early tap of the sense-enable chain, when the bitlines carry about 45% of the normal differential (44.7% to 44.9% at tt on the read bench, commit 4f9e60b). A tester reads the array once in each mode, and a column that reads right in normal mode and wrong in margin mode has a weak cell or a poor sense amplifier. The screen testbench shows this on the whole macro, on transistors, with the extracted column slice in all 8 columns. It weakens cells by a resistance in their pull-down path and raises it until the read fails, once in normal mode and once in margin mode. The weakest cell that still reads in normal mode must fail in margin mode, and no nominal cell may fail in either.
 
 ## The weak cell
 
@@ -19,53 +19,56 @@ The weak cells are the 16 cells of row 15, the row farthest from the decoder. Wo
 | 1 | 28, 30, 31, 29 in normal mode, then 31, 30, 28, 29 in margin mode | 10 kOhm to 100 MOhm in 8 steps of 3.7x, bit 0 lowest |
 | 2 and 3 | 28, then 30 and 31 in normal mode, then 30 and 31 in margin mode | bits 0 to 3 spread evenly in log R inside the normal-mode bracket, bits 4 to 7 inside the margin-mode bracket |
 
+Every slice's sense amplifier carries a 15 mV offset against reading 0, three sigmas of the 5.0 mV design: in a copy of the corner's netlist, a source in series with the gates of the DL side of the extracted input pair (the four fingers whose nets are DL, the tail and the DL-side inner node) makes that side see DL plus 15 mV. Without it the symmetric slice decides within about 0.1 mV of zero, and no resistance up to 100 MOhm made a normal read fail (failure note The screen found no normal-mode threshold on the symmetric slice). Word 31 (every bit 0) therefore fails first, and word 30 is helped by the same 15 mV.
+
 A bit reads right when DOUT is within 10% of the expected rail 50 ps before the next rising edge. SAE must rise exactly once in every read. A mode's threshold is the largest resistance that still reads right, taken from the polarity that fails at the lower resistance. The last bracket around each threshold is 1.054 wide in resistance. Each run also prints the data-line differential at SAE for every weak bit.
 
 ## Results
 
 | figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| normal-mode threshold | 28.3 MOhm | 24.2 MOhm | 31.4 MOhm |
-| margin-mode threshold | 15.9 MOhm | 16.7 MOhm | 20.6 MOhm |
-| margin over normal, resistance | 0.56 | 0.69 | 0.66 |
+| normal-mode threshold | 4.72 MOhm | 4.03 MOhm | 5.53 MOhm |
+| margin-mode threshold | 3.27 MOhm | 2.94 MOhm | 3.10 MOhm |
+| margin over normal, resistance | 0.69 | 0.73 | 0.56 |
 | nominal read current | 18.3 uA | 12.9 uA | 21.2 uA |
-| read current at the normal-mode threshold | 0.239 uA (1.31%) | 0.159 uA (1.23%) | 0.342 uA (1.61%) |
-| read current at the margin-mode threshold | 0.251 uA (1.37%) | 0.165 uA (1.28%) | 0.352 uA (1.66%) |
-| margin over normal, read current | 1.051 | 1.036 | 1.028 |
+| read current at the normal-mode threshold | 0.323 uA (1.76%) | 0.230 uA (1.78%) | 0.432 uA (2.03%) |
+| read current at the margin-mode threshold | 0.370 uA (2.02%) | 0.264 uA (2.05%) | 0.522 uA (2.46%) |
+| margin over normal, read current | 1.15 | 1.15 | 1.21 |
 | nominal bits failed | 0 | 0 | 0 |
 | weak cells flipped | 0 | 0 | 0 |
-| CPU time | 192 s | 227 s | 210 s |
+| passes above a first failure | 0 | 0 | 0 |
+| CPU time | 188 s | 200 s | 184 s |
 
-At every corner the weakest cell that reads right in normal mode fails in margin mode, and no nominal bit failed. Only word 31 (cells holding 0) fails. Word 30 read right up to 100 MOhm in normal mode at all three corners, because the sense amplifier without mismatch leans towards 1: word 30 still read right with -3.5 mV at its inputs at SAE, while word 31 failed once its differential fell to between +2 mV and 0. Word 30's margin-mode reads near 100 MOhm, where its differential is about -3.5 mV, gave both answers at nearby resistances and even on different bits at the same resistance (6 passes above its first failure at ff_hot). The thresholds do not use that polarity.
+At every corner the weakest cell that reads right in normal mode fails in margin mode, and no nominal bit failed. Only word 31 (cells holding 0, against the offset) fails. Word 30 read right up to 100 MOhm in both modes at all three corners.
 
-The tt figures come from `signoff sim signoff/sram32x8.toml screen --corner tt` (run build/screen/tt5), and ss_cold and ff_hot from `make screen-corners` (run build/screen/corners). CI holds the tt figures in four rows:
+The tt figures come from `signoff sim signoff/sram32x8.toml screen --corner tt`, and ss_cold and ff_hot from `make screen-corners` (run build/screen/corners), both on commit 531bf18. CI holds the tt figures in four rows:
 
 | row | figure | limit | tt |
 | --- | --- | --- | --- |
-| screen_normal_threshold_tt | read current at the normal-mode threshold, share of nominal | at most 25% | 1.31% |
-| screen_margin_threshold_tt | read current at the margin-mode threshold, share of nominal | at most 50% | 1.37% |
-| screen_order_tt | margin-mode threshold resistance over normal-mode | at most 0.948 (1/1.054) | 0.56 |
+| screen_normal_threshold_tt | read current at the normal-mode threshold, share of nominal | at most 25% | 1.76% |
+| screen_margin_threshold_tt | read current at the margin-mode threshold, share of nominal | at most 50% | 2.02% |
+| screen_order_tt | margin-mode threshold resistance over normal-mode | at most 0.948 (1/1.054) | 0.69 |
 | screen_nominal_bits_tt | wrong nominal bits, both modes | 0 | 0 |
 
 ## What the thresholds mean
 
-Without mismatch the sense amplifier decides within a few millivolts of zero, so a read only fails once the weak cell's differential at SAE has fallen to about zero. That takes tens of megaohms, where the cell gives about 1.3% of its nominal read current and that current mostly charges its own nodes. In this region the two thresholds are 1.8 times apart in resistance but only 5% apart in the bitcell's read current, because the differential at SAE keeps falling with the resistance while the bitcell's averaged current hardly moves. On silicon the column's own offset (sigma 5.07 mV at tt) sets where a read fails, so the thresholds sit at far higher currents. The figures here show the ordering of the two modes, not the currents at which a real part fails.
+Even with 15 mV against it, a read only fails once the weak cell's differential at SAE has fallen to about 15 mV. That takes megaohms, where the cell gives about 2% of its nominal read current and that current mostly charges its own nodes. In this region the two thresholds are about 1.4 times apart in resistance but only 15% apart in the bitcell's read current, because the differential at SAE keeps falling with the resistance while the bitcell's averaged current hardly moves. The figures show the ordering of the two modes and where a column at three offset sigmas fails; a column with less offset fails at a weaker cell still.
 
-For a comparison with the model, the differential at SAE against the weak cell's read current is the more useful record. At tt (run 1, word 31, the failing polarity):
+For a comparison with the model, the differential at SAE against the weak cell's read current is the more useful record. At tt (first run, word 31, the failing polarity; the differential is DL - DLB on the lines, without the offset):
 
 | resistance | read current | differential, normal mode | differential, margin mode | margin over normal |
 | --- | --- | --- | --- | --- |
-| 10 kOhm | 13.4 uA | 113.4 mV | 51.2 mV | 0.45 |
-| 37 kOhm | 8.0 uA | 71.7 mV | 33.0 mV | 0.46 |
-| 139 kOhm | 3.4 uA | 40.8 mV | 20.8 mV | 0.51 |
-| 518 kOhm | 1.22 uA | 28.4 mV | 16.2 mV | 0.57 |
-| 1.9 MOhm | 0.48 uA | 21.3 mV | 14.5 mV | 0.68 |
-| 7.2 MOhm | 0.29 uA | 8.8 mV | 7.3 mV | 0.83 |
-| 27 MOhm | 0.24 uA | 1.4 mV | -0.8 mV | |
-| 100 MOhm | 0.23 uA | -0.9 mV | -3.2 mV | |
+| 10 kOhm | 13.4 uA | 132.8 mV | 61.3 mV | 0.46 |
+| 37 kOhm | 8.0 uA | 84.1 mV | 40.3 mV | 0.48 |
+| 139 kOhm | 3.4 uA | 47.0 mV | 25.8 mV | 0.55 |
+| 518 kOhm | 1.22 uA | 31.7 mV | 20.2 mV | 0.64 |
+| 1.9 MOhm | 0.48 uA | 23.8 mV | 18.2 mV | 0.76 |
+| 7.2 MOhm | 0.29 uA | 11.4 mV | 10.9 mV | 0.95 |
+| 27 MOhm | 0.24 uA | 4.3 mV | 2.7 mV | |
+| 100 MOhm | 0.23 uA | 2.0 mV | 0.2 mV | |
 
-Down to about 8 uA the margin-mode differential stays near 45% of the normal one, as the model's I_cell (t - t0) / C_BL assumes, and at 3.4 uA it is already 51%. Below that the differential no longer scales with the bitcell's averaged current, and it even turns negative above about 20 MOhm; we have not separated the causes. A model that compares that differential with an offset will therefore agree with the transistors down to about 8 uA (about 30 mV in margin mode, six offset sigmas), and not at the mismatch-free thresholds above.
+Down to about 8 uA the margin-mode differential stays near 45% of the normal one, as the model's I_cell (t - t0) / C_BL assumes, and at 3.4 uA it is already 55%. Below that the differential no longer scales with the bitcell's averaged current; we have not separated the causes. A model that compares that differential with an offset will therefore agree with the transistors down to about 8 uA (about 40 mV in margin mode), and not at these thresholds.
 
 ## Against the model
 
-The self-test testbench searches the same two thresholds on the model at its typed-in tt parameters, with a cell current planted through set_cell_current (`make bist`, the log of build/bist/final). A read of a 0 fails in normal mode below 0.282 uA and in margin mode below 0.556 uA, against 0.239 uA and 0.251 uA here. The model's normal-mode threshold is 18% high and its margin-mode threshold 122% high, so neither is within the 10% of the agreement row. The reason is the one above. The model keeps dv = I_cell (t - t0) / C_BL down to zero current, with the ratio of the two windows fixed at about 44%, while on transistors the ratio rises towards 1 below about 3 uA and the differential turns with the cell's own node charging. The testbench's pattern also differs from this one (March words, not the checkerboard of row 15), which moves the model's cross-column term. The model agrees with the transistors where a screen on silicon works, at currents that leave a few offset sigmas of differential, and not at these mismatch-free thresholds.
+The self-test testbench searches the same two thresholds on the model at its typed-in tt parameters (commit 55a019f), with a cell current planted through set_cell_current and no planted offset (`make bist`, the log build/bist/run/bist_tb.log). A read of a 0 fails in normal mode below 0.058 uA and in margin mode below 0.127 uA. These are not comparable with the thresholds above: the model carries only the slice's systematic offset of -0.08 mV, where the screen testbench carries 15 mV, and we have not run the model with a planted 15 mV offset. The model keeps dv = I_cell (t - t0) / C_BL down to zero current, with the ratio of the two windows fixed at about 45%, while on transistors the ratio rises towards 1 below about 3 uA. The testbench's pattern also differs from this one (March words, not the checkerboard of row 15), which moves the model's cross-column term. The model agrees with the transistors where a screen on silicon works, at currents that leave a few offset sigmas of differential.

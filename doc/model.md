@@ -55,7 +55,7 @@ The bench (`.venv/bin/python -m model.bench`, run by signoff as bench `model`) w
 | offset | benches/offset.sp as it stands, nominal extracted slice | offset_mv |
 | weights | the sense_amp subcircuit of the netlist, nominal and with a 10 mV source in series with one device's gate, inputs floating on the column's capacitance | offset_sigma_mv (next section) |
 
-In the column deck the differential is read at the normal and the margin window after the wordline's 50% crossing. With the kick taken off, the line through the two points gives the slope and t0, where the line starts. The unselected column holds the opposite data there, so its pull (cell current over c_cross) is added back to the slope, and the side's capacitance is the cell current over what remains. At tt this gives 44.6 fF for BL and DL, close to the 43.6 fF that the capacitance deck finds from a known current (which already counts the coupling between DL and DLB). The unselected column's pull is 1/809 fF of its cell current, about 5.5% of the selected cell's, so with the checkerboard it is what makes the high data line sag during a read. t0 (92 ps) is more than the wordline's own turn-on lag found from the far cell's charge against its full current (79 ps), mainly because the data line follows its bitline through the mux about 65 ps late. The first cut of the model used the ramp capacitance and the current lag and missed by 29% (failure note Model differential from the ramp capacitance).
+In the column deck the differential is read at the normal and the margin window after the wordline's 50% crossing. With the kick taken off, the line through the two points gives the slope and t0, where the line starts. The unselected column holds the opposite data there, so its pull (cell current over c_cross) is added back to the slope, and the side's capacitance is the cell current over what remains. At tt on commit 4f9e60b this gives 51.1 fF for BL and DL, close to the 48.7 fF that the capacitance deck finds from a known current (which already counts the coupling between DL and DLB). The unselected column's pull is 1/716 fF of its cell current, about 7% of the selected cell's, so with the checkerboard it is what makes the high data line sag during a read. t0 (93 ps) is more than the wordline's own turn-on lag found from the far cell's charge against its full current (79 ps on commit 9b16c27), mainly because the data line follows its bitline through the mux about 65 ps late (77 ps on commit 4f9e60b). The first cut of the model used the ramp capacitance and the current lag and missed by 29% (failure note Model differential from the ramp capacitance).
 
 ## Offset at a corner
 
@@ -78,34 +78,36 @@ The prediction at tt is 5.41 mV, against 5.07 mV from 40 samples of the extracte
 
 The bench's own read of the whole macro (cells/array.sp and cells/sram32x8.sp with the netlist) starts from the checkerboard .ic of the array generator, bitlines and data lines at VDD and each output latch opposite to the first read. It reads row 15 four times at a 7 ns period (4 ns high): column 1 (0x00) and column 0 (0xFF) in normal mode, then both again in margin mode. Access is the worst DOUT bit and edge of the two normal reads, from CLK 50% to DOUT 50% into 10 fF, and each bit's differential is read at the SAE 50% crossing as on the read bench. The model runs the same reads in Icarus (model/read_tb.sv, 10 ns period, after writing the two words). The margin error is the worst over 8 bits and both polarities of the model's margin differential against the transistors'.
 
-Figures of `signoff sim signoff/sram32x8.toml model --corner C` at each corner, extracted slice, from five runs made three and then two side by side:
+Figures of `signoff sim signoff/sram32x8.toml model --corner C` at each corner, extracted slice, on commit 4f9e60b; sf_hot on the same circuits with the weights deck's 5.5 ns run (see the note under the table):
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- |
-| access, model (ns) | 1.801 | 2.706 | 1.464 | 2.424 | 1.378 |
-| access, transistors (ns) | 1.789 | 2.752 | 1.422 | 2.378 | 1.347 |
-| access_error_pct (row at most 10) | 0.68 | 1.67 | 2.96 | 1.96 | 2.29 |
-| dv normal, model, least (mV) | 143.1 | 163.9 | 122.3 | 110.3 | 175.0 |
-| dv normal, transistors, least (mV) | 141.5 | 167.7 | 113.6 | 107.6 | 163.7 |
-| dv_margin_pct, model | 43.8, 44.0 | 47.6, 47.8 | 39.3, 39.6 | 42.7, 43.0 | 45.2, 45.3 |
-| dv_margin_pct, transistors | 42.5, 44.3 | 46.1, 47.0 | 38.6, 43.7 | 42.1, 42.8 | 48.3, 48.6 |
-| margin_dv_error_pct (row at most 10) | 2.46 | 1.68 | 0.59 | 2.59 | 0.92 |
-| normal_dv_error_pct | 3.03 | 4.82 | 9.80 | 2.49 | 6.85 |
+| access, model (ns) | 1.916 | 2.902 | 1.544 | 2.577 | 1.465 |
+| access, transistors (ns) | 1.887 | 2.920 | 1.487 | 2.571 | 1.435 |
+| access_error_pct (row at most 10) | 1.54 | 0.61 | 3.80 | 0.21 | 2.08 |
+| dv normal, model, least (mV) | 167.4 | 189.3 | 145.0 | 130.2 | 201.9 |
+| dv normal, transistors, least (mV) | 162.7 | 191.2 | 136.0 | 134.8 | 192.9 |
+| dv_margin_pct, model | 45.5, 45.7 | 50.3, 50.4 | 41.6, 41.8 | 45.5, 45.7 | 46.0, 46.2 |
+| dv_margin_pct, transistors | 44.9, 46.2 | 48.6, 49.4 | 39.8, 43.4 | 41.7, 42.0 | 46.5, 47.0 |
+| margin_dv_error_pct (row at most 10) | 4.45 | 2.08 | 2.38 | 5.04 | 3.76 |
+| normal_dv_error_pct | 3.46 | 5.59 | 6.66 | 4.03 | 4.67 |
 | cell_current_ua | 18.31 | 12.90 | 21.22 | 10.59 | 29.15 |
-| c_bl_ff, c_blb_ff | 44.6, 44.0 | 45.8, 45.1 | 44.2, 43.5 | 44.2, 43.6 | 45.0, 44.3 |
-| c_cross_ff | 809 | 808 | 801 | 814 | 804 |
-| t0_ns | 0.092 | 0.127 | 0.072 | 0.113 | 0.074 |
-| kick0_mv, kick1_mv | -3.43, 3.84 | -3.23, 3.60 | -3.58, 4.00 | -3.02, 3.37 | -3.79, 4.24 |
-| clk_to_wl_ns | 0.503 | 0.789 | 0.382 | 0.648 | 0.403 |
-| tap_normal_ns, tap_early_ns | 0.339, 0.132 | 0.553, 0.231 | 0.250, 0.087 | 0.447, 0.168 | 0.261, 0.104 |
-| tap_to_sae_ns | 0.115 | 0.177 | 0.087 | 0.145 | 0.094 |
-| out_rise_ns, out_fall_ns | 0.177, 0.141 | 0.294, 0.230 | 0.123, 0.097 | 0.235, 0.175 | 0.136, 0.113 |
-| offset_mv (systematic) | -2.08 | -2.58 | -1.71 | -1.18 | -2.86 |
-| offset_sigma_mv (predicted) | 5.41 | 4.73 | 6.33 | 5.27 | 5.58 |
-| latch NMOS and PMOS weight | 1.34, 0.24 | 1.04, 0.10 | 1.63, 0.51 | 1.24, 0.32 | 1.43, 0.21 |
-| bench CPU (s) | 123 | 125 | 123 | 133 | 137 |
+| c_bl_ff, c_blb_ff | 51.1, 50.9 | 52.7, 52.5 | 50.6, 50.4 | 50.8, 50.6 | 51.5, 51.3 |
+| c_cross_ff | 716 | 718 | 710 | 723 | 711 |
+| t0_ns | 0.093 | 0.124 | 0.074 | 0.115 | 0.076 |
+| kick0_mv, kick1_mv | -0.13, 0.49 | -0.13, 0.49 | -0.13, 0.48 | -0.11, 0.43 | -0.14, 0.55 |
+| clk_to_wl_ns | 0.503 | 0.789 | 0.382 | 0.649 | 0.403 |
+| tap_normal_ns, tap_early_ns | 0.468, 0.193 | 0.754, 0.339 | 0.349, 0.132 | 0.619, 0.253 | 0.357, 0.150 |
+| tap_to_sae_ns | 0.118 | 0.186 | 0.088 | 0.152 | 0.095 |
+| out_rise_ns, out_fall_ns | 0.177, 0.141 | 0.294, 0.230 | 0.124, 0.097 | 0.236, 0.176 | 0.136, 0.113 |
+| offset_mv (systematic) | -0.08 | -0.92 | 0.42 | 0.50 | -0.49 |
+| offset_sigma_mv (predicted) | 5.82 | 5.06 | 6.83 | 5.61 | 6.07 |
+| latch NMOS and PMOS weight | 1.51, 0.29 | 1.21, 0.13 | 1.81, 0.60 | 1.38, 0.37 | 1.64, 0.25 |
+| bench CPU (s) | 134 | 135 | 134 | 136 | 136 |
 
-Of the CPU time at tt the transistor read took 38 s, the weights 36 s, the path deck 20 s and the other decks together 30 s.
+The first run at sf_hot failed: in the weights deck a split close to the nominal copy's offset (-0.871 mV) left both of its outputs near 0.48 V and less than 1 mV apart 2 ns after SAE, which the bench reports as undecided. The deck now runs 4 ns after SAE. The other corners decided within 2 ns, and a copy that has decided does not change its answer later, so their figures stand.
+
+Of the CPU time at tt the transistor read took 44 s, the weights 34 s, the path deck 24 s and the other decks together 33 s (the weights deck's 3.5 ns run; with 5.5 ns the weights took 42 s at sf_hot).
 
 The path deck runs at reltol 1e-4. At 1e-3 its SAE came 6 ps late at fs_cold, and the transistor read's SAE 14 ps early, against the same decks at 1e-4 (diagnostic copies of both decks, not kept). The transistor read stays at 1e-3, as the read bench does, because 1e-4 would more than double its cost. Its numerical error is therefore part of every agreement figure above, and it is the main part of the normal-mode misses at ff_hot and fs_cold, where the transistor read's SAE comes up to 17 ps (ff_hot, second read) and 14 ps (fs_cold) before the model's, about 5% of the normal window. The margin figures are within 2.6% at every corner.
 
@@ -113,18 +115,18 @@ Note also that the first read of the transistor deck is its slowest, so access_t
 
 ## A chain slip that the agreement row can't see
 
-The model takes its tap times from the same chain as the transistor read, so a slip in the chain moves both and model_agreement still holds. The row model_margin_window_tt holds the model's margin ratio at tt to 40% to 50%, the early tap's designed 45% with 5 points either side, and the planted fault tests/faults/early_nand_width.patch shows it working. The patch types the early NAND's input NMOS (XNEA in cells/sae_chain.sp) as 0.3u, the width of the PMOS on the next line, for 0.8u. From `signoff sim signoff/sram32x8.toml model --corner tt` on a patched copy and on the tree:
+The model takes its tap times from the same chain as the transistor read, so a slip in the chain moves both and model_agreement still holds. The row model_margin_window_tt holds the model's margin ratio at tt to 40% to 50%, the early tap's designed 45% with 5 points either side, and the planted fault tests/faults/early_nand_width.patch shows it working. The patch types the early NAND's input NMOS (XNEA in cells/sae_chain.sp) as 0.3u, the width of the PMOS on the next line, for 0.6u. From `signoff sim signoff/sram32x8.toml model --corner tt` on commit 4f9e60b and on a patched copy of commit 55a019f (the same circuits):
 
 | figure at tt | as designed | with the patch |
 | --- | --- | --- |
-| tap_early_ns | 0.132 | 0.179 |
-| dv_margin_pct, model | 43.8, 44.0 | 56.5, 56.7 |
-| dv_margin_pct, transistor read | 42.5, 44.3 | 57.2, 59.3 |
-| dv_normal_mv, model | 143.1 | 142.5 |
-| access_error_pct | 0.68 | 0.68 |
-| margin_dv_error_pct | 2.46 | 2.80 |
+| tap_early_ns | 0.193 | 0.216 |
+| dv_margin_pct, model | 45.5, 45.7 | 50.3, 50.4 |
+| dv_margin_pct, transistor read | 44.9, 46.2 | 50.6, 52.1 |
+| dv_normal_mv, model | 167.4 | 166.5 |
+| access_error_pct | 1.54 | 1.52 |
+| margin_dv_error_pct | 4.45 | 1.87 |
 
-Narrower widths gave 47.0% (0.6u) and 49.1% (0.5u), so the window catches the early NAND at about 0.45u and below.
+The row catches the patch by 0.4 points. With the early tap on stage 2 of the chain, the NAND's width moves the tap less than it did on the replica wordline, where the same slip (0.3u for 0.8u) gave 57%. We expect a narrower width or a later stage to move it further; neither was run.
 
 ## Limits of the model
 

@@ -250,6 +250,60 @@ the 0.4 um PRE_N driver NMOS than with 0.5 um (bit 7 of the normal read gave
 99.5 against 106.8 mV on the diagnostic copy). The SAE chain's taps were not
 retuned for any of this.
 
+The taps were then moved for the designed window (next table), and that
+brought the push at ff_hot to 49.3 mV with the 0.4 um PRE_N driver NMOS, 0.7 mV
+inside the row. The highest level was now on the low data line about 0.56 ns
+after CLK fell, while the resets were still pushing and the precharge was
+coming on. A later precharge made it worse (failure note A later precharge
+made the reset push worse), so the PRE_N driver NMOS went the other way. Read
+bench, extracted slice, at ff_hot, each on a copy of the tree of commit
+4f9e60b with only that width changed, kept outside the repository:
+
+| PRE_N driver NMOS | lines above VDD, ff_hot (mV) | read energy, ff_hot (pJ) | normal differential, ff_hot, least (mV) | margin ratio, ff_hot (%) |
+| --- | --- | --- | --- | --- |
+| 0.4 um | 49.3 | 3.414 | 137.8 | 40.8 |
+| 0.5 um, built | 43.0 | 3.444 | 138.3 | 40.9 |
+| 0.7 um | 36.9 | 3.470 | 138.9 | 38.6 |
+| 1.0 um | 36.9 | 3.493 | 152.2 | 38.6 |
+
+From 0.7 um on, the highest level is PRE_N's rising kick, about 37 mV, and the
+reset's push is below it. At tt 1.0 um cost 0.11 pJ against 0.4 um (2.590
+against 2.478 pJ). The built 0.5 um keeps 7 mV of the row at ff_hot for 30 fJ
+a read there (25 fJ at tt: 2.503 against 2.478 pJ).
+
+The taps. The normal tap had been on stage 6 behind a 0.6 um NAND and the
+early tap on the replica wordline behind 0.8 um, for 130.6 mV at tt against the
+designed 150 to 250 mV. Both now sit on stages of the chain: the normal NAND on
+stage 8 with a 0.3 um stack and the early NAND on stage 2 with 0.6 um, so that
+the early tap tracks the chain as the normal one does. Read bench at tt,
+extracted slice, on copies of the tree of commit 4f9e60b with the normal tap
+and the PRE_N driver NMOS as given:
+
+| normal tap | PRE_N NMOS | normal differential, tt (mV) | access, tt (ns) | margin ratio, tt (%) | margin ratio, ff_hot (%) | read energy, tt (pJ) |
+| --- | --- | --- | --- | --- | --- | --- |
+| stage 8, 0.3 um, built | 0.5 um | 164.1 | 1.885 | 44.7 | 40.9 | 2.503 |
+| stage 10, 0.6 um | 0.4 um | 169.1 | 1.900 | 43.4 | | 2.485 |
+| stage 10, 0.3 um | 0.5 um | 188.4 | 1.954 | 39.0 | 35.3 | 2.525 |
+
+The design review asked for about 180 mV. It assumed 1.76 ns of access at tt,
+but the reset's repairs above took the access to 1.885 ns at 164 mV, and
+188 mV costs 69 ps more, leaving 46 ps against the 2.0 ns row, with the ratio
+at ff_hot on its 35% floor unless the early tap moves too. We kept stage 8.
+
+Read bench, extracted slice, `signoff sim signoff/sram32x8.toml read --corner
+tt,ss_cold,ff_hot,sf_hot,fs_cold` on commit 4f9e60b:
+
+| corner | lines above VDD (mV) | access (ns) | normal differential, least (mV) | margin ratio (%) | data-line dip (%) | read energy (pJ) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 36.9 | 1.777 to 1.885 | 164.1 | 44.7 to 44.9 | 29.1 | 2.503 |
+| ss_cold | 34.6 | 2.784 to 2.956 | 201.0 | 47.9 to 48.0 | 27.3 | 1.946 |
+| ff_hot | 43.0 | 1.419 to 1.496 | 138.3 | 40.9 | 28.5 | 3.444 |
+| sf_hot | 31.3 | 2.435 to 2.568 | 134.1 | 43.0 | 26.7 | 2.025 |
+| fs_cold | 41.1 | 1.360 to 1.439 | 193.0 | 46.5 to 47.7 | 30.9 | 3.089 |
+
+Every row of the read bench holds at every corner, with no read errors. The
+least normal differential is now 134.1 mV at sf_hot, against 99.5 mV before.
+
 The inner-node resets XM7 and XM8 must stay. Without them the inner nodes come
 up only through the latch NMOS to about a threshold below VDD, and the offset
 testbench loses its range. Offset testbench, `signoff sim signoff/sram32x8.toml
@@ -259,6 +313,7 @@ offset --corner tt --samples 40 -j 2`, extracted slice, and the weights that
 | design | offset sigma, 40 samples (mV) | samples outside 25 mV | XM1, XM2 | XM3, XM4 | XM5, XM6 | XM7, XM8 | XM9, XM10 | predicted sigma (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | present, offset at commit 762617d, weights at 968f7be | 4.66 | 0 | 1.006 | 1.50 | 0.288, 0.282 | 0.0010 | 0.011 | 5.80 |
+| present, offset and weights at commit 4f9e60b | 4.90 | 0 | 1.005 | 1.51 | 0.288, 0.280 | 0.0006 | 0.0099 | 5.82 |
 | without XM7, XM8, commit a5785d1 | not measured | 13 | 1.146 | 1.32, 1.317 | 0.252, 0.246 | | 0.0045 | 5.73 |
 | without XM7, XM8, 0.5 um XM9, XM10, commit 0cb8cbe | not measured, 5.34 over the other 38 | 2 | | | | | | |
 
@@ -293,6 +348,11 @@ for longer while the tail limits the pull-down. Eight amplifiers need 1.2 to
 gain, which we expect from a double-tail latch (its latch is driven by the
 integrated inner nodes) or from a pair that stays in saturation until the
 latch NMOS conduct. Neither has been tried.
+
+The table above was taken with the first cut's 0.5 um resets and has not been
+rerun. With the present 0.15 um resets, the charge split in the energy note
+(`make sense-amp-split`, commit dd4cbe9, 20 mV in, 35 fF a data line) gives
+137.9 fC of core charge on a repeated read, about 165 fJ.
 
 ## Offset testbench
 
