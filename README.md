@@ -35,7 +35,8 @@ drawn bitcell. Simulated in ngspice 45 with the kit's models (signoff 1.6c).
 Unless the source says otherwise, each figure is from `signoff sim
 signoff/sram32x8.toml BENCH` on commit 4f9e60b; the screen and the sf_hot
 model run are on commit 531bf18, which changed only those benches. CI runs
-every row below at its corners on every landing. The model, the self-test
+every row below at its corners on every landing, and the CI run of commit
+d8ce578 (doc/cpu.md) gave the same figures. The model, the self-test
 controller and its flow are described in doc/model.md, doc/bist.md and
 doc/flow.md.
 

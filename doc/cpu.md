@@ -53,32 +53,35 @@ to 776 s of ngspice's analysis time with five runs side by side on 8 cores.
 
 ## CI
 
-One `bash .ci/run` in a clean clone of commit 9b16c27, with an empty HOME, on
-8 cores: 20 min 19 s of wall time and 100 min of CPU (user). The three
-configurations ran side by side, the macro's with 6 cores. The times below are
-ngspice's own analysis times or each command's own CPU count, from the run's
-folder.
+One `bash .ci/run` in a clean clone of commit d8ce578, with an empty HOME, on
+8 cores: 18 min 26 s of wall time and 90 min of CPU (user). The three
+configurations ran side by side, the macro's with 6 cores; it ended SIGNOFF
+OPEN with read energy and the two stretch rows on signoff/pending, and the
+drawn cells SIGNOFF PASS. Its figures are those of the runs that the README and
+the datasheet name, to the last digit. The times below are ngspice's own
+analysis times or each command's own CPU count, from the run's folder; the
+rows marked 9b16c27 are from the CI run of that commit and were not read again.
 
 | bench | runs | CPU a run |
 | --- | --- | --- |
-| pattern | 5 corners | 636 to 781 s (ss_cold the longest) |
-| read | 5 corners | 113 to 127 s |
-| offset | 40 samples at tt | 13 s at most |
-| bitcell_mismatch | 6 runs | 34 s at most |
-| model | 5 corners | 128 to 179 s (sf_hot the longest), of which the transistor read about 41 s and the offset weights about 37 s |
-| screen | tt | 239 s |
-| flow | 1 | 97 s of wall time, with NUM_CORES = 2 |
-| bist | 1 | 2 s |
-| row_decoder, leakage | 1 each | under 30 s |
-| planted faults | wordline_pulldown, bist_last_address, early_nand_width | 137 s of wall time for the three, run after the rows |
+| pattern | 5 corners | 563 to 715 s (ss_cold the longest) |
+| read | 5 corners | 101 to 113 s |
+| offset | 40 samples at tt | 13 s at most (9b16c27) |
+| bitcell_mismatch | 6 runs | 34 s at most (9b16c27) |
+| model | 5 corners | 118 to 142 s (fs_cold the longest) |
+| screen | tt | 186 s |
+| flow | 1 | 97 s of wall time, with NUM_CORES = 2 (9b16c27) |
+| bist | 1 | 2 s (9b16c27) |
+| row_decoder, leakage | 1 each | under 30 s (9b16c27) |
+| planted faults | wordline_pulldown, bist_last_address, early_nand_width | 128 s of wall time for the three, run after the rows |
 
 The drawn-cell configurations took under a minute each beside the macro.
 
-On a machine 1.9 times slower, the slowest seen for this kind, CI would take
-about 190 core-minutes, or about 95 minutes on 2 cores, inside the 120-minute
-limit but above the 150 core-minutes aimed at. The pattern bench is 57 of the
-100 core-minutes here, and its ss_cold run (13 minutes) sets the wall time on 8
-cores. The model bench adds 12.6 core-minutes and the screen 4.
+On a machine 1.9 times slower, the slowest seen for this kind, this CI run
+would take about 171 core-minutes, or about 86 minutes on 2 cores, inside the
+120-minute limit but above the 150 core-minutes aimed at. The pattern bench is
+53 of the 90 core-minutes here, and its ss_cold run (12 minutes) sets the wall
+time on 8 cores. The model bench adds 11 core-minutes and the screen 3.
 
 Each bench's `minutes` is at least three times its longest run here: pattern
 45, read 15, model 12, screen 20, flow 20, bist 5, offset and the block

@@ -2,7 +2,7 @@
 
 sram32x8 is a 32 x 8 single-port 6T SRAM on IHP SG13G2 (sg13_lv devices only), 1.08 V to 1.32 V, -40 C to 105 C. An access starts at the rising edge of CLK and the array precharges while CLK is low. TM = 1 selects the early sense-enable tap for margin testing.
 
-The column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer) and the bitcell are drawn. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the array, decoder, control and chain as transistor schematics, whose wire loads come from the drawn bitcell. Each figure says whether it comes from the model, the schematic or the extracted slice. Unless a row says otherwise, the transistor figures are from `signoff sim signoff/sram32x8.toml BENCH` runs on commit 4f9e60b (signoff 1.6c, ngspice 45): the read bench at the five corners, the offset bench with 40 samples at tt, and the model bench and screen bench as each section says. The model's figures come from the model bench of the same configuration (doc/model.md).
+The column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer) and the bitcell are drawn. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the array, decoder, control and chain as transistor schematics, whose wire loads come from the drawn bitcell. Each figure says whether it comes from the model, the schematic or the extracted slice. Unless a row says otherwise, the transistor figures are from `signoff sim signoff/sram32x8.toml BENCH` runs on commit 4f9e60b (signoff 1.6c, ngspice 45): the read bench at the five corners, the offset bench with 40 samples at tt, and the model bench and screen bench as each section says. The model's figures come from the model bench of the same configuration (doc/model.md). The CI run of commit d8ce578 (`bash .ci/run` on a clean clone, SIGNOFF OPEN with the rows on signoff/pending) gave the same figures.
 
 ## Ports
 
