@@ -25,17 +25,11 @@ GROUPS = [
     (r"XM(1[1-9]|2[0-4])$", "output_stage"),
 ]
 
-# The inner-node resets at the cell's width, added by the variant that resets
-# the inner nodes if the cell is ever drawn without them.
-INNER_RESET = ["XM7 xdl SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1",
-               "XM8 xdlb SAE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1"]
-
-# name, tail width and length, inner nodes reset
+# name, tail width and length, inner-node resets kept
 VARIANTS = [
-    ("tail_0p5_1", "0.5u", "1u", None),
-    ("built", None, None, None),
-    ("tail_3_0p13", "3u", "0.13u", None),
-    ("built_inner_reset", None, None, True),
+    ("tail_0p5_1", "0.5u", "1u", True),
+    ("built", None, None, True),
+    ("tail_3_0p13", "3u", "0.13u", True),
     ("built_inner_unreset", None, None, False),
 ]
 
@@ -62,10 +56,10 @@ def group_of(instance):
     return None
 
 
-def split_cell(name, tail_w, tail_l, inner_reset):
-    """A copy of the amplifier whose groups draw from supply ports of their own."""
+def split_cell(name, tail_w, tail_l, keep_inner):
+    """A copy of the amplifier whose groups draw from supply ports of their own,
+    without the inner-node resets XM7 and XM8 unless keep_inner."""
     lines = logical_lines(CELL.read_text())
-    has_inner = any(line.split()[:1] in (["XM7"], ["XM8"]) for line in lines)
     out = []
     for line in lines:
         words = line.partition("*")[0].split()
@@ -75,11 +69,9 @@ def split_cell(name, tail_w, tail_l, inner_reset):
                                 + [f"VDD_{g.upper()}" for _, g in GROUPS]))
             continue
         if head.lower() == ".ends":
-            if inner_reset and not has_inner:
-                out += [retarget(extra) for extra in INNER_RESET]
             out.append(f".ends sense_amp_{name}")
             continue
-        if head in ("XM7", "XM8") and inner_reset is False:
+        if head in ("XM7", "XM8") and not keep_inner:
             continue
         if head == "XM0" and tail_w:
             line = re.sub(r"w=\S+", f"w={tail_w}", re.sub(r"l=\S+", f"l={tail_l}", line))

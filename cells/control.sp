@@ -75,7 +75,7 @@ XMPH QB G m VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * clock buffer and precharge
 xclkn CLK clkn VDD VSS ctl_inv wn=1.0u wp=2.0u   ; fanout 3, turns the precharge off well before the wordline
-* PRE_N drives 24 precharge cells and 48 um of wire, the data lines' 2 um
+* PRE_N drives 24 precharge cells and 48 um of wire, the data lines' 2.1 um
 * pull-ups the largest part. Only its rise is timed. The narrow NMOS turns the precharge
 * on more slowly, so part of the sense amplifier's reset charge refills lines that
 * are still below VDD instead of returning to the supply; too narrow, and the rest

@@ -54,7 +54,7 @@ def test_garbled_delay_fails():
 
 
 def test_copy_moves_each_group_to_its_supply_and_resizes_the_tail():
-    text = split_cell("switch", "3u", "0.13u", None)
+    text = split_cell("switch", "3u", "0.13u", True)
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("XM")}
     assert "w=3u l=0.13u" in lines["XM0"]
     assert lines["XM5"].split()[3:5] == ["VDD_LATCH_PMOS", "VDD_LATCH_PMOS"]
@@ -68,5 +68,6 @@ def test_copy_moves_each_group_to_its_supply_and_resizes_the_tail():
 def test_inner_reset_variants():
     without = split_cell("without", None, None, False)
     with_reset = split_cell("with", None, None, True)
+    assert sum(line.startswith(("XM9 ", "XM10 ")) for line in without.splitlines()) == 2
     assert not any(line.startswith(("XM7 ", "XM8 ")) for line in without.splitlines())
     assert sum(line.startswith(("XM7 ", "XM8 ")) for line in with_reset.splitlines()) == 2

@@ -158,7 +158,7 @@ def check_alternation(cycles):
             raise ValueError(f"read of word {after.addr} does not expect the complement of the one before")
 
 
-def simulate(corner, cycles, resistances, name):
+def simulate(corner, cycles, resistances, name, netlist):
     check_alternation(cycles)
     cells = weak_cells(resistances)
     array = corner.folder / f"{name}_array.sp"
@@ -175,8 +175,6 @@ def simulate(corner, cycles, resistances, name):
     control += spice.sample_commands(outputs + weak_nodes, times)
     control += differential_commands(cycles, corner.vdd)
     stop = gen_stimulus.stop_ns(cycles)
-    netlist = corner.folder / "cells_offset.spice"
-    netlist.write_text(offset_netlist(Path(corner.netlist).read_text(), SCREEN_OFFSET_MV))
     deck = spice.macro_deck("sram32x8 margin-mode screen, weak cells on row 15", corner,
                             stimulus, control, stop, array=array, netlist=netlist)
     log, cpu = spice.run(deck, corner.folder, name)
@@ -359,13 +357,15 @@ def cell_current(corner, ohm, name):
 def main():
     try:
         corner = spice.Corner()
+        netlist = corner.folder / "cells_offset.spice"
+        netlist.write_text(offset_netlist(Path(corner.netlist).read_text(), SCREEN_OFFSET_MV))
         brackets = {(addr, mode): Bracket() for addr in WEAK_WORDS for mode in MODES}
         cpu_total, nominal_failed, flipped = 0.0, 0, 0
         rows = [["run", "word", "mode", "bit", "ohm", "read_right", "dv_mv"]]
         for run in range(1 + REFINE_RUNS):
             cycles = first_cycles() if run == 0 else refine_cycles()
             resistances = first_resistances() if run == 0 else refine_resistances(brackets)
-            samples, cells, cpu = simulate(corner, cycles, resistances, f"run{run}")
+            samples, cells, cpu = simulate(corner, cycles, resistances, f"run{run}", netlist)
             cpu_total += cpu
             verdicts = bit_verdicts(samples, cycles, corner.vdd)
             nominal_failed += tally(brackets, cycles, verdicts, resistances)
