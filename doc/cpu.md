@@ -73,7 +73,7 @@ rows marked 9b16c27 are from the CI run of that commit and were not read again.
 | flow | 1 | 97 s of wall time, with NUM_CORES = 2 (9b16c27) |
 | bist | 1 | 2 s (9b16c27) |
 | row_decoder, leakage | 1 each | under 30 s (9b16c27) |
-| planted faults | wordline_pulldown, bist_last_address, early_nand_width | 128 s of wall time for the three, run after the rows |
+| planted faults | wordline_pulldown, bist_last_address, early_tap_stage | 128 s of wall time for the three, run after the rows |
 
 The drawn-cell configurations took under a minute each beside the macro.
 

@@ -115,18 +115,11 @@ Note also that the first read of the transistor deck is its slowest, so access_t
 
 ## A chain slip that the agreement row can't see
 
-The model takes its tap times from the same chain as the transistor read, so a slip in the chain moves both and model_agreement still holds. The row model_margin_window_tt holds the model's margin ratio at tt to 40% to 50%, the early tap's designed 45% with 5 points either side, and the planted fault tests/faults/early_nand_width.patch shows it working. The patch types the early NAND's input NMOS (XNEA in cells/sae_chain.sp) as 0.3u, the width of the PMOS on the next line, for 0.6u. From `signoff sim signoff/sram32x8.toml model --corner tt` on commit 4f9e60b and on a patched copy of commit 55a019f (the same circuits):
+The model takes its tap times from the same chain as the transistor read, so a slip in the chain moves both and model_agreement still holds. The row model_margin_window_tt holds the model's margin ratio at tt to 40% to 50%, the early tap's designed 45% with 5 points either side, and the planted fault tests/faults/early_tap_stage.patch shows it working. The patch wires the early NAND's input (XNEA and XPEA in cells/sae_chain.sp) to stage 4 of the chain for stage 2, a slip of one node name, so the early tap fires about two stage delays later.
 
-| figure at tt | as designed | with the patch |
-| --- | --- | --- |
-| tap_early_ns | 0.193 | 0.216 |
-| dv_margin_pct, model | 45.5, 45.7 | 50.3, 50.4 |
-| dv_margin_pct, transistor read | 44.9, 46.2 | 50.6, 52.1 |
-| dv_normal_mv, model | 167.4 | 166.5 |
-| access_error_pct | 1.54 | 1.52 |
-| margin_dv_error_pct | 4.45 | 1.87 |
+From `signoff sim signoff/sram32x8.toml model --corner tt` on a patched copy of commit 3954dd3: model_margin_window_tt read 60.16% and 60.24% against its maximum of 50%, so the row catches the patch by about 10 points. model_agreement read 5.56% on the same run, within its limit, as expected of a slip that moves model and transistors together.
 
-The row catches the patch by 0.4 points. With the early tap on stage 2 of the chain, the NAND's width moves the tap less than it did on the replica wordline, where the same slip (0.3u for 0.8u) gave 57%. We expect a narrower width or a later stage to move it further; neither was run.
+An earlier fault, the early NAND's input NMOS typed 0.3u for 0.6u, moved the ratio from 45.7% to 50.4% and was caught by only 0.4 points (model bench at tt, commit 55a019f, on a patched copy). With the early tap on stage 2, the NAND's width moves the tap less than a stage does, so that fault was replaced by the wrong stage.
 
 ## Limits of the model
 
