@@ -13,41 +13,45 @@ shortest testbench was run once, outside CI, at three more conditions:
 `make crossings` runs them, as `signoff sim signoff/sram32x8.toml BENCH
 --corner ss_cold --at temp=105` (and `--corner ff_hot --at vdd=1.08`,
 `--corner ss_cold --at vdd=1.32`), with the logs in build/crossings/. The
-figures below are from one such run on the schematic blocks as they stand in
-this revision (bitcell with 1.0 um access devices, wordline kill, sense
-amplifier with the 0.5/0.5 um tail).
+figures below are from one such run on commit 3954dd3, with the normal tap on
+stage 8, the early tap on stage 2, the 0.15 um resets in the sense amplifier
+and the 0.5 um PRE_N driver NMOS. The blocks are the schematic ones.
 
 ## Block testbenches
 
 | testbench | figure | ss 1.08 V 105 C | ff 1.08 V 105 C | ss 1.32 V -40 C |
 | --- | --- | --- | --- | --- |
-| precharge | restore of a 40 fF line to within 10 mV | 1.81 ns | 1.15 ns | 1.02 ns |
-| write_driver | write time | 0.48 ns | 0.31 ns | 0.22 ns |
-| write_driver | differential on the data lines in a read | 45 mV | 76 mV | 115 mV |
-| sae_chain | normal tap after WLR | 358 ps | 227 ps | 219 ps |
-| sae_chain | early tap after WLR | 81 ps | 56 ps | 54 ps |
-| sae_chain | write tap after WLR | 733 ps | 454 ps | 445 ps |
+| precharge | restore of a 40 fF line to within 10 mV | 1.89 ns | 1.20 ns | 1.06 ns |
+| write_driver | write time | 0.52 ns | 0.33 ns | 0.22 ns |
+| write_driver | differential on the data lines in a read | 43 mV | 73 mV | 110 mV |
+| sae_chain | normal tap after WLR | 677 ps | 420 ps | 406 ps |
+| sae_chain | early tap after WLR | 235 ps | 150 ps | 145 ps |
+| sae_chain | write tap after WLR | 737 ps | 457 ps | 448 ps |
 | row_decoder | wordline rise, WLEN to 50% | 579 ps | 396 ps | 337 ps |
 | row_decoder | kill to wordline fall | 173 ps | 113 ps | 114 ps |
-| row_decoder | unselected wordline, highest | 1.3 mV | 1.2 mV | 1.0 mV |
-| control | latch errors, wordline pulses, SAE rises | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 |
-| control | CLK to PRE_N, CLK to WLEN | 230 ps, 177 ps | 147 ps, 124 ps | 144 ps, 107 ps |
+| row_decoder | unselected wordline, highest | 1.3 mV or less | 1.3 mV or less | 1.3 mV or less |
+| control | latch errors | 0 | 0 | 0 |
+| control | CLK to PRE_N, CLK to WLEN | 213 ps, 177 ps | 135 ps, 124 ps | 134 ps, 107 ps |
 | bitcell | read current | 9.4 uA | 14.3 uA | 21.2 uA |
-| bitcell | write time | 299 ps | 238 ps | 180 ps |
-| sense_amp | SAE to DOUT at 20 mV | 1843 ps | 1331 ps | 987 ps |
-| sense_amp | SAE to DOUT at 90 mV | 1562 ps | 1102 ps | 853 ps |
+| bitcell | write time | 306 ps | 242 ps | 184 ps |
+| sense_amp | SAE to DOUT at 20 mV | 1480 ps | 1066 ps | 789 ps |
+| sense_amp | SAE to DOUT at 90 mV | 1205 ps | 861 ps | 659 ps |
 
-Every block worked at the three crossings. The write driver's read
-differential is the block testbench's own fixed window, not the macro's.
+Every block worked at the three crossings. `make crossings` exits 1 on this
+run for one reason only: the decoder testbench's row wordline_kill_tt, whose
+limit is set for tt, reads 173 ps at ss 1.08 V 105 C. That row is judged at tt
+alone, and the figure is within 1 ps of the one before the taps moved. The
+write driver's read differential is the block testbench's own fixed window,
+not the macro's.
 
-Two figures are worth a note. PRE_N rises after WLEN at every condition, by up
-to 53 ps at ss 1.08 V 105 C, as it does at the sign-off corners. The wordline
-follows WLEN by another 579 ps there, so the precharge is off well before any
-cell is connected, and WDEN trails WLEN by two more stages. The slowest
-condition for a read is ss at 1.08 V and 105 C, not ss_cold: the cell gives
-9.4 uA there against 12.9 uA at ss_cold, and the sense amplifier takes 1.84 ns
-from SAE to DOUT at 20 mV against 1.49 ns. The macro's read at that condition is
-recorded below.
+Against the run before the taps moved, the normal tap now comes 0.32 ns later
+after WLR at ss 1.08 V 105 C (stage 8 behind its narrow NAND for stage 4), and
+the early tap 0.15 ns later (stage 2 for the replica's NAND). The sense
+amplifier is faster at every crossing because of its 0.15 um resets. PRE_N
+still rises after WLEN at every condition, by up to 36 ps at ss 1.08 V 105 C,
+and the wordline follows WLEN by another 579 ps there, so the precharge is off
+well before any cell is connected. The slowest condition for a read is still
+ss at 1.08 V and 105 C, where the cell gives 9.4 uA against 12.9 uA at ss_cold.
 
 ## Macro read at ss 1.08 V 105 C
 
