@@ -1,6 +1,6 @@
 # Setup and hold
 
-Every input of sram32x8 (ADDR, DIN, WE, TM) is captured by a latch in control that is transparent while CLK is low and the replica wordline is low, and closes at the rising edge. We measure how close to that edge an input may change on the whole macro, on transistors, with the extracted column slice in all 8 columns. The figures below are from one run of `make setup-hold`, which runs
+Every input of sram32x8 (ADDR, DIN, WE, TM) is captured by a latch in control that is transparent while CLK is low and the replica wordline is low, and closes at the rising edge. We measure how close to that edge an input may change on the whole macro, on transistors, with the extracted column slice in all 8 columns. The figures below are from one run of `make setup-hold` on commit 105fe3a (the circuits of 3954dd3, with the normal tap on stage 8 and the 0.15 um resets), which runs
 
     signoff sim signoff/sram32x8.toml setup_hold --corner ss_cold,fs_cold --out build/setup_hold/run -j 2
 
@@ -18,7 +18,7 @@ Setup is the time from the input's 50% crossing to the CLK 50% crossing, and hol
 | TM | 0.18 ns | 0.10 ns | -0.12 ns | -0.04 ns |
 | worst | 0.22 ns | 0.12 ns | -0.12 ns | -0.04 ns |
 
-Over both corners the worst setup is 0.22 ns (ss_cold) and the worst hold is -0.04 ns (fs_cold). A controller that drives the macro should therefore set up its outputs at least 0.22 ns before CLK and hold them past the edge; hold is met with any positive clock-to-output delay. Each corner took about 20 CPU-minutes (1175 s at ss_cold, 1071 s at fs_cold, six simulations of 171 ns each), and no untested cycle of the sequence failed (plain_cycle_errors = 0).
+Over both corners the worst setup is 0.22 ns (ss_cold) and the worst hold is -0.04 ns (fs_cold). A controller that drives the macro should therefore set up its outputs at least 0.22 ns before CLK and hold them past the edge; hold is met with any positive clock-to-output delay. Each corner took about 18 CPU-minutes (1079 s at ss_cold, 1026 s at fs_cold, six simulations of 171 ns each), and no untested cycle of the sequence failed (plain_cycle_errors = 0). Every figure is the same as on commit 9b16c27, before the taps and resets moved: the latches and the clock path in control did not change, and the taps act only after the edge.
 
 The worst setup at ss_cold comes from three cases at once: ADDR and DIN on a write, and WE falling into a read. A hold below zero means that a change at the pin takes longer to reach the latch's storage node (through the 1 kOhm, the pin's input inverter and the switch) than CLK takes to close the switch. We have not traced which node sets each figure.
 
