@@ -148,20 +148,4 @@ XMRH6 VDD WLR VDD VSS sg13_lv_nmos w=0.15u l=1.0u ng=1
 XMRL7 VSS WLR VSS VSS sg13_lv_nmos w=0.15u l=1.0u ng=1
 XMRH7 VDD WLR VDD VSS sg13_lv_nmos w=0.15u l=1.0u ng=1
 
-* wire: predecode lines 16 rows of 2 um at 0.2 fF/um, the replica wordline 8 cells of 3 um
-clow0 low0 VSS 6.4f
-clow1 low1 VSS 6.4f
-clow2 low2 VSS 6.4f
-clow3 low3 VSS 6.4f
-chigh0 high0 VSS 6.4f
-chigh1 high1 VSS 6.4f
-chigh2 high2 VSS 6.4f
-chigh3 high3 VSS 6.4f
-crep rep VSS 6.4f
-cwlr WLR VSS 4.8f
-* WLEN to the nine predecode gates, about 20 um
-cwlen WLEN VSS 4f
-
-* KILLN along the 16 row gates
-ckilln KILLN VSS 6.4f
 .ends row_decoder
