@@ -317,9 +317,11 @@ for index, (line, first, second) in PREDECODERS.items():
 row = rows[0]
 pads, outputs = stage(row, X_STAGE, ROW_N_W / 2, [ROW_P_W / 2, ROW_P_W / 2, ROW_KILL_P_W / 2],
                       WL_DRIVE_N_W / 2, WL_DRIVE_P_W / 2)
-rep_taps = [row.y(y) for _, y in pads[:2]]
-for x_pad, y in pads[:2]:
-    row.track(X_REP, x_pad, y)
+rep_taps = [row.y(pads[0][1])]
+row.track(X_REP, *pads[0])
+(_, y_low), (x_pad, y_high) = pads[:2]
+row.box(METAL1, X_REP - CONT_HALF, y_low, X_REP + CONT_HALF, y_high + CONT_HALF)
+row.box(METAL1, X_REP - CONT_HALF, y_high - CONT_HALF, x_pad, y_high + CONT_HALF)
 row.tie(*pads[2], "VDD")
 x_wlr = outputs[0]
 row.via1(x_wlr, Y_IN)
