@@ -139,8 +139,8 @@ class Row:
 
     def tie(self, x, y, net):
         """A gate pad up or down to its supply rail in Metal2."""
-        # The via sits beside the pad, since Magic drops a contact that has a via
-        # stacked on it, and to the left, clear of the NAND's output column.
+        # The via sits 0.25 um left of the pad, because its wider Metal1 would
+        # come within 0.18 um of the NAND's output column.
         self.box(METAL1, x - 0.3, y - CONT_HALF, x, y + CONT_HALF)
         x -= 0.25
         y_rail = (VSS_RAIL[0] + VSS_RAIL[1]) / 2 if net == "VSS" else ROW_PITCH
