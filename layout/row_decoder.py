@@ -52,13 +52,16 @@ ARRAY_VDD_RAIL = (3.375, ROW_PITCH)
 NTAP_BOTTOM = 3.815
 
 # columns (x, um)
-INPUT_LINES = ["WLEN", "A1", "A1B", "A2", "A2B", "A3", "A3B", "A4", "A4B"]
-X_INPUT = {name: -18.24 - 0.42 * k for k, name in enumerate(INPUT_LINES)}
+# The long vertical lines keep 0.43 um apart where they carry an edge, since
+# their side coupling is most of their load. WLEN has a side to itself at the
+# left edge, away from the replica predecode line, which it would speed up.
+INPUT_LINES = ["A1", "A1B", "A2", "A2B", "A3", "A3B", "A4", "A4B", "WLEN"]
+X_INPUT = {name: -18.24 - 0.42 * k for k, name in enumerate(INPUT_LINES[:-1])}
+X_INPUT["WLEN"] = -21.7
 X_REP = -17.82
 X_STAGE = -17.4
-X_WLR_LOAD = -10.40
-X_STRAP = {"VSS": -9.98, "VDD": -9.56}
-X_BUS = {"high": -7.04, "KILLN": -7.46, "low0": -7.88, "low1": -8.30, "low2": -8.72, "low3": -9.14}
+X_STRAP = {"VSS": -11.24, "VDD": -10.82}
+X_BUS = {"high": -7.04, "KILLN": -7.67, "low0": -8.30, "low1": -8.93, "low2": -9.56, "low3": -10.19}
 X_ROW_GATE = -5.33
 X_DEVICES = (-17.9, -0.31)
 
@@ -262,8 +265,8 @@ def load_chain(row, x0, count):
         row.box(GATPOLY, gate - LOAD_L / 2, low_region[0] + 0.075 - POLY_ENDCAP, gate + LOAD_L / 2, y_bar + 0.15)
     row.box(GATPOLY, gates[0] - LOAD_L / 2, y_bar - 0.15, gates[-1] + LOAD_L / 2, y_bar + 0.15)
     row.contact(gates[0], y_bar)
-    row.box(METAL1, gates[0] - 0.3, y_bar - CONT_HALF, gates[0] + 0.13, y_bar + CONT_HALF)
-    return gates[0] - 0.3, y_bar
+    row.box(METAL1, gates[0] - 0.13, y_bar - CONT_HALF, gates[0] + 0.13, y_bar + CONT_HALF)
+    return gates[0], y_bar
 
 
 rows = [Row(index) for index in range(ROWS)]
@@ -347,26 +350,26 @@ for index in (5, 6, 9):
     rep_taps.append(row.y(pads[1][1]))
 m2(X_REP, min(rep_taps), max(rep_taps))
 
-# replica wordline load, four access pairs in each of rows 1 and 2
+# replica wordline load, four access pairs in each of rows 1 and 2, on the
+# chain's WLR pin line
+x_chain = min(X_WLR_PINS)
 wlr_taps = []
 for index in (1, 2):
     row = rows[index]
     x_pad, y_pad = load_chain(row, X_STAGE, 4)
-    row.via1(x_pad, y_pad)
-    row.box(METAL2, x_pad - VIA_REACH, y_pad - 0.1, X_WLR_LOAD + 0.1, y_pad + 0.1)
+    row.box(METAL1, x_pad - 0.13, y_pad - 0.15, x_chain + VIA_REACH, y_pad + 0.15)
+    row.via1(x_chain, y_pad)
     wlr_taps.append(row.y(y_pad))
 
-# WLR: from the half driver along Metal3 to both pins and up to the loads
+# WLR: from the half driver along Metal3 to both pins
 y_wlr = Y_BOTTOM + 0.6
 m3(y_wlr, min(X_WLR_PINS), max(X_WLR_PINS))
 for x in X_WLR_PINS:
     square(VIA2, x, y_wlr, VIA_HALF)
-    box(METAL2, x - 0.1, Y_BOTTOM, x + 0.1, y_wlr + VIA_REACH)
+    box(METAL2, x - 0.1, Y_BOTTOM, x + 0.1, (max(wlr_taps) if x == x_chain else y_wlr) + VIA_REACH)
     label(METAL2, "WLR", x, Y_BOTTOM + 0.1)
 m2(x_wlr, y_wlr, rows[0].y(Y_IN))
 square(VIA2, x_wlr, y_wlr, VIA_HALF)
-m2(X_WLR_LOAD, y_wlr, max(wlr_taps))
-square(VIA2, X_WLR_LOAD, y_wlr, VIA_HALF)
 
 # inputs from control: up from the lower edge, along Metal3 to their lines
 input_y = {}
