@@ -12,6 +12,8 @@ NAND_N_W, NAND_P_W = 0.6, 0.3
 ROW_N_W, ROW_P_W, ROW_KILL_P_W = 0.6, 0.3, 0.8
 PREDRIVE_N_W, PREDRIVE_P_W = 0.6, 1.2
 WL_DRIVE_N_W, WL_DRIVE_P_W = 3.0, 2.4
+HALF_ROW_N_W, HALF_ROW_P_W, HALF_KILL_P_W = 0.3, 0.15, 0.4
+HALF_DRIVE_N_W, HALF_DRIVE_P_W = 1.5, 1.2
 LOAD_W, LOAD_L = 0.15, 1.0
 GATE_L = 0.13
 N_FINGER_MAX, P_FINGER_MAX = 1.0, 0.8
@@ -318,8 +320,8 @@ for index, (line, first, second) in PREDECODERS.items():
 
 # replica: the half row gate and half driver sit in row 0, next to the WLR pins
 row = rows[0]
-pads, outputs = stage(row, X_STAGE, ROW_N_W / 2, [ROW_P_W / 2, ROW_P_W / 2, ROW_KILL_P_W / 2],
-                      WL_DRIVE_N_W / 2, WL_DRIVE_P_W / 2)
+pads, outputs = stage(row, X_STAGE, HALF_ROW_N_W, [HALF_ROW_P_W, HALF_ROW_P_W, HALF_KILL_P_W],
+                      HALF_DRIVE_N_W, HALF_DRIVE_P_W)
 rep_taps = [row.y(pads[0][1])]
 row.track(X_REP, *pads[0])
 (_, y_low), (x_pad, y_high) = pads[:2]
