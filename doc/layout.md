@@ -1,8 +1,8 @@
 # Layout
 
-Two cells are drawn: our own 6T bitcell, which fixes the pitch, and one column slice (two columns, one bit), which stands in all 8 columns of the macro once extracted. Each is typed out by a short klayout.db script in layout/ with plain shapes on the kit's layers. We did not use the kit's transistor PCells, because every device here is a stack of gate fingers whose contact rows are shared with its neighbour and whose gates meet on a poly spine, and drawing them ourselves keeps each contact row where the routing needs it. No GDS is committed; `make layout` writes both cells to build/layout/.
+Three cells are drawn: our own 6T bitcell, which fixes the pitch, one column slice (two columns, one bit), which stands in all 8 columns of the macro once extracted, and the row decoder with its replica row. Each is typed out by a short klayout.db script in layout/ with plain shapes on the kit's layers. We did not use the kit's transistor PCells, because every device here is a stack of gate fingers whose contact rows are shared with its neighbour and whose gates meet on a poly spine, and drawing them ourselves keeps each contact row where the routing needs it. No GDS is committed; `make layout` writes the cells to build/layout/.
 
-Both cells pass DRC and LVS on their own, so every tie and well enclosure lies inside the cell and the bounding box is the pitch.
+Every cell passes DRC and LVS on its own, so every tie and well enclosure lies inside the cell and the bounding box is the pitch.
 
 ## Bitcell
 
@@ -127,13 +127,71 @@ resets and the data lines' 2 um pull-ups.
 
 The drawn wiring costs 14% to 18%, most of it the capacitance of the StrongARM's inner nodes (about 7 fF on each of xdl and xdlb, 10 fF on each output), which the current-limiting tail has to discharge. The limit is 1.8 ns: with the slice extracted, the macro read at ss_cold reaches DOUT about 2.7 ns after CLK, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
 
+## Row decoder
+
+The decoder is drawn in the macro's own coordinates, left of the array: x from -22.0 um to 0 and y from 56.235 um to 119.675 um, so the assembly places it at (0, 0). It holds one row gate and wordline driver for each bitcell row, at the bitcell's 3.965 um pitch, with every odd row mirrored as in the array. Every row is built like a standard-cell row: a substrate tie and a Metal1 VSS rail along its bitline edge, NMOS above it, PMOS below the VDD edge, and an NWell tie under a Metal1 VDD rail that two mirrored rows share. The drawn shapes span 21.87 um x 63.44 um, 1387.7 um2 (figure row_decoder.area_um2).
+
+From the right edge inwards a row holds:
+
+| x (um) | contents |
+| --- | --- |
+| -2.38 to -0.55 | wordline driver, three fingers of 1.0 um NMOS and 0.8 um PMOS |
+| -5.48 to -2.78 | row gate (rowdec_nand3k), kill device at the output end of the stack |
+| -10.19 to -7.04 | Metal2 lines: low3, low2, low1, low0, KILLN and the high lines |
+| -11.24, -10.82 | Metal2 supply straps, VSS and VDD, through every rail |
+| -17.55 to -11.49 | predecoders and the replica row, one group a row |
+| -17.82 | Metal2 replica predecode line (rep) |
+| -21.7 to -18.24 | Metal2 input lines A1 to A4B and WLEN |
+
+The wordline leaves the driver's last drain column on a Metal1 strap at the bitcell's WL height (0.2 um wide, 0.975 um from the row's bitline edge), and the VDD rail widens to the array's 0.59 um for the last 0.2 um, so both abut the array. The four high lines share one x, each running only over the four rows it serves. Row gates reach their three lines on Metal1 tracks between NMOS and PMOS.
+
+The left column holds, from the bottom: the replica's half row gate and half driver (row 0), its 16 wordline load devices as two shared-gate chains of four pairs each (rows 1 and 2), high0 (row 3), the replica predecoder xrepn and xrep (row 4), the three load gates (rows 5, 6 and 9), high1, high2, low0, low1, high3, low2 and low3 (rows 7, 8, 10 to 14). Each predecoder is a NAND3 and its line driver, and its output goes up to Metal3 and across to its line.
+
+| port | layer | place |
+| --- | --- | --- |
+| WL0 to WL15 | Metal1 | right edge, the array's WL strap height |
+| VDD | Metal1 | right edge, the array's VDD rails |
+| VDD, VSS | Metal3, 0.3 um | full width, VDD at y = 76.06 and 115.71 um, VSS at 80.025 and 111.745 um |
+| KILLN, WLEN, A1, A1B, A2, A2B, A3, A3B, A4, A4B | Metal2, 0.2 um | lower edge, x = -0.6 to -6.0 um in steps of 0.6 um |
+| WLR | Metal2, 0.2 um | lower edge, x = -6.6 um (to control) and -16.6 um (to the SAE chain) |
+
+The address inputs turn onto Metal3 tracks in rows 0 and 1 and run left to their lines. WLR runs on Metal3 from the half driver to both pins, and straight up the x = -16.6 um line to the loads. Metal4 and Metal5 are not used.
+
+### Wiring
+
+The schematic used to carry wire estimates on twelve nets, 72.8 fF in all. They were removed from cells/row_decoder.sp, because LVS compares against it. The extracted decoder has 325 fF of wire (figure row_decoder.wiring_fF), and on the nets that had estimates, with every capacitor on the net counted, coupling included:
+
+| net | estimate | extracted |
+| --- | --- | --- |
+| low0 to low3 | 6.4 fF each | 17.5 to 18.1 fF |
+| high0 to high3 | 6.4 fF each | 6.3 to 6.6 fF |
+| rep | 6.4 fF | 13.6 fF |
+| WLR | 4.8 fF | 6.9 fF |
+| WLEN | 4 fF | 26.8 fF |
+| KILLN | 6.4 fF | 36.3 fF |
+
+Most of it is side coupling between the long Metal2 lines, which is why those lines keep 0.43 um apart (doc/failures/layout-decoder-line-coupling.md). WLEN and KILLN are now a heavier load on control's drivers than the estimates said.
+
+### Timing
+
+The decoder's row is the wordline's rise, from WLEN at 50% to WL5 at 50%, on benches/row_decoder.sp. The bench keeps the array's share of the wordline load: 16 bitcells and the 9.6 fF wire estimate inside the array. The limit is 700 ps, which keeps the read at ss_cold about 0.4 ns inside its 3.5 ns access limit. The figures are from `signoff run signoff/row_decoder.toml -j 2` at commit 4e50959 (drawn decoder and extracted bitcells), `signoff sim signoff/row_decoder.toml row_decoder` at commit 38c7004 (drawn decoder, schematic bitcells) and `signoff sim signoff/row_decoder.toml row_decoder --schematic` with the schematic of commit 105fe3a (wire estimates, schematic bitcells).
+
+| corner | schematic with estimates | drawn, schematic bitcells | drawn, extracted bitcells |
+| --- | --- | --- | --- |
+| tt | 369 ps | 374 ps | 395 ps |
+| ss_cold | 571 ps | 598 ps | 630 ps |
+| ff_hot | 284 ps | 277 ps | 292 ps |
+
+WLR follows the wordline by 10.5 ps at tt, 22.1 ps at ss_cold and 9.8 ps at ff_hot on the drawn decoder with extracted bitcells (wlr_lag_ps, same run), against 8, 17 and 6 ps on the schematic with its estimates. With the schematic bitcells on the same drawn decoder the lag was 32, 54 and 25 ps, since the drawn wordline load is heavier than the schematic cell's. The kill takes 125 ps at tt (kill_to_wl_fall_ps), within the macro's own 150 ps row.
+
 ## Checks
 
 | check | command | result |
 | --- | --- | --- |
 | DRC, LVS, extraction and the row | `signoff run signoff/bitcell.toml` | pass |
 | DRC, LVS, extraction and the row | `signoff run signoff/column_slice.toml` | pass |
-| LU.b and the wide-metal spacing rules | `make layout` (layout/own_rules.py) | no violation in either cell |
+| DRC, LVS, extraction and the row | `signoff run signoff/row_decoder.toml` | pass |
+| LU.b and the wide-metal spacing rules | `make layout` (layout/own_rules.py) | no violation in any cell |
 | the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | both cells match (cells/sense_amp.sp lists the two pair dummies) |
 | the macro on the extracted slice | the read bench in `signoff run signoff/sram32x8.toml`, every corner | see the README |
 | abutment | signoff's DRC (the kit's decks) on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
@@ -145,10 +203,11 @@ layout/kit_lvs.sh runs the kit's run_lvs.py on each cell against its schematic. 
 ## Running
 
 ```
-make layout          # build/layout/bitcell.gds and column_slice.gds, then layout/own_rules.py
+make layout          # build/layout/bitcell.gds, column_slice.gds and row_decoder.gds, then layout/own_rules.py
 make kit-lvs         # the kit's LVS on both cells
 signoff run signoff/bitcell.toml
 signoff run signoff/column_slice.toml
+signoff run signoff/row_decoder.toml
 $PYTHON_EXE layout/snapshot.py build/layout/bitcell.gds doc/bitcell.png 400
 $PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220
 ```
