@@ -195,6 +195,7 @@ WLR follows the wordline by 10.5 ps at tt, 22.1 ps at ss_cold and 9.8 ps at ff_h
 | the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | both cells match (cells/sense_amp.sp lists the two pair dummies) |
 | the macro on the extracted slice | the read bench in `signoff run signoff/sram32x8.toml`, every corner | see the README |
 | abutment | signoff's DRC (the kit's decks) on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
+| abutment | the kit's run_drc.py (no density) on the row decoder beside 16 x 2 bitcells, odd rows mirrored, once outside CI | clean |
 
 layout/own_rules.py measures two of the kit's rules on its own: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie (LU.b), and the space beside a wide line must be at least 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um.
 
