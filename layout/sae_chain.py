@@ -55,13 +55,14 @@ X_GAP = -20.29
 X_PMOS_EDGE = -19.98
 X_NTAP = -17.15
 
-# Metal2 tracks: WLR and the NAND outputs over the NMOS side, the taps and TM
-# between the PMOS and the well tie
+# Metal2 tracks: WLR and the NAND outputs over the NMOS side, then the bypasses,
+# TM, TAP and tm_n between the PMOS and the well tie, and TAPW beyond the tie.
+# Each bypass has no Metal2 within 0.9 um over its length.
 X_WLR = -21.75
 X_EARLY_N, X_NORMAL_N = -21.21, -20.80
-X_TAP = -19.5
-X_EARLY_TAP, X_NORMAL_TAP, X_WRITE_TAP, X_TM = -19.0, -18.55, -18.10, -17.65
-X_TAPW = X_EARLY_TAP
+X_EARLY_BYPASS, X_NORMAL_BYPASS, X_TM, X_TAP, X_TM_N = -19.5, -19.0, -18.55, -18.10, -17.65
+X_TAPW_DROP = X_TM
+X_TAPW = -16.35
 Y_WLR_JOG = 55.95
 
 layout = db.Layout()
@@ -229,115 +230,127 @@ def inverter(n_width, n_length, p_width, y_gate, drain_below=True):
     return n_side, p_side
 
 
+def hanging_pad(device):
+    """Where the next gate's pad hangs from this inverter's drain row, its poly clear of this gate."""
+    length = max(device.lengths)
+    return device.gates[0] - length / 2 - POLY_SPACE - 0.15
+
+
+def stage(number, y_pad):
+    n_length = ODD_STAGE_N_L if number % 2 and number > 1 else STAGE_L
+    p_width = FIRST_P_W if number == 1 else ODD_P_W if number % 2 else EVEN_P_W
+    stage_n, stage_p = inverter(STAGE_N_W, n_length, p_width, y_pad - PAD_OFFSET - reach(n_length, True))
+    spine([stage_n.gate(0), stage_p.gate(0)], y_pad)
+    devices.extend([stage_n, stage_p])
+    return stage_n, stage_p
+
+
+def nand(n_width, p_width, y_pad_a, out):
+    """Upright NAND, A on top: NMOS out | A | B | VSS, PMOS VDD | A | out | B | VDD."""
+    y_gate = y_pad_a - PAD_OFFSET - reach(STAGE_L, min(n_width, p_width) < CONT_REGION)
+    n_side = Stack("n", n_width, [STAGE_L] * 2, [out, None, "VSS"], y_gate)
+    p_side = Stack("p", p_width, [STAGE_L] * 2, ["VDD", out, "VDD"], y_gate)
+    n_side.to_rail("VSS")
+    p_side.to_rail("VDD")
+    gap_jog(n_side.to_gap(out), p_side.to_gap(out))
+    spine([n_side.gate(0), p_side.gate(0)], y_pad_a)
+    y_pad_b = min(n_side.bottom, p_side.bottom) - PAD_OFFSET
+    spine([n_side.gate(1), p_side.gate(1)], y_pad_b)
+    devices.extend([n_side, p_side])
+    return n_side, p_side, y_pad_b
+
+
 devices = []
 
-# output NAND: TAP = not (early_n and normal_n)
-# The PMOS is folded into four fingers, A A B B, and the NMOS stack's gate A
-# sits level with the second A finger, so its TAP row meets the PMOS's first.
-finger = OUTPUT_P_W / OUTPUT_P_FINGERS
-y_pad_early = Y_WLR_JOG - 0.1 - 0.21 - VIA_REACH
-y_first = y_pad_early - PAD_OFFSET - reach(STAGE_L, False)
-out_p = Stack("p", finger, [STAGE_L] * 4, ["VDD", "TAP", "VDD", "TAP", "VDD"], y_first)
-out_n = Stack("n", OUTPUT_N_W, [STAGE_L] * 2, ["TAP", None, "VSS"], out_p.gates[1])
-out_p.to_rail("VDD")
-out_n.to_rail("VSS")
-out_n.to_gap("TAP")
-out_p.to_gap("TAP")
-for y in out_p.extend("TAP", X_TAP + VIA_REACH):
-    via(VIA1, X_TAP, y)
-m2(X_TAP, out_p.row("TAP", 1), Y_TAP)
-via(VIA2, X_TAP, Y_TAP)
-m3_line(X_TAP - VIA_REACH, Y_TAP)
-spine([out_n.gate(0), out_p.gate(0), out_p.gate(1)], y_pad_early)
-y_pad_normal = min(out_p.bottom, out_n.bottom) - PAD_OFFSET
-spine([out_n.gate(1), out_p.gate(2), out_p.gate(3)], y_pad_normal)
-pad_bar(y_pad_early, X_EARLY_N)
-pad_bar(y_pad_normal, X_NORMAL_N)
-devices += [out_p, out_n]
-
-# write tap buffer: TAPW = not s11
-y_pad_write = y_pad_normal - PAD_SPACE
-row_reach = reach(STAGE_L, False)
-write_n, write_p = inverter(WRITE_N_W, STAGE_L, WRITE_P_W, y_pad_write - PAD_OFFSET - row_reach)
-spine([write_n.gate(0), write_p.gate(0)], y_pad_write)
-pad_bar(y_pad_write, X_WRITE_TAP)
-y_tapw = write_p.to_track("out", X_TAPW)
-m2(X_TAPW, y_tapw, Y_TAPW)
-via(VIA2, X_TAPW, Y_TAPW)
-m3_line(X_TAPW - VIA_REACH, Y_TAPW)
-devices += [write_n, write_p]
-
-# normal NAND: normal_n = not (s8 and tm_n)
-y_pad_s8 = min(y_tapw - 0.13 - 0.18 - 0.13, write_n.gates[0] - STAGE_L / 2 - POLY_SPACE - 0.15)
-y_top_row = min(y_pad_s8 - PAD_OFFSET, write_n.bottom - CONT_REGION - ACTIV_SPACE)
-y_gate = y_top_row - reach(STAGE_L, False)
-normal_n = Stack("n", NORMAL_N_W, [STAGE_L] * 2, ["normal_n", None, "VSS"], y_gate)
-normal_p = Stack("p", NORMAL_P_W, [STAGE_L] * 2, ["VDD", "normal_n", "VDD"], y_gate)
-normal_n.to_rail("VSS")
-normal_p.to_rail("VDD")
-gap_jog(normal_n.to_gap("normal_n"), normal_p.to_gap("normal_n"))
-normal_n.to_track("normal_n", X_NORMAL_N)
-m2(X_NORMAL_N, normal_n.row("normal_n"), y_pad_normal)
-spine([normal_n.gate(0), normal_p.gate(0)], y_pad_s8)
-pad_bar(y_pad_s8, X_NORMAL_TAP)
-y_pad_tm_n = min(normal_n.bottom, normal_p.bottom) - PAD_OFFSET
-spine([normal_n.gate(1), normal_p.gate(1)], y_pad_tm_n)
-devices += [normal_n, normal_p]
-
-# TM inverter, drawn upside down so its drain meets the pad above
-# The drain row sits 0.16 um under normal_n's tm_n pad, which keeps the pad's
-# poly 0.18 um off this gate while the two Metal1 shapes still overlap.
-y_drain = y_pad_tm_n - 0.16
-row_reach = reach(STAGE_L, True)
-tm_n, tm_p = inverter(TM_N_W, STAGE_L, TM_P_W, y_drain - row_reach, drain_below=False)
-y_pad_tm = min(tm_n.bottom, tm_p.bottom) - PAD_OFFSET
-devices += [tm_n, tm_p]
-
-# early NAND, upside down: early_n = not (TM and s2)
-# TM's pad is shared with the inverter above, on one spine.
-y_gate = y_pad_tm - PAD_OFFSET - reach(STAGE_L, False)
-early_n = Stack("n", EARLY_N_W, [STAGE_L] * 2, ["VSS", None, "early_n"], y_gate)
-early_p = Stack("p", EARLY_P_W, [STAGE_L] * 2, ["VDD", "early_n", "VDD"], y_gate)
-early_n.to_rail("VSS")
-early_p.to_rail("VDD")
-gap_jog(early_n.to_gap("early_n"), early_p.to_gap("early_n"))
-early_n.to_track("early_n", X_EARLY_N)
-m2(X_EARLY_N, early_n.row("early_n"), y_pad_early)
-spine([tm_n.gate(0), tm_p.gate(0), early_n.gate(0), early_p.gate(0)], y_pad_tm)
-pad_bar(y_pad_tm, X_TM)
-m2(X_TM, y_pad_tm, Y_TM)
+# TM inverter, level with the TM pin
+tm_n, tm_p = inverter(TM_N_W, STAGE_L, TM_P_W, Y_TM - PAD_OFFSET - reach(STAGE_L, True))
+spine([tm_n.gate(0), tm_p.gate(0)], Y_TM)
+pad_bar(Y_TM, X_TM)
 via(VIA2, X_TM, Y_TM)
 m3_line(X_TM - VIA_REACH, Y_TM)
-y_pad_early_tap = min(early_n.bottom, early_p.bottom) - PAD_OFFSET
-spine([early_n.gate(1), early_p.gate(1)], y_pad_early_tap)
-pad_bar(y_pad_early_tap, X_EARLY_TAP)
-devices += [early_n, early_p]
+y_tm_n = tm_p.to_track("out", X_TM_N)
+devices += [tm_n, tm_p]
 
-# WLR from the top edge, round the NAND outputs' tracks, to the first stage
+# stages 1 and 2, WLR brought round the left side from the top edge
+y_pad = tm_p.bottom - 0.13 - POLY_SPACE - 0.13
 box(METAL2, X_WLR_PIN - 0.1, Y_WLR_JOG - 0.1, X_WLR_PIN + 0.1, Y_TOP)
 box(METAL2, X_WLR - 0.1, Y_WLR_JOG - 0.1, X_WLR_PIN + 0.1, Y_WLR_JOG + 0.1)
-label(METAL2, "WLR", X_WLR_PIN, Y_TOP - 0.1)
-
-# delay stages, each gate pad hanging from the drain row above it
-tap_tracks = {EARLY_TAP_STAGE: (X_EARLY_TAP, y_pad_early_tap), NORMAL_TAP_STAGE: (X_NORMAL_TAP, y_pad_s8),
-              WRITE_TAP_STAGE: (X_WRITE_TAP, y_pad_write)}
-assert EARLY_TAP_STAGE < NORMAL_TAP_STAGE < WRITE_TAP_STAGE == STAGE_COUNT
-y_pad = y_pad_early_tap - PAD_SPACE
 box(METAL2, X_WLR - 0.1, y_pad - 0.1, X_WLR + 0.1, Y_WLR_JOG + 0.1)
 box(METAL2, X_WLR - 0.1, y_pad - 0.1, X_GAP + VIA_REACH, y_pad + 0.1)
 via(VIA1, X_GAP, y_pad)
+label(METAL2, "WLR", X_WLR_PIN, Y_TOP - 0.1)
+
+# Every tap's NAND or buffer hangs directly under its stage, and the chain goes
+# on around it on a short Metal2 bypass, because a tap track back to a common
+# NAND block put 6.5 fF on s8 and s11 and slowed the normal tap by a fifth.
+taps = {EARLY_TAP_STAGE: "early", NORMAL_TAP_STAGE: "normal", WRITE_TAP_STAGE: "write"}
+assert EARLY_TAP_STAGE < NORMAL_TAP_STAGE < WRITE_TAP_STAGE == STAGE_COUNT
+bypass = None
 for number in range(1, STAGE_COUNT + 1):
-    n_length = ODD_STAGE_N_L if number % 2 and number > 1 else STAGE_L
-    p_width = FIRST_P_W if number == 1 else ODD_P_W if number % 2 else EVEN_P_W
-    row_reach = reach(n_length, True)
-    stage_n, stage_p = inverter(STAGE_N_W, n_length, p_width, y_pad - PAD_OFFSET - row_reach)
-    spine([stage_n.gate(0), stage_p.gate(0)], y_pad)
-    if number in tap_tracks:
-        x_track, y_end = tap_tracks[number]
-        m2(x_track, stage_p.to_track("out", x_track), y_end)
-    devices += [stage_n, stage_p]
-    y_pad = stage_n.gates[0] - n_length / 2 - POLY_SPACE - 0.15
-    y_last_drain = stage_p.bottom
+    stage_n, stage_p = stage(number, y_pad)
+    if bypass:
+        x_track, y_from = bypass
+        pad_bar(y_pad, x_track)
+        m2(x_track, y_from, y_pad)
+        bypass = None
+    y_pad = hanging_pad(stage_n)
+    tap = taps.get(number)
+
+    # early NAND: early_n = not (s2 and TM)
+    if tap == "early":
+        early_n, early_p, y_pad_tm = nand(EARLY_N_W, EARLY_P_W, y_pad, "early_n")
+        pad_bar(y_pad_tm, X_TM)
+        m2(X_TM, y_pad_tm, Y_TM)
+        y_early_n = early_n.to_track("early_n", X_EARLY_N)
+        bypass = (X_EARLY_BYPASS, stage_p.to_track("out", X_EARLY_BYPASS))
+        y_pad = y_pad_tm - PAD_SPACE
+
+    # normal NAND and the output NAND under it
+    # The output PMOS is folded into four fingers, A A B B, and the NMOS stack's
+    # gate A sits level with the second A finger, so its TAP row meets the
+    # PMOS's first TAP row straight across the gap.
+    elif tap == "normal":
+        normal_n, normal_p, y_pad_tm_n = nand(NORMAL_N_W, NORMAL_P_W, y_pad, "normal_n")
+        pad_bar(y_pad_tm_n, X_TM_N)
+        m2(X_TM_N, y_tm_n, y_pad_tm_n)
+        y_normal_n = normal_n.to_track("normal_n", X_NORMAL_N)
+        bypass = (X_NORMAL_BYPASS, stage_p.to_track("out", X_NORMAL_BYPASS))
+
+        y_pad_early = y_pad_tm_n - PAD_SPACE
+        finger = OUTPUT_P_W / OUTPUT_P_FINGERS
+        y_first = y_pad_early - PAD_OFFSET - reach(STAGE_L, False)
+        out_p = Stack("p", finger, [STAGE_L] * 4, ["VDD", "TAP", "VDD", "TAP", "VDD"], y_first)
+        out_n = Stack("n", OUTPUT_N_W, [STAGE_L] * 2, ["TAP", None, "VSS"], out_p.gates[1])
+        out_p.to_rail("VDD")
+        out_n.to_rail("VSS")
+        out_n.to_gap("TAP")
+        out_p.to_gap("TAP")
+        for y in out_p.extend("TAP", X_TAP + VIA_REACH):
+            via(VIA1, X_TAP, y)
+        m2(X_TAP, out_p.row("TAP", 1), Y_TAP)
+        via(VIA2, X_TAP, Y_TAP)
+        m3_line(X_TAP - VIA_REACH, Y_TAP)
+        spine([out_n.gate(0), out_p.gate(0), out_p.gate(1)], y_pad_early)
+        y_pad_normal = min(out_p.bottom, out_n.bottom) - PAD_OFFSET
+        spine([out_n.gate(1), out_p.gate(2), out_p.gate(3)], y_pad_normal)
+        pad_bar(y_pad_early, X_EARLY_N)
+        m2(X_EARLY_N, y_early_n, y_pad_early)
+        pad_bar(y_pad_normal, X_NORMAL_N)
+        m2(X_NORMAL_N, y_normal_n, y_pad_normal)
+        devices.extend([out_p, out_n])
+        y_pad = y_pad_normal - PAD_SPACE
+
+    # write tap buffer: TAPW = not s11, out along the right edge to its pin
+    elif tap == "write":
+        write_n, write_p = inverter(WRITE_N_W, STAGE_L, WRITE_P_W, y_pad - PAD_OFFSET - reach(STAGE_L, False))
+        spine([write_n.gate(0), write_p.gate(0)], y_pad)
+        y_tapw = write_p.to_track("out", X_TAPW_DROP)
+        box(METAL2, X_TAPW_DROP - VIA_REACH, y_tapw - 0.1, X_TAPW + 0.1, y_tapw + 0.1)
+        box(METAL2, X_TAPW - 0.1, y_tapw - 0.1, X_TAPW + 0.1, Y_TAPW + VIA_REACH)
+        via(VIA2, X_TAPW, Y_TAPW)
+        m3_line(X_TAPW - VIA_REACH, Y_TAPW)
+        devices.extend([write_n, write_p])
+        y_last_drain = write_p.bottom
 
 # supply rails in Metal3 under the last stage
 y_vss = y_last_drain - 1.0
