@@ -15,6 +15,10 @@ vsupply vdd 0 {vdd}
 xdut clk a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7 we tm
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sram32x8
 
+* wire estimates of the array and the top
+.include array_wire.inc
+.include top_wire.inc
+
 * each DOUT loaded by a register input and its wire
 cl0 dout0 0 10f
 cl1 dout1 0 10f

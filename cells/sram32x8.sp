@@ -24,22 +24,4 @@ xs4 BL8 BLB8 BL9 BLB9 PRE_N SEL0 SEL0_N SEL1 SEL1_N WD4 WDEN SAE DOUT4 VDD VSS c
 xs5 BL10 BLB10 BL11 BLB11 PRE_N SEL0 SEL0_N SEL1 SEL1_N WD5 WDEN SAE DOUT5 VDD VSS column_slice
 xs6 BL12 BLB12 BL13 BLB13 PRE_N SEL0 SEL0_N SEL1 SEL1_N WD6 WDEN SAE DOUT6 VDD VSS column_slice
 xs7 BL14 BLB14 BL15 BLB15 PRE_N SEL0 SEL0_N SEL1 SEL1_N WD7 WDEN SAE DOUT7 VDD VSS column_slice
-
-* PRE_N, SAE, WDEN and the selects cross the slices in Metal3 inside the
-* drawn slice, so their wire comes with its extracted netlist and has no
-* estimate here.
-
-* data from the input latches to the write drivers, up to 48 um
-cwd0 WD0 VSS 2f
-cwd1 WD1 VSS 3f
-cwd2 WD2 VSS 4f
-cwd3 WD3 VSS 5f
-cwd4 WD4 VSS 6f
-cwd5 WD5 VSS 7f
-cwd6 WD6 VSS 8f
-cwd7 WD7 VSS 9f
-
-* replica wordline to the chain beside the decoder, and the tap back to control
-ctap TAP VSS 1f
-ctapw TAPW VSS 1f
 .ends sram32x8

@@ -35,12 +35,7 @@ def control(saves, table, analysis, extra=()):
 
 def array_wire_ff():
     """Bitline and wordline wire of one column and one row, from the array's generator."""
-    text = (ROOT / "cells" / "array.sp").read_text()
-    bitline = re.search(r"^cbl0 BL0 VSS (\S+)f$", text, re.M)
-    wordline = re.search(r"^cwl0 WL0 VSS (\S+)f$", text, re.M)
-    if not bitline or not wordline:
-        raise DeckError("cells/array.sp has no cbl0 or cwl0 line")
-    return float(bitline.group(1)), float(wordline.group(1))
+    return gen_array.bitline_ff(), gen_array.wordline_ff()
 
 
 def pwl(points):
@@ -117,7 +112,7 @@ def path_deck(header, netlist, table, vdd, period):
     cycles = [dict(addr=far, we=0, tm=0, din=0), dict(addr=far, we=0, tm=1, din=0)]
     sources, edges = macro_sources(cycles, 2.0, period, period / 2, vdd)
     lines = head("* model bench: clock to wordline, replica wordline, chain taps and SAE",
-                 header, netlist, [ROOT / "cells" / "sram32x8.sp"])
+                 header, netlist, [ROOT / "cells" / "sram32x8.sp", ROOT / "benches" / "top_wire.inc"])
     lines += ["vsupply vdd 0 {vdd}", *macro_instance(), *light_array(), *sources,
               *far_row_ic("xdut.xarray")]
     # At reltol 1e-3 SAE moved by up to 14 ps against 1e-4 (fs_cold), a tenth of the margin
@@ -349,7 +344,8 @@ def read_deck(header, netlist, table, vdd, period, high):
               dict(addr=far | 1, we=0, tm=1, din=0), dict(addr=far, we=0, tm=1, din=0)]
     sources, edges = macro_sources(cycles, 2.0, period, high, vdd)
     lines = head("* model bench: short transistor read of the macro", header, netlist,
-                 [ROOT / "cells" / "array.sp", ROOT / "cells" / "sram32x8.sp"])
+                 [ROOT / "cells" / "array.sp", ROOT / "cells" / "sram32x8.sp",
+                  ROOT / "benches" / "array_wire.inc", ROOT / "benches" / "top_wire.inc"])
     lines += ["vsupply vdd 0 {vdd}", *macro_instance(), *sources]
     lines += gen_array.ic_lines("checker", "xdut.xarray")
     # Lines start precharged and each output latch holds the opposite of the first read.

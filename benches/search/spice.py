@@ -54,6 +54,8 @@ def macro_deck(title, corner, stimulus, control, stop_ns, array=None, netlist=No
              f".include {netlist}",
              f".include {array.resolve()}",
              f".include {ROOT / 'cells' / 'sram32x8.sp'}",
+             f".include {ROOT / 'benches' / 'array_wire.inc'}",
+             f".include {ROOT / 'benches' / 'top_wire.inc'}",
              "",
              "vsupply vdd 0 {vdd}",
              "xdut clk a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7 we tm",

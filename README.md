@@ -101,8 +101,8 @@ make test PYTHON=.venv/bin/python    # the tests: generated files, pytest, layou
 
 | folder | contents |
 | --- | --- |
-| cells/ | one hand-written SPICE subcircuit a block; cells/array.sp is typed out by cells/gen_array.py |
-| benches/ | ngspice decks; the stimulus, .ic and check includes are typed out by benches/gen_stimulus.py; benches/search/ holds the setup and hold search and the margin-mode screen |
+| cells/ | one hand-written SPICE subcircuit a block, devices and instances only; cells/array.sp is typed out by cells/gen_array.py |
+| benches/ | ngspice decks; the stimulus, .ic and check includes are typed out by benches/gen_stimulus.py, the array's wire estimates (array_wire.inc, leakage_wire.inc) by cells/gen_array.py, and top_wire.inc holds those of the top's own nets; benches/search/ holds the setup and hold search and the margin-mode screen |
 | layout/ | one klayout.db script a drawn cell (bitcell, column slice), our own rule check and the kit-LVS wrapper |
 | model/ | the real-number SystemVerilog model of the macro and its bench, which simulates the blocks at a corner and compares the model with a transistor read |
 | rtl/ | the March C- self-test controller |

@@ -76,7 +76,7 @@ The prediction at tt is 5.41 mV, against 5.07 mV from 40 samples of the extracte
 
 ## Agreement with the transistors
 
-The bench's own read of the whole macro (cells/array.sp and cells/sram32x8.sp with the netlist) starts from the checkerboard .ic of the array generator, bitlines and data lines at VDD and each output latch opposite to the first read. It reads row 15 four times at a 7 ns period (4 ns high): column 1 (0x00) and column 0 (0xFF) in normal mode, then both again in margin mode. Access is the worst DOUT bit and edge of the two normal reads, from CLK 50% to DOUT 50% into 10 fF, and each bit's differential is read at the SAE 50% crossing as on the read bench. The model runs the same reads in Icarus (model/read_tb.sv, 10 ns period, after writing the two words). The margin error is the worst over 8 bits and both polarities of the model's margin differential against the transistors'.
+The bench's own read of the whole macro (cells/array.sp and cells/sram32x8.sp with the netlist, and the wire estimates of benches/array_wire.inc and benches/top_wire.inc) starts from the checkerboard .ic of the array generator, bitlines and data lines at VDD and each output latch opposite to the first read. It reads row 15 four times at a 7 ns period (4 ns high): column 1 (0x00) and column 0 (0xFF) in normal mode, then both again in margin mode. Access is the worst DOUT bit and edge of the two normal reads, from CLK 50% to DOUT 50% into 10 fF, and each bit's differential is read at the SAE 50% crossing as on the read bench. The model runs the same reads in Icarus (model/read_tb.sv, 10 ns period, after writing the two words). The margin error is the worst over 8 bits and both polarities of the model's margin differential against the transistors'.
 
 Figures of `signoff sim signoff/sram32x8.toml model --corner C` at each corner, extracted slice, on commit 4f9e60b; sf_hot on the same circuits with the weights deck's 5.5 ns run (see the note under the table):
 

@@ -38,7 +38,7 @@ The worst setup at ss_cold comes from three cases at once: ADDR and DIN on a wri
 
 ## The testbench
 
-The testbench is benches/search/setup_hold.py, a command bench of signoff/parts/screen.toml. signoff supplies the corner's models and the cells, with the extracted slice, and the script runs ngspice on the whole macro (cells/array.sp and cells/sram32x8.sp) with the inputs driven as in the read testbench. The array starts from .ic with a different value in each of the 32 words, so a read that returns another word names the address that was captured.
+The testbench is benches/search/setup_hold.py, a command bench of signoff/parts/screen.toml. signoff supplies the corner's models and the cells, with the extracted slice, and the script runs ngspice on the whole macro (cells/array.sp and cells/sram32x8.sp, with the wire estimates of benches/array_wire.inc and benches/top_wire.inc) with the inputs driven as in the read testbench. The array starts from .ic with a different value in each of the 32 words, so a read that returns another word names the address that was captured.
 
 One simulation is a fixed sequence of 17 cycles at 10 ns. Each test moves one transition towards one edge, and no input is moved twice in one cycle. Every input that a cycle does not test changes 2.5 ns before its edge.
 
