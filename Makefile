@@ -68,7 +68,8 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 layout:
 	$(PYTHON) layout/bitcell.py
 	$(PYTHON) layout/column_slice.py
-	$(PYTHON) layout/own_rules.py build/layout/bitcell.gds build/layout/column_slice.gds
+	$(PYTHON) layout/sram32x8.py
+	$(PYTHON) layout/own_rules.py build/layout/bitcell.gds build/layout/column_slice.gds build/layout/sram32x8.gds
 
 kit-lvs: layout
 	PYTHON_EXE=$(KLAYOUT_PYTHON) sh layout/kit_lvs.sh
