@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Type out the stimulus, initial conditions and checks of the macro benches.
 
-Writes benches/read_*.inc and benches/pattern_*.inc. The decks that include
-them (benches/read.sp, benches/pattern.sp) are hand-written.
+Writes benches/read_*.inc, benches/pattern_*.inc, benches/leakage_*.inc and
+benches/read_assembled_*.inc. The decks that include them are hand-written.
 """
 
 import sys
@@ -433,6 +433,42 @@ def leakage_files():
     }
 
 
+# read of the assembled macro
+
+def assembled_read_cycles():
+    """Row 15 read as 0x00, 0xFF and 0x00 again from the checkerboard, so every
+    DOUT bit settles, then rises and falls."""
+    return [Cycle("r", 31, label="settle"), Cycle("r", 30, label="rise"), Cycle("r", 31, label="fall")]
+
+
+def assembled_read_files():
+    """The extracted macro is one flat netlist, so its cell nodes are named
+    xdut.xarray_xr0c0_q and so on."""
+    cycles = assembled_read_cycles()
+    expect = simulate_words(cycles, checker)
+    index = {c.label: k for k, c in enumerate(cycles)}
+    lines = [HEADER, ".save v(clk) v(vdd) " + " ".join(f"v(dout{b})" for b in range(8)),
+             ".control", "set num_threads=1", "run", "rusage everything"]
+    lines += supply_probe()
+    for label in ("rise", "fall"):
+        k = index[label]
+        for bit in range(8):
+            lines += ["let acc = -1",
+                      f"meas tran acc trig v(clk) val=$&half td={edge(k) - 0.1:.4f}n rise=1 "
+                      f"targ v(dout{bit}) val=$&half td={edge(k):.4f}n {label}=1",
+                      "let acc_ns = acc * 1e9",
+                      'echo "access_ns = $&acc_ns"']
+    lines += dout_check(sorted(expect), expect, "bits_read", "read_errors")
+    lines += ['echo "bits_read = $&bits_read"', 'echo "read_errors = $&read_errors"', ".endc"]
+    return {
+        "read_assembled_stimulus.inc": stimulus(cycles),
+        "read_assembled_ic.inc": HEADER + "\n".join(gen_array.ic_lines(checker, ARRAY, "_")) + "\n",
+        "read_assembled_checks.inc": "\n".join(lines) + "\n",
+        "_stop": stop_ns(cycles),
+        "_deck": "read_assembled.sp",
+    }
+
+
 def check_stop(deck, stop):
     """The hand-written deck must run exactly as long as its stimulus."""
     for line in (HERE / deck).read_text().splitlines():
@@ -445,7 +481,7 @@ def check_stop(deck, stop):
 
 
 def main():
-    for files in (pattern_files(), read_files(), leakage_files()):
+    for files in (pattern_files(), read_files(), leakage_files(), assembled_read_files()):
         for name, text in files.items():
             if not name.startswith("_"):
                 (HERE / name).write_text(text)

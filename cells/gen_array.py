@@ -77,9 +77,10 @@ def wire_include(prefix):
 WIRE_INCLUDES = {"array_wire.inc": "xdut.", "leakage_wire.inc": ""}
 
 
-def ic_lines(pattern, prefix):
+def ic_lines(pattern, prefix, separator="."):
     """Return .ic lines that set q and qb of every cell; pattern is a name in
-    PATTERNS or a function (row, col) -> 0 or 1."""
+    PATTERNS or a function (row, col) -> 0 or 1. An extracted flat netlist
+    names the nodes with "_" as the separator (xarray_xr0c0_q)."""
     if isinstance(pattern, str):
         if pattern not in PATTERNS:
             raise ValueError(f"unknown pattern {pattern!r}")
@@ -92,8 +93,8 @@ def ic_lines(pattern, prefix):
             if bit not in (0, 1):
                 raise ValueError(f"pattern gave {bit!r} at row {row}, column {col}")
             high, low = ("{vdd}", "0") if bit else ("0", "{vdd}")
-            cell = f"{prefix}.xr{row}c{col}"
-            settings.append(f"v({cell}.q)={high} v({cell}.qb)={low}")
+            cell = f"{prefix}{separator}xr{row}c{col}"
+            settings.append(f"v({cell}{separator}q)={high} v({cell}{separator}qb)={low}")
         lines.append(".ic " + " ".join(settings))
     return lines
 
