@@ -31,6 +31,9 @@ STACK_Y = -0.5
 MACRO_BOTTOM = -0.8
 TRACK_Y, TRACK_PITCH = 1.0, 0.6
 
+# supply straps over the SAE chain
+CHAIN_VDD_X, CHAIN_VSS_X = -21.2, -20.6
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("sram32x8")
@@ -116,6 +119,17 @@ def clear(cell, layer, x1, y1, x2, y2):
     return (region(cell, layer) & probe).is_empty()
 
 
+def crossings(cell, net, x):
+    """Heights at which a Via3 at x lies inside the net's labelled Metal3 lines."""
+    band = pieces(cell, METAL3, net) & db.Region(db.Box(nm(x - VIA_REACH), -10**9, nm(x + VIA_REACH), 10**9))
+    found = []
+    for piece in band.each():
+        bounds = piece.bbox()
+        if piece.is_box() and bounds.width() == nm(2 * VIA_REACH) and bounds.height() >= nm(2 * VIA_HALF + 0.01):
+            found.append(grid(bounds.center().y * layout.dbu))
+    return found
+
+
 def strap(layer, x, y1, y2):
     """A vertical line, 0.2 um wide, reaching past the vias at both ends."""
     box(layer, x - 0.1, min(y1, y2) - VIA_REACH, x + 0.1, max(y1, y2) + VIA_REACH)
@@ -198,6 +212,36 @@ for bit in range(BITS):
     strap(METAL4, x, y_slice_vdd, y_array_vdd)
     via(VIA3, x, y_slice_vdd)
     pin("VDD", METAL4, x - 0.1, y_slice_vdd - VIA_REACH, x + 0.1, y_array_vdd + VIA_REACH, "INOUT", "POWER")
+
+decoder, chain = blocks["row_decoder"], blocks["sae_chain"]
+if decoder is not None:
+    # The decoder's VSS line goes on across the array in Metal3 and takes
+    # every VSS column on its way, so the decoder reaches VSS through the array.
+    edge = decoder.dbbox().right
+    reaching = [piece for piece in pieces(decoder, METAL3, "VSS").each()
+                if abs(piece.bbox().right * layout.dbu - edge) < 0.3]
+    assert reaching, "the decoder has no VSS line in Metal3 at its right edge"
+    for piece in reaching:
+        x1, y1, x2, y2 = extent(db.Region(piece))
+        box(METAL3, x2 - 0.1, y1, x_cell_vss + (COLUMNS - 1) * cell_width + PAD / 2, y2)
+        for column in range(COLUMNS):
+            via(VIA2, x_cell_vss + column * cell_width, grid((y1 + y2) / 2))
+
+if decoder is not None and chain is not None:
+    # The chain's supply lines are strapped in Metal4 up to the decoder's.
+    for net, x in (("VDD", CHAIN_VDD_X), ("VSS", CHAIN_VSS_X)):
+        heights = crossings(chain, net, x)
+        assert heights, f"no {net} line of the chain under x = {x}"
+        above = crossings(decoder, net, x)
+        assert above, f"no {net} line of the decoder over x = {x}"
+        heights += above
+        for cell in (chain, decoder):
+            assert clear(cell, METAL4, x - 0.1, min(heights), x + 0.1, max(heights))
+        strap(METAL4, x, min(heights), max(heights))
+        for y in heights:
+            via(VIA3, x, y)
+        pin(net, METAL4, x - 0.1, min(heights) - VIA_REACH, x + 0.1, max(heights) + VIA_REACH,
+            "INOUT", "POWER" if net == "VDD" else "GROUND")
 
 # data outputs, down to the macro's lower edge
 for bit in range(BITS):
