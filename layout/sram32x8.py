@@ -248,7 +248,7 @@ for bit in range(BITS):
     x1, x2 = dout_x1 + bit * slice_width, dout_x2 + bit * slice_width
     box(METAL2, x1, MACRO_BOTTOM, x2, dout_y1 + 0.2)
     label(METAL2, f"DOUT{bit}", (x1 + x2) / 2, MACRO_BOTTOM + 0.1)
-    pin(f"DOUT{bit}", METAL2, x1, MACRO_BOTTOM, x2, dout_y1, "OUTPUT")
+    pin(f"DOUT{bit}", METAL2, x1, MACRO_BOTTOM, x2, dout_y1 + 0.2, "OUTPUT")
 
 control = blocks["control"]
 if control is not None:
@@ -258,7 +258,7 @@ if control is not None:
         macro_name = f"DIN{name[1:]}" if name.startswith("D") else name
         box(METAL2, x1, MACRO_BOTTOM, x2, y1 + 0.2)
         label(METAL2, macro_name, (x1 + x2) / 2, MACRO_BOTTOM + 0.1)
-        pin(macro_name, METAL2, x1, MACRO_BOTTOM, x2, y1, "INPUT")
+        pin(macro_name, METAL2, x1, MACRO_BOTTOM, x2, y1 + 0.2, "INPUT")
 
     # write data to the slices' D lines
     for bit in range(BITS):
@@ -320,6 +320,12 @@ def write_lef(path):
 os.makedirs(BUILD, exist_ok=True)
 layout.write(os.path.join(BUILD, "sram32x8.gds"))
 write_lef(os.path.join(BUILD, "sram32x8.lef"))
-frame = top.dbbox()
-print(f"sram32x8 {frame.width():.3f} um x {frame.height():.3f} um = {frame.width() * frame.height():.1f} um2"
-      f" ({frame.left:.3f}, {frame.bottom:.3f} to {frame.right:.3f}, {frame.top:.3f})")
+
+# outlines in the macro's frame
+outlines = {"array": db.DBox(0, array_y, COLUMNS * cell_width, array_y + ROWS * cell_height),
+            "column slices": db.DBox(0, 0, BITS * slice_width, slice_height)}
+outlines.update({name: cell.dbbox() for name, cell in blocks.items() if cell is not None})
+outlines["sram32x8"] = top.dbbox()
+for name, outline in outlines.items():
+    print(f"{name:14} x {outline.left:8.3f} to {outline.right:7.3f}, y {outline.bottom:8.3f} to {outline.top:8.3f}:"
+          f" {outline.width():6.3f} x {outline.height():7.3f} um = {outline.width() * outline.height():7.1f} um2")
