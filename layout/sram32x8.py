@@ -188,9 +188,9 @@ box(METAL3, x_cell_vss - PAD / 2, y_array_vss - LINE / 2, x_cell_vss + (COLUMNS 
 for column in range(COLUMNS):
     via(VIA2, x_cell_vss + column * cell_width, y_array_vss)
 y_slice_vss = max(y for y in rails["VSS"] if y < array_y)
+assert clear(column_slice, METAL4, x_cell_vss - 0.1, y_slice_vss, x_cell_vss + 0.1, array_y)
 for bit in range(BITS):
     x = x_cell_vss + bit * slice_width
-    assert clear(column_slice, METAL4, x - slice_width * bit - 0.1, y_slice_vss, x - slice_width * bit + 0.1, array_y)
     strap(METAL4, x, y_slice_vss, y_array_vss)
     via(VIA3, x, y_array_vss)
     via(VIA3, x, y_slice_vss)
@@ -199,8 +199,10 @@ for bit in range(BITS):
 # Array VDD: the rail shared by rows 0 and 1 drops through a Metal2 stub between
 # the columns of each bit, then a Metal3 jumper reaches a Metal4 strap over
 # column 2b + 1, which goes down to the top VDD rail of the slice.
+assert abs(vdd_high - cell_height) < 1e-6 and cell_height - vdd_low > 0.15, "the VDD rail must lie on the cell's upper edge"
 y_array_vdd = array_y + cell_height
 y_slice_vdd = max(rails["VDD"])
+assert clear(column_slice, METAL4, cell_width + x_cell_vss - 0.1, y_slice_vdd, cell_width + x_cell_vss + 0.1, array_y)
 for bit in range(BITS):
     x_stub = bit * slice_width + cell_width
     x = x_stub + x_cell_vss
