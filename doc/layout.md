@@ -127,6 +127,47 @@ resets and the data lines' 2 um pull-ups.
 
 The drawn wiring costs 14% to 18%, most of it the capacitance of the StrongARM's inner nodes (about 7 fF on each of xdl and xdlb, 10 fF on each output), which the current-limiting tail has to discharge. The limit is 1.8 ns: with the slice extracted, the macro read at ss_cold reaches DOUT about 2.7 ns after CLK, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
 
+## Assembled macro
+
+The whole macro is put together by layout/sram32x8.py from the drawn blocks in build/layout, and written to build/layout/sram32x8.gds (top cell sram32x8) with its abstract, build/layout/sram32x8.lef. Every block is drawn in the macro's own frame, where x = 0 is the left edge of the array and of slice 0 and y = 0 is the lower edge of the slices. The script places the row decoder, the SAE chain and control at the origin with no offset, tiles the bitcell 16 x 16 from y = 56.235 um with every odd row mirrored in y, and places slice b at x = 5.6 b um.
+
+![sram32x8](sram32x8.png)
+
+The outlines below are the blocks' bounding boxes in the macro's frame, printed by `$PYTHON_EXE layout/sram32x8.py` (which `make layout` runs). The macro's outline is the bounding box of the drawn blocks, with the 0.8 um band under the lower edge that holds the write-data via stacks and the pins. Control is not drawn yet, so its row gives the floorplan's outline, and the picture and the macro's figures are without it.
+
+| block | x (um) | y (um) | size (um) | area (um2) |
+| --- | --- | --- | --- | --- |
+| array, 16 x 16 bitcells | 0 to 44.8 | 56.235 to 119.675 | 44.8 x 63.44 | 2,842.1 |
+| column slices, 8 | 0 to 44.8 | 0 to 56.235 | 44.8 x 56.235 | 2,519.3 |
+| row decoder | -21.9 to 0 | 56.235 to 119.6 | 21.9 x 63.365 | 1,387.7 |
+| SAE chain | -22.0 to -16.0 | 28.9 to 56.235 | 6.0 x 27.335 | 164.0 |
+| control | -16.0 to 0 | 0 to 56.235 | not drawn yet | |
+| sram32x8 | -22.0 to 44.8 | -0.8 to 119.675 | 66.8 x 120.475 | 8,047.7 |
+
+The blocks were drawn to meet at their shared edges, so most nets join by abutment: the wordlines and the array's VDD rails in Metal1 at the decoder's right edge, the bitlines in Metal2 at the slices' upper edge, the control lines and rails in Metal3 at control's right edge and between the slices, the decoder's inputs and WLR in Metal2 at y = 56.235 um, and TAP, TAPW and TML in Metal3 at x = -16 um. The script draws only the few straps that abutment cannot make.
+
+| strap | layers | path |
+| --- | --- | --- |
+| WD0 to WD7 | Metal2 to Metal5 | down from control's pin to a via stack at y = -0.5 um, up in Metal4 to y = 1.0 + 0.6 b um, across in Metal5 to slice b's D line (Metal4, x = 5.6 b + 2.8 um) |
+| array VSS | Metal3, Metal4 | a Metal3 line across row 0 takes all 16 VSS columns, and a Metal4 strap over column 2b (x = 5.6 b + 1.4 um) goes down to slice b's VSS rail at y = 40.775 um |
+| decoder VSS | Metal3 | the decoder's VSS line (y = 80.025 um) goes on across the array and takes all 16 VSS columns |
+| array VDD | Metal2 to Metal4 | the rail shared by rows 0 and 1 (y = 60.2 um) drops through a Metal2 stub between the two columns of each bit (x = 5.6 b + 2.8 um), and a Metal3 jumper reaches a Metal4 strap over column 2b + 1 that goes down to slice b's VDD rail at y = 55.635 um |
+| chain supplies | Metal4 | straps at x = -21.2 um (VDD) and -20.6 um (VSS) from the chain's rails up to the decoder's |
+| pins | Metal2 | the inputs and DOUT go on to the macro's lower edge at y = -0.8 um |
+
+The Metal4 straps over the array sit on a column's centre line, over its VSS column, so BL and BLB of that column see them alike. The VSS straps pass midway between the column's two data-line tracks in the slice for the same reason. The decoder's VDD needs no strap of its own, since the array's VDD rails abut it.
+
+The macro's pins are labelled on metal in the top cell. The LEF gives the same rectangles, with obstructions on Metal1 to Metal5 over the whole outline except 0.21 um around each pin. Its ORIGIN is (22.0, 0.8), so the geometry keeps the frame's coordinates.
+
+| pin | layer | place |
+| --- | --- | --- |
+| CLK, A0 to A4, DIN0 to DIN7, WE, TM | Metal2 | lower edge, under control's own pins (DIN on its D pins), y = -0.8 um up into control |
+| DOUT0 to DOUT7 | Metal2 | lower edge, x = 5.6 b + 2.8 um, y = -0.8 um to 0.2 um |
+| VDD | Metal4 | the straps at x = 5.6 b + 4.2 um (y = 55.49 um to 60.345 um) and x = -21.2 um |
+| VSS | Metal4 | the straps at x = 5.6 b + 1.4 um (y = 40.63 um to 58.365 um) and x = -20.6 um |
+
+signoff/sram32x8_assembled.toml checks the assembled macro: DRC, LVS of the flat layout against cells/sram32x8.sp and every leaf cell's schematic, the LEF, and three rows on the extracted macro: access within 3.5 ns (the specification's limit at every corner) and 2.0 ns (its limit at typical), and no wrong DOUT bit. The read bench (benches/read_assembled.sp) starts from the checkerboard and reads row 15 three times, as 0x00, 0xFF and 0x00, so every DOUT bit rises and then falls. Access is taken from CLK at 50% to DOUT at 50% into 10 fF on the last two reads. The rows are judged at tt only, because the whole extracted macro costs too much CPU to run at every corner in CI. signoff/sram32x8.toml still judges access at every corner with the extracted slice.
+
 ## Checks
 
 | check | command | result |
@@ -137,6 +178,7 @@ The drawn wiring costs 14% to 18%, most of it the capacitance of the StrongARM's
 | the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | both cells match (cells/sense_amp.sp lists the two pair dummies) |
 | the macro on the extracted slice | the read bench in `signoff run signoff/sram32x8.toml`, every corner | see the README |
 | abutment | signoff's DRC (the kit's decks) on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
+| DRC, LVS, LEF, extraction and the read row of the assembled macro | `signoff run signoff/sram32x8_assembled.toml -j 2` | DRC and LEF pass; LVS, extraction and the row wait for control |
 
 layout/own_rules.py measures two of the kit's rules on its own: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie (LU.b), and the space beside a wide line must be at least 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um.
 
@@ -145,12 +187,14 @@ layout/kit_lvs.sh runs the kit's run_lvs.py on each cell against its schematic. 
 ## Running
 
 ```
-make layout          # build/layout/bitcell.gds and column_slice.gds, then layout/own_rules.py
+make layout          # build/layout/bitcell.gds, column_slice.gds and the assembled sram32x8.gds, then layout/own_rules.py
 make kit-lvs         # the kit's LVS on both cells
 signoff run signoff/bitcell.toml
 signoff run signoff/column_slice.toml
 $PYTHON_EXE layout/snapshot.py build/layout/bitcell.gds doc/bitcell.png 400
 $PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220
+signoff run signoff/sram32x8_assembled.toml -j 2
+$PYTHON_EXE layout/snapshot.py build/layout/sram32x8.gds doc/sram32x8.png 400
 ```
 
 The scripts need the klayout Python module ($PYTHON_EXE on our machines). Every device size is a named constant at the top of its script, and each band of the slice is a short block, so a resized device is a local edit.
