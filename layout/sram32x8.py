@@ -113,6 +113,15 @@ def span_at(shapes, x):
     return y1, y2
 
 
+def foot(cell, name):
+    """x1, y, x2 of a Metal2 pin where it meets the block's lower edge, under its label."""
+    (x, _), = labels(cell, METAL2)[name]
+    piece = pieces(cell, METAL2, name)
+    bottom = extent(piece)[1]
+    x1, y1, x2, _ = extent(piece & db.Region(db.Box(nm(x - 1), nm(bottom), nm(x + 1), nm(bottom + 0.05))))
+    return x1, y1, x2
+
+
 def clear(cell, layer, x1, y1, x2, y2):
     """True where a block has nothing on the layer within spacing of the box."""
     probe = db.Region(db.Box(nm(x1 - SPACE), nm(y1 - SPACE), nm(x2 + SPACE), nm(y2 + SPACE)))
@@ -176,8 +185,7 @@ x_cell_vss = labels(bitcell, METAL2)["VSS"][0][0]
 vdd_low, vdd_high = span_at(pieces(bitcell, METAL1, "VDD"), 0)
 rails = {net: sorted(y for _, y in labels(column_slice, METAL3)[net]) for net in ("VDD", "VSS")}
 x_d = labels(column_slice, METAL4)["D"][0][0]
-dout = pieces(column_slice, METAL2, "DOUT")
-dout_x1, dout_y1, dout_x2, _ = extent(dout)
+dout_x1, dout_y1, dout_x2 = foot(column_slice, "DOUT")
 
 # Array VSS: every VSS column is tied to a Metal3 line across row 0, and a
 # Metal4 strap over column 2b goes down to the upper VSS rail of slice b. The
@@ -256,7 +264,7 @@ control = blocks["control"]
 if control is not None:
     # inputs, down to the macro's lower edge
     for name in INPUTS:
-        x1, y1, x2, _ = extent(pieces(control, METAL2, name))
+        x1, y1, x2 = foot(control, name)
         macro_name = f"DIN{name[1:]}" if name.startswith("D") else name
         box(METAL2, x1, MACRO_BOTTOM, x2, y1 + 0.2)
         label(METAL2, macro_name, (x1 + x2) / 2, MACRO_BOTTOM + 0.1)
@@ -264,7 +272,7 @@ if control is not None:
 
     # write data to the slices' D lines
     for bit in range(BITS):
-        x1, y1, x2, _ = extent(pieces(control, METAL2, f"WD{bit}"))
+        x1, y1, x2 = foot(control, f"WD{bit}")
         x = (x1 + x2) / 2
         y_track = TRACK_Y + bit * TRACK_PITCH
         x_to = x_d + bit * slice_width
