@@ -71,6 +71,8 @@ layout:
 	$(PYTHON) layout/row_decoder.py
 	$(PYTHON) layout/sae_chain.py
 	$(PYTHON) layout/own_rules.py build/layout/bitcell.gds build/layout/column_slice.gds build/layout/row_decoder.gds build/layout/sae_chain.gds
+	$(PYTHON) layout/sram32x8.py
+	$(PYTHON) layout/own_rules.py build/layout/sram32x8.gds
 
 kit-lvs: layout
 	PYTHON_EXE=$(KLAYOUT_PYTHON) sh layout/kit_lvs.sh
