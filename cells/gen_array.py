@@ -13,12 +13,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ROWS = 16
 COLUMNS = 16
 
-# drawn cell pitch (layout/bitcell.py); the bitline wire is the drawn cell's
-# extracted figure, the wordline an estimate on its Metal1 strap
+# drawn cell pitch (layout/bitcell.py); the wire is that of the extracted
+# assembled macro, an inner bitline's array part (about 11 fF, the slice's own
+# part taken off) and a wordline (15.2 to 16.3 fF)
 CELL_WIDTH_UM = 2.80
 CELL_HEIGHT_UM = 3.965
-BITLINE_FF_PER_CELL = 0.56
-WIRE_FF_PER_UM = 0.2
+BITLINE_FF_PER_CELL = 0.69
+WIRE_FF_PER_UM = 0.34
 
 PATTERNS = {
     "checker": lambda row, col: (row + col) % 2,
