@@ -1,8 +1,11 @@
 * sense-enable delay chain from the replica wordline
 .subckt sae_chain WLR TM TAP TAPW VDD VSS
 
-* input stage, minimum size to keep the replica wordline light
-XN1 s1 WLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* input stage
+* Stages 1 and 2 are shared by both taps, so speeding them takes the same time
+* off both windows and lowers the margin ratio. 0.15u and 0.6u left 50.4% at tt
+* with the drawn chain and decoder, 0.6u and 2.4u 44.4% (read bench).
+XN1 s1 WLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; about 1 fF more on the replica wordline
 XP1 s1 WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * delay stages
@@ -10,7 +13,7 @@ XP1 s1 WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * wide PMOS, so the delay follows NMOS strength as the cell read current does.
 * This keeps the sf_hot differential near 0.8 of typical instead of 0.75.
 XN2 s2 s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP2 s2 s1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XP2 s2 s1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XN3 s3 s2 VSS VSS sg13_lv_nmos w=0.15u l=0.39u ng=1
 XP3 s3 s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XN4 s4 s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -39,18 +42,20 @@ XPT tm_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * stage node on the two lines of its NAND input (XNEA and XPEA, XNNA and XPNA),
 * and each NAND's width trims it between stages.
 * The early tap sits on stage 2, so that it tracks the chain as the normal tap
-* does. 0.8u put the ratio at 47.5% at tt and 0.6u at 44.7% (extracted slice).
-XNEA early_n s2 early_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+* does. With the chain drawn, 0.6u gave 55.2% at tt and 0.9u 50.4%, before
+* stages 1 and 2 were sped up. 0.9u is the widest that the chain's column takes.
+XNEA early_n s2 early_x VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 XPEA early_n s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNEB early_x TM VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XNEB early_x TM VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
 XPEB early_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * normal NAND on stage 8
-* The narrow stack delays the falling edge: 0.3u gives 164 mV at tt with 1.885 ns
-* of access (read bench, extracted slice). Stage 10 gave 169 mV with 0.6u and
-* 188 mV with 0.3u, but 1.954 ns of access and a 35.3% ratio at ff_hot.
-XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ps=0.38u ad=0.102p pd=1.28u
+* Its width sets the normal differential, and with it the access time. With the
+* drawn chain and decoder and the array's extracted wire, 0.6u gave 162 mV and
+* 1.950 ns at tt, 0.9u 155 mV and 1.928 ns (read bench), which leaves room for
+* control's wire under the 2.0 ns limit.
+XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.0855p ps=1.09u ad=0.306p pd=2.48u
 XPNA normal_n s8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ps=1.28u ad=0.057p pd=0.38u
+XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ps=2.48u ad=0.0855p pd=1.09u
 XPNB normal_n tm_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * output NAND, rises through 3.6u PMOS into about 25 fF of done, kill and SAE gates

@@ -15,10 +15,11 @@ STAGE_COUNT = 11
 # device sizes (um), as in cells/sae_chain.sp
 STAGE_N_W, STAGE_L = 0.15, 0.13
 ODD_STAGE_N_L = 0.39
-FIRST_P_W, ODD_P_W, EVEN_P_W = 0.3, 0.3, 0.6
+FIRST_N_W, FIRST_P_W, SECOND_P_W = 0.6, 0.3, 2.4
+ODD_P_W, EVEN_P_W = 0.3, 0.6
 TM_N_W, TM_P_W = 0.15, 0.3
-EARLY_N_W, EARLY_P_W = 0.6, 0.3
-NORMAL_N_W, NORMAL_P_W = 0.3, 0.3
+EARLY_N_W, EARLY_P_W = 0.9, 0.3
+NORMAL_N_W, NORMAL_P_W = 0.9, 0.3
 OUTPUT_N_W, OUTPUT_P_W, OUTPUT_P_FINGERS = 0.6, 3.6, 2
 WRITE_N_W, WRITE_P_W = 0.3, 0.6
 
@@ -238,8 +239,8 @@ def hanging_pad(device):
 
 def stage(number, y_pad):
     n_length = ODD_STAGE_N_L if number % 2 and number > 1 else STAGE_L
-    p_width = FIRST_P_W if number == 1 else ODD_P_W if number % 2 else EVEN_P_W
-    stage_n, stage_p = inverter(STAGE_N_W, n_length, p_width, y_pad - PAD_OFFSET - reach(n_length, True))
+    p_width = FIRST_P_W if number == 1 else SECOND_P_W if number == 2 else ODD_P_W if number % 2 else EVEN_P_W
+    stage_n, stage_p = inverter(FIRST_N_W if number == 1 else STAGE_N_W, n_length, p_width, y_pad - PAD_OFFSET - reach(n_length, True))
     spine([stage_n.gate(0), stage_p.gate(0)], y_pad)
     devices.extend([stage_n, stage_p])
     return stage_n, stage_p
