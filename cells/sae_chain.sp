@@ -3,8 +3,9 @@
 
 * input stage
 * Stages 1 and 2 are shared by both taps, so speeding them takes the same time
-* off both windows and lowers the margin ratio. 0.15u and 0.6u left 50.4% at tt
-* with the drawn chain and decoder, 0.6u and 2.4u 44.4% (read bench).
+* off both windows and lowers the margin ratio. With the drawn chain and decoder
+* and a 0.9u early NAND, 0.15u and 0.6u left 50.4% at tt, 0.6u and 2.4u 44.4%
+* (read bench). 1.8u is the widest PMOS that the chain's column takes.
 XN1 s1 WLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; about 1 fF more on the replica wordline
 XP1 s1 WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
@@ -13,7 +14,7 @@ XP1 s1 WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * wide PMOS, so the delay follows NMOS strength as the cell read current does.
 * This keeps the sf_hot differential near 0.8 of typical instead of 0.75.
 XN2 s2 s1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP2 s2 s1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+XP2 s2 s1 VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1
 XN3 s3 s2 VSS VSS sg13_lv_nmos w=0.15u l=0.39u ng=1
 XP3 s3 s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XN4 s4 s3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -42,20 +43,20 @@ XPT tm_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * stage node on the two lines of its NAND input (XNEA and XPEA, XNNA and XPNA),
 * and each NAND's width trims it between stages.
 * The early tap sits on stage 2, so that it tracks the chain as the normal tap
-* does. With the chain drawn, 0.6u gave 55.2% at tt and 0.9u 50.4%, before
-* stages 1 and 2 were sped up. 0.9u is the widest that the chain's column takes.
-XNEA early_n s2 early_x VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+* does. 0.6u is the widest NAND stack that the chain's column takes. With the
+* faster stages 1 and 2 it gives 46.5% at tt; the same NAND on WLR gave 43.9%.
+XNEA early_n s2 early_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XPEA early_n s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNEB early_x TM VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1
+XNEB early_x TM VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XPEB early_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * normal NAND on stage 8
-* Its width sets the normal differential, and with it the access time. With the
-* drawn chain and decoder and the array's extracted wire, 0.6u gave 162 mV and
-* 1.950 ns at tt, 0.9u 155 mV and 1.928 ns (read bench), which leaves room for
-* control's wire under the 2.0 ns limit.
-XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.0855p ps=1.09u ad=0.306p pd=2.48u
+* The stage and the width set the normal differential, and with it the access
+* time. With the drawn chain and decoder and the array's extracted wire, 0.6u
+* gives 160 mV and 1.946 ns of access at tt (read bench). 0.3u took the access
+* to 2.012 ns on a trial copy, over the 2.0 ns limit.
+XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.057p ps=0.79u ad=0.204p pd=1.88u
 XPNA normal_n s8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ps=2.48u ad=0.0855p pd=1.09u
+XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ps=1.88u ad=0.057p pd=0.79u
 XPNB normal_n tm_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * output NAND, rises through 3.6u PMOS into about 25 fF of done, kill and SAE gates
