@@ -22,7 +22,9 @@ XMN1 n1 A n2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMN2 n2 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMP1 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   ; only holds the row off, the kill ends it
 XMP2 Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMPK Y KILLN VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1   ; ends the wordline, into about 12 fF
+* The kill device was 0.8u, and SAE to the wordline's fall read 0.155 to 0.157 ns
+* at ss_cold against the macro's 0.15 ns. At 1.6u it read 0.118 to 0.120 ns.
+XMPK Y KILLN VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1   ; ends the wordline, into about 12 fF
 .ends rowdec_nand3k
 
 * Half-size copy of the row gate for the replica, which drives a half-size
@@ -33,7 +35,7 @@ XMN1 n1 A n2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN2 n2 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP1 Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMP2 Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMPK Y KILLN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMPK Y KILLN VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 .ends rowdec_nand3k_half
 
 * predecode line driver, 4 row gates and 32 um of line

@@ -9,10 +9,10 @@ except ImportError:
 
 # device sizes (um), as in cells/row_decoder.sp
 NAND_N_W, NAND_P_W = 0.6, 0.3
-ROW_N_W, ROW_P_W, ROW_KILL_P_W = 0.6, 0.3, 0.8
+ROW_N_W, ROW_P_W, ROW_KILL_P_W = 0.6, 0.3, 1.6
 PREDRIVE_N_W, PREDRIVE_P_W = 0.6, 1.2
 WL_DRIVE_N_W, WL_DRIVE_P_W = 3.0, 2.4
-HALF_ROW_N_W, HALF_ROW_P_W, HALF_KILL_P_W = 0.3, 0.15, 0.4
+HALF_ROW_N_W, HALF_ROW_P_W, HALF_KILL_P_W = 0.3, 0.15, 0.8
 HALF_DRIVE_N_W, HALF_DRIVE_P_W = 1.5, 1.2
 LOAD_W, LOAD_L = 0.15, 1.0
 GATE_L = 0.13
@@ -64,7 +64,7 @@ X_REP = -17.82
 X_STAGE = -17.4
 X_STRAP = {"VSS": -11.24, "VDD": -10.82}
 X_BUS = {"high": -7.04, "KILLN": -7.67, "low0": -8.30, "low1": -8.93, "low2": -9.56, "low3": -10.19}
-X_ROW_GATE = -5.33
+X_ROW_GATE = -5.65
 X_DEVICES = (-17.9, -0.31)
 
 # lower edge pins from control, and the WLR outputs
@@ -171,9 +171,14 @@ class Row:
 def nand3(row, x0, n_width, p_widths):
     """Three gates on a 0.8 um pitch: a series NMOS stack from VSS (left) to the
     output (right) and parallel PMOS, VDD | g0 | Y | g1 | VDD | g2 | Y.
-    Returns the pads of the three gates and the output column."""
+    A last PMOS wider than P_FINGER_MAX gets a second finger right of the
+    output, Y | g2 | VDD, on a 0.51 um pitch.
+    Returns the pads of the three gates, the output column and the last column."""
     columns = [x0 + 0.8 * k for k in range(4)]
     gates = [x + 0.4 for x in columns[:3]]
+    folded = p_widths[2] > P_FINGER_MAX
+    if folded:
+        p_widths = p_widths[:2] + [p_widths[2] / 2]
 
     # NMOS stack, contacted at its ends only
     row.box(ACTIV, columns[0] - 0.15, N_BOTTOM, columns[3] + 0.15, N_BOTTOM + n_width)
@@ -195,7 +200,20 @@ def nand3(row, x0, n_width, p_widths):
     for gate, track, width in zip(gates, TRACKS, p_widths):
         row.box(GATPOLY, gate - GATE_L / 2, N_BOTTOM - POLY_ENDCAP, gate + GATE_L / 2, P_TOP + POLY_ENDCAP)
         row.pad(gate, track)
-    return list(zip(gates, TRACKS)), columns[3]
+    if not folded:
+        return list(zip(gates, TRACKS)), columns[3], columns[3]
+
+    # second finger of the last PMOS
+    # Its gate joins the first finger's in a poly bar above the PMOS, because a
+    # bar below would come within 0.18 um of the driver's gate pad.
+    width = p_widths[2]
+    x_source = columns[3] + 0.51
+    x_gate = columns[3] + 0.255
+    row.box(ACTIV, columns[3], P_TOP - width, x_source + 0.15, P_TOP)
+    row.contacts(x_source, P_TOP - width, P_TOP, up=VDD_RAIL[0] + 0.1)
+    row.box(GATPOLY, x_gate - GATE_L / 2, P_TOP - width - POLY_ENDCAP, x_gate + GATE_L / 2, P_TOP + POLY_ENDCAP)
+    row.box(GATPOLY, gates[2] - GATE_L / 2, P_TOP + 0.07, x_gate + GATE_L / 2, P_TOP + 0.07 + GATE_L)
+    return list(zip(gates, TRACKS)), columns[3], x_source
 
 
 def inverter(row, x0, n_width, p_width, out_low=None):
@@ -238,8 +256,8 @@ def inverter(row, x0, n_width, p_width, out_low=None):
 def stage(row, x0, n_width, p_widths, n_drive, p_drive, out_low=None):
     """A NAND3 driving an inverter through one Metal1 link; returns the NAND's pads
     and the inverter's output columns."""
-    pads, y_column = nand3(row, x0, n_width, p_widths)
-    x_drive = y_column + 0.7
+    pads, y_column, x_last = nand3(row, x0, n_width, p_widths)
+    x_drive = y_column + 0.7 if x_last == y_column else x_last + 0.51
     row.box(METAL1, y_column, Y_IN - CONT_HALF, x_drive, Y_IN + CONT_HALF)
     return pads, inverter(row, x_drive, n_drive, p_drive, out_low)
 
@@ -345,7 +363,7 @@ rep_taps.append(row.y(Y_IN))
 # the three load gates on the replica predecode line
 for index in (5, 6, 9):
     row = rows[index]
-    pads, _ = nand3(row, X_STAGE, ROW_N_W, [ROW_P_W, ROW_P_W, ROW_KILL_P_W])
+    pads, _, _ = nand3(row, X_STAGE, ROW_N_W, [ROW_P_W, ROW_P_W, ROW_KILL_P_W])
     row.tie(*pads[0], "VSS")
     row.track(X_REP, *pads[1])
     row.tie(*pads[2], "VDD")
