@@ -17,6 +17,7 @@ HALF_DRIVE_N_W, HALF_DRIVE_P_W = 1.5, 1.2
 LOAD_W, LOAD_L = 0.15, 1.0
 GATE_L = 0.13
 N_FINGER_MAX, P_FINGER_MAX = 1.0, 0.8
+KILL_FINGERS = math.ceil(ROW_KILL_P_W / P_FINGER_MAX - 1e-9)
 
 # macro frame: 16 rows at the bitcell's pitch, odd rows mirrored as in the array
 ROWS, ROW_PITCH = 16, 3.965
@@ -168,17 +169,16 @@ class Row:
         self.box(METAL1, x - CONT_HALF, bottom, x + CONT_HALF, top_)
 
 
-def nand3(row, x0, n_width, p_widths):
+def nand3(row, x0, n_width, p_widths, kill_fingers=1):
     """Three gates on a 0.8 um pitch: a series NMOS stack from VSS (left) to the
     output (right) and parallel PMOS, VDD | g0 | Y | g1 | VDD | g2 | Y.
-    A last PMOS wider than P_FINGER_MAX gets a second finger right of the
+    With two kill fingers the last PMOS gets a second finger right of the
     output, Y | g2 | VDD, on a 0.51 um pitch.
     Returns the pads of the three gates, the output column and the last column."""
     columns = [x0 + 0.8 * k for k in range(4)]
     gates = [x + 0.4 for x in columns[:3]]
-    folded = p_widths[2] > P_FINGER_MAX
-    if folded:
-        p_widths = p_widths[:2] + [p_widths[2] / 2]
+    assert kill_fingers in (1, 2) and p_widths[2] / kill_fingers <= P_FINGER_MAX
+    p_widths = p_widths[:2] + [p_widths[2] / kill_fingers]
 
     # NMOS stack, contacted at its ends only
     row.box(ACTIV, columns[0] - 0.15, N_BOTTOM, columns[3] + 0.15, N_BOTTOM + n_width)
@@ -200,7 +200,7 @@ def nand3(row, x0, n_width, p_widths):
     for gate, track, width in zip(gates, TRACKS, p_widths):
         row.box(GATPOLY, gate - GATE_L / 2, N_BOTTOM - POLY_ENDCAP, gate + GATE_L / 2, P_TOP + POLY_ENDCAP)
         row.pad(gate, track)
-    if not folded:
+    if kill_fingers == 1:
         return list(zip(gates, TRACKS)), columns[3], columns[3]
 
     # second finger of the last PMOS
@@ -253,10 +253,10 @@ def inverter(row, x0, n_width, p_width, out_low=None):
     return outputs
 
 
-def stage(row, x0, n_width, p_widths, n_drive, p_drive, out_low=None):
+def stage(row, x0, n_width, p_widths, n_drive, p_drive, out_low=None, kill_fingers=1):
     """A NAND3 driving an inverter through one Metal1 link; returns the NAND's pads
     and the inverter's output columns."""
-    pads, y_column, x_last = nand3(row, x0, n_width, p_widths)
+    pads, y_column, x_last = nand3(row, x0, n_width, p_widths, kill_fingers)
     x_drive = y_column + 0.7 if x_last == y_column else x_last + 0.51
     row.box(METAL1, y_column, Y_IN - CONT_HALF, x_drive, Y_IN + CONT_HALF)
     return pads, inverter(row, x_drive, n_drive, p_drive, out_low)
@@ -314,7 +314,7 @@ for row in rows:
 for row in rows:
     r = row.index
     pads, outputs = stage(row, X_ROW_GATE, ROW_N_W, [ROW_P_W, ROW_P_W, ROW_KILL_P_W],
-                          WL_DRIVE_N_W, WL_DRIVE_P_W, out_low=WL_STRAP[0])
+                          WL_DRIVE_N_W, WL_DRIVE_P_W, out_low=WL_STRAP[0], kill_fingers=KILL_FINGERS)
     row.box(METAL1, outputs[-1], WL_STRAP[0], X_RIGHT, WL_STRAP[1])
     label(METAL1, f"WL{r}", X_RIGHT - 0.1, row.y(sum(WL_STRAP) / 2))
     for (x_pad, y), line in zip(pads, ("high", f"low{r % 4}", "KILLN")):
@@ -337,9 +337,11 @@ for index, (line, first, second) in PREDECODERS.items():
     outputs_y[line] = row.y(Y_IN)
 
 # replica: the half row gate and half driver sit in row 0, next to the WLR pins
+# The half gate's kill is folded as the real one is, because a single finger has
+# twice the drain of half the real gate and put WLR 6 ps later at ss_cold.
 row = rows[0]
 pads, outputs = stage(row, X_STAGE, HALF_ROW_N_W, [HALF_ROW_P_W, HALF_ROW_P_W, HALF_KILL_P_W],
-                      HALF_DRIVE_N_W, HALF_DRIVE_P_W)
+                      HALF_DRIVE_N_W, HALF_DRIVE_P_W, kill_fingers=KILL_FINGERS)
 rep_taps = [row.y(pads[0][1])]
 row.track(X_REP, *pads[0])
 (_, y_low), (x_pad, y_high) = pads[:2]
@@ -363,7 +365,7 @@ rep_taps.append(row.y(Y_IN))
 # the three load gates on the replica predecode line
 for index in (5, 6, 9):
     row = rows[index]
-    pads, _, _ = nand3(row, X_STAGE, ROW_N_W, [ROW_P_W, ROW_P_W, ROW_KILL_P_W])
+    pads, _, _ = nand3(row, X_STAGE, ROW_N_W, [ROW_P_W, ROW_P_W, ROW_KILL_P_W], KILL_FINGERS)
     row.tie(*pads[0], "VSS")
     row.track(X_REP, *pads[1])
     row.tie(*pads[2], "VDD")
