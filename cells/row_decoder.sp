@@ -22,8 +22,8 @@ XMN1 n1 A n2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMN2 n2 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMP1 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   ; only holds the row off, the kill ends it
 XMP2 Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-* The kill device was 0.8u, and SAE to the wordline's fall read 0.155 to 0.157 ns
-* at ss_cold against the macro's 0.15 ns. At 1.6u it read 0.118 to 0.120 ns.
+* At 0.8u the kill device left the wordline open 0.155 to 0.157 ns after SAE at
+* ss_cold, over the macro's 0.15 ns. At 1.6u the drawn decoder gives 0.120 to 0.125 ns.
 XMPK Y KILLN VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1   ; ends the wordline, into about 12 fF
 .ends rowdec_nand3k
 
