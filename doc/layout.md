@@ -136,7 +136,7 @@ From the right edge inwards a row holds:
 | x (um) | contents |
 | --- | --- |
 | -2.38 to -0.55 | wordline driver, three fingers of 1.0 um NMOS and 0.8 um PMOS |
-| -5.48 to -2.78 | row gate (rowdec_nand3k), kill device at the output end of the stack |
+| -5.80 to -2.59 | row gate (rowdec_nand3k), kill device at the output end of the stack |
 | -10.19 to -7.04 | Metal2 lines: low3, low2, low1, low0, KILLN and the high lines |
 | -11.24, -10.82 | Metal2 supply straps, VSS and VDD, through every rail |
 | -17.55 to -11.49 | predecoders and the replica row, one group a row |
@@ -144,6 +144,8 @@ From the right edge inwards a row holds:
 | -21.7 to -18.24 | Metal2 input lines A1 to A4B and WLEN |
 
 The wordline leaves the driver's last drain column on a Metal1 strap at the bitcell's WL height (0.2 um wide, 0.975 um from the row's bitline edge), and the VDD rail widens to the array's 0.59 um for the last 0.2 um, so both abut the array. The four high lines share one x, each running only over the four rows it serves. Row gates reach their three lines on Metal1 tracks between NMOS and PMOS.
+
+The row gate's kill PMOS (XMPK, 1.6 um) is drawn as two 0.8 um fingers that share the output drain. The first sits in the gate's own 0.8 um pitch, and the second lies right of the output column with its own VDD column 0.51 um further on. The two gates are joined by a poly bar above the PMOS, since a bar below it would come within 0.18 um of the driver's gate pad. To make room the row gate sits 0.32 um further left than the single-finger one did, and the driver, the wordline strap and every pin stay where they were. The half row gate in the replica folds its 0.8 um kill device the same way, in two 0.4 um fingers. A single finger would carry twice the drain of half the real gate on its output and put WLR 6 ps later at ss_cold.
 
 The left column holds, from the bottom: the replica's half row gate and half driver (row 0), its 16 wordline load devices as two shared-gate chains of four pairs each (rows 1 and 2), high0 (row 3), the replica predecoder xrepn and xrep (row 4), the three load gates (rows 5, 6 and 9), high1, high2, low0, low1, high3, low2 and low3 (rows 7, 8, 10 to 14). Each predecoder is a NAND3 and its line driver, and its output goes up to Metal3 and across to its line.
 
@@ -163,26 +165,36 @@ The schematic used to carry wire estimates on twelve nets, 72.8 fF in all. They 
 
 | net | estimate | extracted |
 | --- | --- | --- |
-| low0 to low3 | 6.4 fF each | 17.5 to 18.1 fF |
-| high0 to high3 | 6.4 fF each | 6.3 to 6.6 fF |
+| low0 to low3 | 6.4 fF each | 17.0 to 17.7 fF |
+| high0 to high3 | 6.4 fF each | 6.0 to 6.4 fF |
 | rep | 6.4 fF | 13.6 fF |
 | WLR | 4.8 fF | 6.9 fF |
 | WLEN | 4 fF | 26.8 fF |
-| KILLN | 6.4 fF | 36.3 fF |
+| KILLN | 6.4 fF | 37.1 fF |
 
 Most of it is side coupling between the long Metal2 lines, which is why those lines keep 0.43 um apart (doc/failures/layout-decoder-line-coupling.md). WLEN and KILLN are now a heavier load on control's drivers than the estimates said.
 
 ### Timing
 
-The decoder's row is the wordline's rise, from WLEN at 50% to WL5 at 50%, on benches/row_decoder.sp. The bench keeps the array's share of the wordline load: 16 bitcells and the 9.6 fF wire estimate inside the array. The limit is 700 ps, which keeps the read at ss_cold about 0.4 ns inside its 3.5 ns access limit. The figures are from `signoff run signoff/row_decoder.toml -j 2` at commit 4e50959 (drawn decoder and extracted bitcells), `signoff sim signoff/row_decoder.toml row_decoder` at commit 38c7004 (drawn decoder, schematic bitcells) and `signoff sim signoff/row_decoder.toml row_decoder --schematic` with the schematic of commit 105fe3a (wire estimates, schematic bitcells).
+The decoder's row is the wordline's rise, from WLEN at 50% to WL5 at 50%, on benches/row_decoder.sp. The bench keeps the array's share of the wordline load: 16 bitcells and the 9.6 fF wire estimate inside the array. The limit is 700 ps, which keeps the read at ss_cold about 0.4 ns inside its 3.5 ns access limit. The figures for the current decoder (1.6 um kill device) are from `signoff run signoff/row_decoder.toml -j 2` at commit 89da2ca. The 0.8 um kill device was measured with `signoff sim signoff/row_decoder.toml row_decoder` on the decoder of commit 6053b18, and gave the same rise as the sign-off run at commit 4e50959. The earlier columns are from `signoff sim signoff/row_decoder.toml row_decoder` at commit 38c7004 (drawn decoder, schematic bitcells) and `signoff sim signoff/row_decoder.toml row_decoder --schematic` with the schematic of commit 105fe3a (wire estimates, schematic bitcells).
 
-| corner | schematic with estimates | drawn, schematic bitcells | drawn, extracted bitcells |
-| --- | --- | --- | --- |
-| tt | 369 ps | 374 ps | 395 ps |
-| ss_cold | 571 ps | 598 ps | 630 ps |
-| ff_hot | 284 ps | 277 ps | 292 ps |
+| corner | schematic with estimates | drawn, schematic bitcells | drawn, extracted bitcells, 0.8 um kill | drawn, extracted bitcells, 1.6 um kill |
+| --- | --- | --- | --- | --- |
+| tt | 369 ps | 374 ps | 395 ps | 397 ps |
+| ss_cold | 571 ps | 598 ps | 630 ps | 635 ps |
+| ff_hot | 284 ps | 277 ps | 292 ps | 294 ps |
 
-WLR follows the wordline by 10.5 ps at tt, 22.1 ps at ss_cold and 9.8 ps at ff_hot on the drawn decoder with extracted bitcells (wlr_lag_ps, same run), against 8, 17 and 6 ps on the schematic with its estimates. With the schematic bitcells on the same drawn decoder the lag was 32, 54 and 25 ps, since the drawn wordline load is heavier than the schematic cell's. The kill takes 125 ps at tt (kill_to_wl_fall_ps), within the macro's own 150 ps row.
+The same runs give the kill, from KILLN at 50% falling to WL5 at 50% falling (kill_to_wl_fall_ps), and the lag of WLR behind the wordline on its rise (wlr_lag_ps):
+
+| corner | kill, 0.8 um | kill, 1.6 um | WLR lag, 0.8 um | WLR lag, 1.6 um |
+| --- | --- | --- | --- | --- |
+| tt | 125 ps | 92 ps | 10.5 ps | 12.0 ps |
+| ss_cold | 191 ps | 139 ps | 22.1 ps | 24.7 ps |
+| ff_hot | 89 ps | 67 ps | 9.8 ps | 10.7 ps |
+
+The kill device was widened for the macro's own row wordline_open_after_sae (SAE at 50% rising to the selected wordline at 50% falling, at most 0.15 ns). On the read bench at ss_cold (`signoff sim signoff/sram32x8.toml read --corner ss_cold`) it read 0.155 to 0.157 ns with the 0.8 um device at commit 6053b18, and 0.120 to 0.125 ns at commit 89da2ca. The same run's access time moved from 2.82 to 3.00 ns to 2.84 to 3.01 ns, and its read energy from 2.041 pJ to 2.047 pJ.
+
+On the schematic with its estimates, WLR followed the wordline by 8, 17 and 6 ps at tt, ss_cold and ff_hot. With the schematic bitcells on the drawn decoder the lag was 32, 54 and 25 ps, since the drawn wordline load is heavier than the schematic cell's.
 
 ## Assembled macro
 
