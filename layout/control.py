@@ -19,14 +19,12 @@ POLY_ENDCAP = 0.18
 STACK_GAP = 0.19
 
 # Rows: substrate tie and VSS rail at the bottom, NMOS bottom-aligned above it,
-# a channel of six Metal1 tracks for the gate pads, PMOS top-aligned under the
-# well tie and VDD rail. Contact columns are 0.57 um apart, which keeps every
-# gate 0.14 um from the contacts beside it whatever the device widths.
+# a channel of Metal1 tracks for the gate pads, PMOS top-aligned under the well
+# tie and VDD rail. Contact columns are 0.57 um apart, which keeps every gate
+# 0.14 um from the contacts beside it whatever the device widths.
 PITCH = 0.57
-N_BOTTOM, N_MAX = 0.63, 0.6
-P_TOP, P_MAX = 5.55, 1.2
-TRACKS = [1.63 + 0.5 * k for k in range(6)]
-ROW_HEIGHT = 6.42
+N_BOTTOM = 0.63
+TRACK_PITCH = 0.5
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -64,7 +62,8 @@ def m3(x1, x2, y, width=0.2):
 
 
 def m1_bar(x1, x2, y):
-    box(METAL1, min(x1, x2) - VIA_REACH, y - 0.13, max(x1, x2) + VIA_REACH, y + 0.13)
+    reach = max(VIA_REACH, 0.18 - abs(x2 - x1) / 2)
+    box(METAL1, min(x1, x2) - reach, y - 0.13, max(x1, x2) + reach, y + 0.13)
 
 
 def label(layer, text, x, y):
@@ -74,11 +73,16 @@ def label(layer, text, x, y):
 class Row:
     """Ties, rails, wells and implants of one row from x1 to x2 with its bottom at y."""
 
-    def __init__(self, y, x1, x2):
+    def __init__(self, y, x1, x2, n_max=0.6, p_max=1.2, track_count=6):
         self.y, self.x1, self.x2 = y, x1, x2
+        self.n_max, self.p_max = n_max, p_max
+        first = y + N_BOTTOM + n_max + 0.4
+        self.tracks = [first + TRACK_PITCH * k for k in range(track_count)]
+        self.p_bottom = self.tracks[-1] + 0.22
+        self.p_top = self.p_bottom + p_max
         self.vss = y + 0.15
-        self.vdd = y + 6.03
-        self.tracks = [y + t for t in TRACKS]
+        self.vdd = self.p_top + 0.48
+        self.top = self.vdd + 0.15 + 0.24
         for y_tie in (self.vss, self.vdd):
             box(ACTIV, x1, y_tie - 0.15, x2, y_tie + 0.15)
             box(METAL1, x1, y_tie - 0.15, x2, y_tie + 0.15)
@@ -87,18 +91,19 @@ class Row:
                 contact(x, y_tie)
                 x += 0.5
         box(PSD, x1 - 0.03, y - 0.03, x2 + 0.03, y + 0.33)
-        box(PSD, x1, y + P_TOP - P_MAX - 0.3, x2, y + P_TOP + 0.3)
-        box(NWELL, x1 - 0.24, y + P_TOP - P_MAX - 0.31, x2 + 0.24, y + ROW_HEIGHT)
+        box(PSD, x1, self.p_bottom - 0.3, x2, self.p_top + 0.3)
+        box(NWELL, x1 - 0.24, self.p_bottom - 0.31, x2 + 0.24, self.top)
 
     def n_y(self, height):
         return self.y + N_BOTTOM, self.y + N_BOTTOM + height
 
     def p_y(self, height):
-        return self.y + P_TOP - height, self.y + P_TOP
+        return self.p_top - height, self.p_top
 
 
 def column(row, side, x, height):
     """A contact column of height um on the NMOS or PMOS side; returns its contacts' heights."""
+    height = max(height, 0.3)
     low, high = row.n_y(height) if side == "n" else row.p_y(height)
     box(ACTIV, x - 0.15, low, x + 0.15, high)
     count = max(1, int((height - 0.14 + 0.18 + 1e-6) // CONT_PITCH))
@@ -164,9 +169,6 @@ def link(x, y_low, y_high):
 # NMOS  Q | m | VSS | Q | QB | GN | m | G  | dn | D | VSS
 # PMOS  Q | m | VDD | Q | QB | G  | m | WLR CLK | dn | D | VDD
 LATCH_COLUMNS = [0.0, 0.57, 1.14, 1.71, 2.60, 3.17]
-LATCH_WIDTH = 3.68
-LATCH_D = 3.17
-LATCH_FREE = (0.57, 2.155)
 LATCH_N = {"I": 0.3, "T": 0.3, "Q": 0.6, "B": 0.6, "H": 0.15}
 LATCH_P = {"I": 0.6, "T": 0.6, "Q": 1.2, "B": 1.2, "H": 0.15}
 
@@ -216,3 +218,240 @@ def latch(row, x0):
     m1_bar(x_d, c5, t_m)
     via(VIA1, c5, t_m)
     return c5, c0, c2
+
+
+class Cell:
+    """A logic gate in the row template, described column by column.
+
+    columns gives the (NMOS net, PMOS net) at each contact column, None where
+    that side has no diffusion; gates gives, between consecutive columns,
+    (NMOS signal, NMOS width, PMOS signal, PMOS width). tracks lists the nets
+    that need a channel track, bottom to top: every input, the output and any
+    inner node with more than one column. A column reaches its track on
+    Metal2, a gate with a pad on the track, and the track joins them in Metal1.
+    A signal's NMOS track must lie below its PMOS neighbour's at the same x.
+    """
+
+    def __init__(self, row, x0, columns, gates, tracks):
+        self.row, self.x0 = row, x0
+        self.xs = [x0 + PITCH * i for i in range(len(columns))]
+        self.track = {net: row.tracks[i] for i, net in enumerate(tracks)}
+        members = {net: [] for net in tracks}
+        stubs = []
+
+        # diffusion and contacts
+        for side, index in (("n", 0), ("p", 2)):
+            for i, (x, nets) in enumerate(zip(self.xs, columns)):
+                net = nets[index // 2]
+                if net is None:
+                    continue
+                widths = [gates[j][index + 1] for j in (i - 1, i) if 0 <= j < len(gates) and gates[j][index]]
+                contacts = column(row, side, x, max(widths))
+                if net in ("VSS", "VDD"):
+                    to_rail(row, side, x, contacts)
+                elif net in members:
+                    y_contact = contacts[-1] if side == "n" else contacts[0]
+                    stubs.append((x, y_contact, self.track[net]))
+                    members[net].append(x)
+            for i, g in enumerate(gates):
+                if g[index]:
+                    channel(row, side, self.xs[i], self.xs[i + 1], g[index + 1])
+
+        # gates, through the channel where both sides share a signal
+        for i, (n_signal, n_width, p_signal, p_width) in enumerate(gates):
+            x = self.xs[i] + PITCH / 2
+            if n_signal and n_signal == p_signal:
+                through_gate(row, x, n_width, p_width)
+                pads = [n_signal]
+            else:
+                pads = []
+                if n_signal:
+                    gate(row, "n", x, n_width, 0.13, self.track[n_signal] + 0.15)
+                    pads.append(n_signal)
+                if p_signal:
+                    gate(row, "p", x, p_width, 0.13, self.track[p_signal] - 0.15)
+                    pads.append(p_signal)
+            for signal in pads:
+                pad(x, self.track[signal])
+                members[signal].append(x)
+
+        self.members = members
+        for x, y_contact, y_track in stubs:
+            via(VIA1, x, y_contact)
+            box(METAL1, x - 0.13, y_contact - VIA_REACH, x + 0.13, y_contact + VIA_REACH)
+            via(VIA1, x, y_track)
+            m2(x, y_contact, y_track)
+        for net, xs in members.items():
+            if xs:
+                m1_bar(min(xs), max(xs), self.track[net])
+
+    @property
+    def x_end(self):
+        return self.xs[-1]
+
+    def pin(self, net, x, y_to):
+        """Bring a net from its track to y_to on Metal2 at x, with a Via2 there."""
+        y = self.track[net]
+        xs = self.members[net] + [x]
+        m1_bar(min(xs), max(xs), y)
+        via(VIA1, x, y)
+        m2(x, y, y_to)
+        via(VIA2, x, y_to)
+
+
+# logic gates as (columns, gates, tracks) for Cell; widths are per finger
+def inverter_cell(n_width, p_width, n_fingers=1, p_fingers=None):
+    p_fingers = p_fingers or n_fingers
+    count = max(n_fingers, p_fingers)
+    columns = []
+    for i in range(count + 1):
+        has_n = i - 1 < n_fingers
+        has_p = i - 1 < p_fingers
+        columns.append((("Y" if i % 2 else "VSS") if has_n else None, ("Y" if i % 2 else "VDD") if has_p else None))
+    gates = [("A" if j < n_fingers else None, n_width, "A" if j < p_fingers else None, p_width) for j in range(count)]
+    return columns, gates, ["A", "Y"]
+
+
+def nand2_cell(n_width, p_width):
+    columns = [("Y", "VDD"), ("x", "Y"), ("VSS", "VDD")]
+    gates = [("A", n_width, "A", p_width), ("B", n_width, "B", p_width)]
+    return columns, gates, ["A", "B", "Y"]
+
+
+def nor2_cell(n_width, p_width):
+    """Each device in two fingers: NMOS VSS A Y B VSS B Y A VSS, PMOS VDD A n1 B Y B n1 A VDD."""
+    columns = [("VSS", "VDD"), ("Y", "n1"), ("VSS", "Y"), ("Y", "n1"), ("VSS", "VDD")]
+    gates = [(s, n_width, s, p_width) for s in "ABBA"]
+    return columns, gates, ["A", "B", "Y", "n1"]
+
+
+def nand3_cell(n_width, p_width):
+    """Each device in two fingers: NMOS Y A n1 B n2 C VSS C n2 B n1 A Y, PMOS VDD A Y B VDD C Y C VDD B Y A VDD."""
+    columns = [("Y", "VDD"), ("n1", "Y"), ("n2", "VDD"), ("VSS", "Y"), ("n2", "VDD"), ("n1", "Y"), ("Y", "VDD")]
+    gates = [(s, n_width, s, p_width) for s in "ABCCBA"]
+    return columns, gates, ["A", "B", "C", "n1", "n2", "Y"]
+
+
+def aoi22_cell(n1_width, n2_width, p_width, branch_fingers=1):
+    """NMOS VSS B1 n1 A1 Y A2 n2 B2 VSS (B2 n2 A2 Y A2 n2 B2 VSS ...), PMOS p1 B1 VDD A1 p1 A2 Y B2 p1."""
+    columns = [("VSS", "p1"), ("n1", "VDD"), ("Y", "p1"), ("n2", "Y"), ("VSS", "p1")]
+    gates = [("B1", n1_width, "B1", p_width), ("A1", n1_width, "A1", p_width),
+             ("A2", n2_width, "A2", p_width), ("B2", n2_width, "B2", p_width)]
+    for k in range(1, branch_fingers):
+        order = ["B2", "A2"] if k % 2 else ["A2", "B2"]
+        nets = ["n2", "Y"] if k % 2 else ["n2", "VSS"]
+        for signal, net in zip(order, nets):
+            gates.append((signal, n2_width, None, p_width))
+            columns.append((net, None))
+    tracks = ["B1", "A1", "A2", "B2", "Y", "p1"]
+    if branch_fingers > 1:
+        tracks = ["B1", "A1", "A2", "B2", "n2", "Y", "p1"]
+    return columns, gates, tracks
+
+
+def oai21_cell(a1_width, a2_width, b_width, p_a_width, p_b_width):
+    """NMOS VSS B n1 A2 Y A1 n1 B VSS B n1 A1 Y A1 n1, PMOS VDD B Y A2 p1 A1 VDD over its first three gates."""
+    columns = [("VSS", "VDD"), ("n1", "Y"), ("Y", "p1"), ("n1", "VDD"), ("VSS", None), ("n1", None), ("Y", None), ("n1", None)]
+    gates = [("B", b_width, "B", p_b_width), ("A2", a2_width, "A2", p_a_width), ("A1", a1_width, "A1", p_a_width),
+             ("B", b_width, None, 0), ("B", b_width, None, 0), ("A1", a1_width, None, 0), ("A1", a1_width, None, 0)]
+    return columns, gates, ["A1", "A2", "B", "n1", "Y"]
+
+
+# Input latches, two rows at the lower edge from x -21.75 (under the chain)
+# to -0.86. Column k starts at BAND_X + 3.77 k, so the lower row's D and the
+# next column's Q keep the pins' 0.6 um pitch.
+BAND_X, BAND_PITCH = -19.6, 3.77
+BAND_X1, BAND_X2 = -21.75, -0.86
+ROW_STEP = 6.66
+PIN_HALF, PIN_TOP = 0.18, 0.42
+LOWER_LATCHES = ["D0", "D1", "D2", "D3", "D4"]
+UPPER_LATCHES = ["D5", "D6", "D7", "WE", "TM"]
+UPPER_OUTPUTS = {"D5": ("WD5", None), "D6": ("WD6", None), "D7": ("WD7", None), "WE": ("write", "read"), "TM": ("TML", None)}
+# T1 to T4 of both rows are joined on Metal2 at one latch's free slot each
+JUMPERS = {0: 1, 1: 2, 2: 3}
+X_CLK = -20.2
+X_VSS_SPINE, X_VDD_SPINE = -0.35, -0.8
+
+# right edge, at the column slice's Metal3 heights
+RIGHT_RAILS = [("VSS", 0.255), ("VDD", 5.165), ("VSS", 5.945), ("VDD", 14.585), ("VSS", 15.365),
+               ("VDD", 39.995), ("VSS", 40.775), ("VDD", 55.635)]
+
+
+def pin(name, x):
+    """A Metal2 pin on the lower edge."""
+    box(METAL2, x - PIN_HALF, 0, x + PIN_HALF, PIN_TOP)
+    label(METAL2, name, x, 0.1)
+
+
+def band():
+    lower = Row(0.0, BAND_X1, BAND_X2)
+    upper = Row(ROW_STEP, BAND_X1, BAND_X2)
+    x_end = BAND_X + BAND_PITCH * 4 + LATCH_COLUMNS[-1] + 0.3
+    for row in (lower, upper):
+        for y in row.tracks[:4]:
+            box(METAL1, BAND_X1 + 0.1, y - 0.13, x_end, y + 0.13)
+
+    # lower row: D and Q straight down to their pins
+    for k, name in enumerate(LOWER_LATCHES):
+        x0 = BAND_X + BAND_PITCH * k
+        x_d, x_q, _ = latch(lower, x0)
+        m2(x_d, 0.21, lower.tracks[4])
+        box(METAL2, x_q - 0.1, 0, x_q + 0.1, 1.0)
+        pin(name, x_d)
+        pin("WD" + name[1:], x_q)
+
+    # upper row: D along Metal2 to x0 + 1.8 and down on Metal3; a data latch's
+    # Q down on Metal3 from its own column and across to x0 + 0.6 at the edge
+    y_jog = upper.y + 0.3
+    for k, name in enumerate(UPPER_LATCHES):
+        x0 = BAND_X + BAND_PITCH * k
+        x_d, x_q, x_qb = latch(upper, x0)
+        m2(x_d, y_jog, upper.tracks[4])
+        box(METAL2, x0 + 1.8 - VIA_REACH, y_jog - 0.1, x_d + 0.1, y_jog + 0.1)
+        via(VIA2, x0 + 1.8, y_jog)
+        box(METAL3, x0 + 1.8 - 0.1, 0.21 - VIA_REACH, x0 + 1.8 + 0.1, y_jog + VIA_REACH)
+        via(VIA2, x0 + 1.8, 0.21)
+        pin(name, x0 + 1.8)
+        q_net, qb_net = UPPER_OUTPUTS[name]
+        if q_net.startswith("WD"):
+            box(METAL2, x_q - 0.1, y_jog - VIA_REACH, x_q + 0.1, upper.y + 1.0)
+            via(VIA2, x_q, y_jog)
+            box(METAL3, x_q - 0.1, 0.11, x_q + 0.1, y_jog + VIA_REACH)
+            box(METAL3, x_q - 0.1, 0.11, x0 + 0.6 + VIA_REACH, 0.31)
+            via(VIA2, x0 + 0.6, 0.21)
+            pin(q_net, x0 + 0.6)
+        else:
+            for net, x in ((q_net, x_q), (qb_net, x_qb)):
+                if net:
+                    box(METAL2, x - 0.1, upper.y + 4.6, x + 0.1, upper.top)
+                    label(METAL2, net, x, upper.top - 0.1)
+
+    # CLK up the left margin onto both rows' T4; GN, G and WLR joined between rows
+    box(METAL2, X_CLK - PIN_HALF, 0, X_CLK + PIN_HALF, PIN_TOP)
+    box(METAL2, X_CLK - 0.1, 0, X_CLK + 0.1, upper.top)
+    label(METAL2, "CLK", X_CLK, 0.1)
+    for row in (lower, upper):
+        via(VIA1, X_CLK, row.tracks[3])
+    for k, track in JUMPERS.items():
+        x = BAND_X + BAND_PITCH * (k + 1) + 0.57
+        via(VIA1, x, lower.tracks[track - 1])
+        via(VIA1, x, upper.tracks[track - 1])
+        m2(x, lower.tracks[track - 1], upper.tracks[track - 1])
+
+    # supplies: a Metal2 spine for each near the right edge, under the
+    # right-edge Metal3 rails, with every row's rail run out to it
+    for row in (lower, upper):
+        box(METAL1, BAND_X2, row.vss - 0.15, X_VSS_SPINE + VIA_REACH, row.vss + 0.15)
+        box(METAL1, BAND_X2, row.vdd - 0.15, X_VDD_SPINE + VIA_REACH, row.vdd + 0.15)
+        via(VIA1, X_VSS_SPINE, row.vss)
+        via(VIA1, X_VDD_SPINE, row.vdd)
+    for x in (X_VSS_SPINE, X_VDD_SPINE):
+        box(METAL2, x - 0.1, 0.0, x + 0.1, upper.top)
+    for name, y in RIGHT_RAILS:
+        if y < upper.top:
+            x = X_VSS_SPINE if name == "VSS" else X_VDD_SPINE
+            box(METAL3, x - VIA_REACH, y - 0.2, 0.0, y + 0.2)
+            via(VIA2, x, y)
+            label(METAL3, name, -0.1, y)
+    return lower, upper
+
