@@ -26,6 +26,7 @@ WRITE_N_W, WRITE_P_W = 0.3, 0.6
 X_LEFT, X_RIGHT, Y_TOP = -22.0, -16.0, 56.235
 X_WLR_PIN = -16.6
 Y_TAP, Y_TAPW, Y_TM = 54.8, 54.2, 53.6
+Y_VDD, Y_VSS = 39.995, 40.775
 
 # layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -99,7 +100,7 @@ def m3_line(x_from, y, width=0.3):
 
 def stack(x, y):
     via(VIA1, x, y)
-    box(METAL2, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    m2(x, y, y)
     via(VIA2, x, y)
 
 
@@ -350,12 +351,10 @@ for number in range(1, STAGE_COUNT + 1):
         via(VIA2, X_TAPW, Y_TAPW)
         m3_line(X_TAPW - VIA_REACH, Y_TAPW)
         devices.extend([write_n, write_p])
-        y_last_drain = write_p.bottom
 
-# supply rails in Metal3 under the last stage
-y_vss = y_last_drain - 1.0
-y_vdd = y_vss - 0.8
-for x, y, name in ((X_PTAP, y_vss, "VSS"), (X_NTAP, y_vdd, "VDD")):
+# supply rails in Metal3, at the heights where control and the column slices
+# carry theirs, so they meet control's rails at the right edge
+for x, y, name in ((X_PTAP, Y_VSS, "VSS"), (X_NTAP, Y_VDD, "VDD")):
     box(METAL3, X_LEFT, y - 0.2, X_RIGHT, y + 0.2)
     stack(x, y)
     label(METAL3, name, X_LEFT + 0.3, y)
@@ -364,7 +363,7 @@ for x, y, name in ((X_PTAP, y_vss, "VSS"), (X_NTAP, y_vdd, "VDD")):
 p_devices = [device for device in devices if device.side == "p"]
 p_low = min(device.bottom for device in p_devices) - CONT_REGION / 2
 p_high = max(device.top for device in p_devices) + CONT_REGION / 2
-tie_low = y_vdd - 0.3
+tie_low = min(device.bottom for device in devices) - CONT_REGION / 2
 tie_high = max(device.top for device in devices) + CONT_REGION / 2
 for x in (X_PTAP, X_NTAP):
     box(ACTIV, x - 0.15, tie_low, x + 0.15, tie_high)
