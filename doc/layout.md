@@ -1,8 +1,8 @@
 # Layout
 
-Two cells are drawn: our own 6T bitcell, which fixes the pitch, and one column slice (two columns, one bit), which stands in all 8 columns of the macro once extracted. Each is typed out by a short klayout.db script in layout/ with plain shapes on the kit's layers. We did not use the kit's transistor PCells, because every device here is a stack of gate fingers whose contact rows are shared with its neighbour and whose gates meet on a poly spine, and drawing them ourselves keeps each contact row where the routing needs it. No GDS is committed; `make layout` writes both cells to build/layout/.
+Three cells are drawn: our own 6T bitcell, which fixes the pitch, one column slice (two columns, one bit), which stands in all 8 columns of the macro once extracted, and the sense-enable delay chain. Control is partly drawn (see Control below). Each is typed out by a short klayout.db script in layout/ with plain shapes on the kit's layers. We did not use the kit's transistor PCells, because every device here is a stack of gate fingers whose contact rows are shared with its neighbour and whose gates meet on a poly spine, and drawing them ourselves keeps each contact row where the routing needs it. No GDS is committed; `make layout` writes the finished cells to build/layout/.
 
-Both cells pass DRC and LVS on their own, so every tie and well enclosure lies inside the cell and the bounding box is the pitch.
+Every finished cell passes DRC and LVS on its own, so every tie and well enclosure lies inside the cell and the bounding box is the pitch.
 
 ## Bitcell
 
@@ -127,13 +127,72 @@ resets and the data lines' 2 um pull-ups.
 
 The drawn wiring costs 14% to 18%, most of it the capacitance of the StrongARM's inner nodes (about 7 fF on each of xdl and xdlb, 10 fF on each output), which the current-limiting tail has to discharge. The limit is 1.8 ns: with the slice extracted, the macro read at ss_cold reaches DOUT about 2.7 ns after CLK, so 1.8 ns with only 50 mV on the pair still meets the 3.5 ns access limit.
 
+## SAE chain
+
+The chain is drawn in the macro frame, so its own coordinates are the macro's: it spans x = -22.0 um to -16.0 um and y = 28.900 um to 56.235 um, 6.0 um by 27.3 um, 164.0 um2 (figure sae_chain.area_um2). Its top edge meets the row decoder and its right edge meets control.
+
+The 38 devices of cells/sae_chain.sp (40 fingers, the output PMOS being folded) stand in one column, gates horizontal. From left to right the column holds the substrate tie under its VSS rail (x = -21.70 um), the NMOS, right-aligned at x = -20.60 um, a 0.62 um gap in which every gate has its contacted pad (x = -20.29 um), the PMOS from x = -19.98 um, and the well tie under its VDD rail (x = -17.15 um). Each stage's gate pad hangs from the drain row of the stage above, so a stage reaches the next one across the gap in Metal1 and poly alone. From the top down the column holds:
+
+- the TM inverter, level with the TM pin;
+- stages 1 and 2, with WLR brought from the top edge round the left side to stage 1;
+- the early NAND, hanging from stage 2;
+- stages 3 to 8;
+- the normal NAND, hanging from stage 8, and the output NAND under it;
+- stages 9 to 11;
+- the write buffer, hanging from stage 11.
+
+Where a tap's gate hangs from its stage, the chain goes on round it on a Metal2 bypass of 2 um to 5 um, with no other Metal2 within 0.9 um. The long wires are TAP, TAPW and early_n, which have strong drivers and heavy loads, and TM and tm_n, which are static in a read. The first drawing, with all NANDs at the top, was a fifth slower than the schematic (doc/failures/layout-sae-chain-tap-tracks.md).
+
+The taps are set by three constants at the top of layout/sae_chain.py. Moving the early tap is a one-line change of EARLY_TAP_STAGE, as long as the early tap stays above the normal one. tests/faults/early_tap_stage.patch moves it to stage 4 in the schematic and the layout together, and the patched layout is still clean against the patched schematic.
+
+The NAND stacks keep the schematic's 0.19 um uncontacted node between their series gates. Their outer junctions extract exactly as given in cells/sae_chain.sp (0.204 pF and 1.88 um on the output stack), and the inner node extracts as the same 0.19 um of diffusion, which Magic shares between the two devices.
+
+| port | layer | place |
+| --- | --- | --- |
+| WLR | Metal2, 0.2 um | top edge, x = -16.6 um |
+| TAP | Metal3, 0.3 um | right edge, y = 54.8 um |
+| TAPW | Metal3, 0.3 um | right edge, y = 54.2 um |
+| TM | Metal3, 0.3 um | right edge, y = 53.6 um (control's TML) |
+| VSS | Metal3 rail, 0.4 um | full width, y = 40.775 um |
+| VDD | Metal3 rail, 0.4 um | full width, y = 39.995 um |
+
+The supply rails sit at the column slice's heights, where control carries its own rails, so the level above only has to join the pieces. Every port is complete inside the cell.
+
+The row of signoff/sae_chain.toml is the normal tap's delay from WLR (tap_rise), with WLR driven through 1 kOhm into 18 fF and 5 fF on each tap (benches/sae_chain.sp; these loads belong to the level above and stay in the testbench). The limit is 800 ps, about 120 ps over the schematic's slowest figure. Extracted figures come from `signoff run signoff/sae_chain.toml -j 1` at commit 1d40ce5, schematic figures from `signoff sim signoff/sae_chain.toml sae_chain --schematic`.
+
+| corner | normal tap, extracted | normal tap, schematic | early tap, extracted | write tap, extracted |
+| --- | --- | --- | --- | --- |
+| tt | 475 ps | 411 ps | 177 ps | 523 ps |
+| ss_cold | 755 ps | 643 ps | 289 ps | 788 ps |
+| ff_hot | 356 ps | 314 ps | 126 ps | 405 ps |
+| ss, 1.08 V, 105 C | 796 ps | 677 ps | 282 ps | 877 ps |
+| ff, 1.08 V, 105 C | 477 ps | 420 ps | 175 ps | 525 ps |
+| ss, 1.32 V, -40 C | 473 ps | 406 ps | 173 ps | 526 ps |
+
+The last three rows come from `signoff sim signoff/sae_chain.toml sae_chain --corner ss_cold --at temp=105` and the like at the same commit, and no row judges them. Note that the ss, 1.08 V, 105 C crossing is 4 ps under the limit.
+
+The extracted chain carries 28.2 fF of wiring (sae_chain.wiring_fF), about half of it on the supplies. Each plain stage node has about 0.5 fF, s8 2.4 fF and s2 1.7 fF with their bypasses, and TAP 6.9 fF. cells/sae_chain.sp had no wire estimate to remove. Most of the 13% to 18% slowdown against the schematic is in the stages, whose drain rows and gate pads add about 0.5 fF to nodes that drive about 1.5 fF of gates.
+
+## Control
+
+Control is not finished. layout/control.py contains the row template, the input latch, the logic gates as column descriptions, and the two lower latch rows. It does not yet write a GDS, and it is neither in `make layout` nor in signoff.
+
+Rows are horizontal, with the NMOS above a VSS rail and the PMOS under a VDD rail, 6.42 um tall. Between them, a channel of Metal1 tracks carries the gate pads, and contact columns stand 0.57 um apart. The input latch is 3.68 um wide. In a latch row, GN, G, WLR and CLK run on the first four tracks through every latch, and each node reaches across the channel on Metal2. The logic gates use the same template, with every inner net on a track of its own and Metal2 stubs from the contact columns. A second template with 1.0 um NMOS and 1.5 um PMOS fingers and seven tracks serves the wordline kill.
+
+The drawn part holds ten latches in two rows at the lower edge, from x = -21.75 um (under the chain) to -0.86 um, columns 3.77 um apart. The lower row (D0 to D4) takes D and gives WD straight down to its pins. The upper row (D5 to D7, WE and TM) reaches its pins on Metal3 lines over the lower row, and the two rows' global tracks are joined on Metal2 at free columns of the latches. Two Metal2 spines near the right edge join both rows' rails to the right-edge Metal3 rails at 0.255, 5.165 and 5.945 um. This part, the latch row and the gates were each checked with signoff's DRC and LVS against their own netlists in a scratch configuration outside the repository (LVS for the latch rows only). All were clean.
+
+Not yet drawn: the third latch row (A0 to A4 or their placement at the top), the logic rows, the routing between them, the pins on the upper and right edges, and signoff/control.toml.
+
+The floorplan is what is left to settle. Fifteen latches take their inputs from the lower edge. The eight RA outputs leave at the upper edge between x = -6.0 um and -1.8 um. The right-edge lines SAE, WDEN, SEL and PRE_N cross the same region at fixed heights. With latches 3.7 um wide, five of them fit in a row only by using the empty space under the chain (x = -22 um to -16 um, y below 28.9 um). In the plan we worked out, the A1 to A4 latches form a row under the upper edge, their inputs rise through a Metal2 corridor on the left of the logic rows, and the RA outputs jog to their pins on Metal3 above that row. The logic then has about 88 contact columns in four rows for about 86 that the gates need, which leaves no room for routing. So the logic needs either the space under the chain or a denser gate style.
+
 ## Checks
 
 | check | command | result |
 | --- | --- | --- |
 | DRC, LVS, extraction and the row | `signoff run signoff/bitcell.toml` | pass |
 | DRC, LVS, extraction and the row | `signoff run signoff/column_slice.toml` | pass |
-| LU.b and the wide-metal spacing rules | `make layout` (layout/own_rules.py) | no violation in either cell |
+| DRC, LVS, extraction and the row | `signoff run signoff/sae_chain.toml -j 1` | pass |
+| LU.b and the wide-metal spacing rules | `make layout` (layout/own_rules.py) | no violation in any cell |
 | the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | both cells match (cells/sense_amp.sp lists the two pair dummies) |
 | the macro on the extracted slice | the read bench in `signoff run signoff/sram32x8.toml`, every corner | see the README |
 | abutment | signoff's DRC (the kit's decks) on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
@@ -145,10 +204,11 @@ layout/kit_lvs.sh runs the kit's run_lvs.py on each cell against its schematic. 
 ## Running
 
 ```
-make layout          # build/layout/bitcell.gds and column_slice.gds, then layout/own_rules.py
+make layout          # build/layout/bitcell.gds, column_slice.gds and sae_chain.gds, then layout/own_rules.py
 make kit-lvs         # the kit's LVS on both cells
 signoff run signoff/bitcell.toml
 signoff run signoff/column_slice.toml
+signoff run signoff/sae_chain.toml -j 1
 $PYTHON_EXE layout/snapshot.py build/layout/bitcell.gds doc/bitcell.png 400
 $PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220
 ```
