@@ -1,4 +1,5 @@
-# Run: $PYTHON_EXE layout/control.py   (or klayout -zz -r layout/control.py); writes build/layout/control.gds
+# Run: $PYTHON_EXE layout/control.py   (or klayout -zz -r layout/control.py); writes build/layout/control_latches.gds
+# Only the two lower input-latch rows are placed so far (doc/layout.md, Control).
 import os
 
 try:
@@ -28,7 +29,7 @@ TRACK_PITCH = 0.5
 
 layout = db.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("control")
+top = layout.create_cell("control_latches")
 
 
 def nm(value):
@@ -285,19 +286,6 @@ class Cell:
             if xs:
                 m1_bar(min(xs), max(xs), self.track[net])
 
-    @property
-    def x_end(self):
-        return self.xs[-1]
-
-    def pin(self, net, x, y_to):
-        """Bring a net from its track to y_to on Metal2 at x, with a Via2 there."""
-        y = self.track[net]
-        xs = self.members[net] + [x]
-        m1_bar(min(xs), max(xs), y)
-        via(VIA1, x, y)
-        m2(x, y, y_to)
-        via(VIA2, x, y_to)
-
 
 # logic gates as (columns, gates, tracks) for Cell; widths are per finger
 def inverter_cell(n_width, p_width, n_fingers=1, p_fingers=None):
@@ -384,8 +372,9 @@ def pin(name, x):
 
 
 def band():
-    lower = Row(0.0, BAND_X1, BAND_X2)
-    upper = Row(ROW_STEP, BAND_X1, BAND_X2)
+    # the substrate tie's implant keeps its 0.03 um enclosure inside the lower edge
+    lower = Row(0.03, BAND_X1, BAND_X2)
+    upper = Row(0.03 + ROW_STEP, BAND_X1, BAND_X2)
     x_end = BAND_X + BAND_PITCH * 4 + LATCH_COLUMNS[-1] + 0.3
     for row in (lower, upper):
         for y in row.tracks[:4]:
@@ -455,3 +444,9 @@ def band():
             label(METAL3, name, -0.1, y)
     return lower, upper
 
+
+lower, upper = band()
+os.makedirs("build/layout", exist_ok=True)
+layout.write("build/layout/control_latches.gds")
+bounds = top.dbbox()
+print(f"control_latches x {bounds.left:.3f} .. {bounds.right:.3f} um, y {bounds.bottom:.3f} .. {bounds.top:.3f} um")

@@ -175,7 +175,7 @@ The extracted chain carries 28.2 fF of wiring (sae_chain.wiring_fF), about half 
 
 ## Control
 
-Control is not finished. layout/control.py contains the row template, the input latch, the logic gates as column descriptions, and the two lower latch rows. It does not yet write a GDS, and it is neither in `make layout` nor in signoff.
+Control is not finished. layout/control.py contains the row template, the input latch, the logic gates as column descriptions, and the two lower latch rows. It writes what is placed to build/layout/control_latches.gds (cell control_latches, x = -21.99 um to 0, y = 0 to 13.11 um), and it is neither in `make layout` nor in signoff.
 
 Rows are horizontal, with the NMOS above a VSS rail and the PMOS under a VDD rail, 6.42 um tall. Between them, a channel of Metal1 tracks carries the gate pads, and contact columns stand 0.57 um apart. The input latch is 3.68 um wide. In a latch row, GN, G, WLR and CLK run on the first four tracks through every latch, and each node reaches across the channel on Metal2. The logic gates use the same template, with every inner net on a track of its own and Metal2 stubs from the contact columns. A second template with 1.0 um NMOS and 1.5 um PMOS fingers and seven tracks serves the wordline kill.
 
