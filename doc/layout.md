@@ -183,7 +183,12 @@ The drawn part holds ten latches in two rows at the lower edge, from x = -21.75 
 
 Not yet drawn: the third latch row (A0 to A4 or their placement at the top), the logic rows, the routing between them, the pins on the upper and right edges, and signoff/control.toml.
 
-The floorplan is what is left to settle. Fifteen latches take their inputs from the lower edge. The eight RA outputs leave at the upper edge between x = -6.0 um and -1.8 um. The right-edge lines SAE, WDEN, SEL and PRE_N cross the same region at fixed heights. With latches 3.7 um wide, five of them fit in a row only by using the empty space under the chain (x = -22 um to -16 um, y below 28.9 um). In the plan we worked out, the A1 to A4 latches form a row under the upper edge, their inputs rise through a Metal2 corridor on the left of the logic rows, and the RA outputs jog to their pins on Metal3 above that row. The logic then has about 88 contact columns in four rows for about 86 that the gates need, which leaves no room for routing. So the logic needs either the space under the chain or a denser gate style.
+The floorplan is what is left to settle. Fifteen latches take their inputs from the lower edge, the eight RA outputs leave at the upper edge between x = -6.0 um and -1.8 um, and the right-edge lines SAE, WDEN, SEL and PRE_N cross the same region at fixed heights. The latch rows already reach under the chain (x < -16 um, below y = 28.9 um), which is control growing to the left. Two arrangements were worked out on paper:
+
+- A1 to A4 in one row under the upper edge. Their inputs rise through a Metal2 corridor on the left of the logic rows, and the RA outputs jog to their pins on Metal3 above that row. We estimate that the logic then has about 88 contact columns in four rows for about 86 that the gates need, so it leaves no room for routing.
+- A1 to A4 as a block of two rows of two latches at the upper right (columns at x = -8.7 um and -5.02 um, rows at y = 40.34 um and 47.0 um). The lower row's outputs rise through the upper row's free columns, and the eight RA jogs and WLR's jog fit on five Metal3 tracks above the block. The logic then has the rows beside the block as well, but the Metal2 stubs of pins and outputs that stand closer than 0.41 um impose an order on those tracks that we have not yet found.
+
+Either way the logic wants the space under the chain as well, or a denser gate style.
 
 ## Checks
 
