@@ -17,7 +17,6 @@ CONT_HALF, CONT_PITCH = 0.08, 0.34
 VIA_HALF = 0.095
 VIA_REACH = VIA_HALF + 0.05
 POLY_ENDCAP = 0.18
-STACK_GAP = 0.19
 
 # Rows: substrate tie and VSS rail at the bottom, NMOS bottom-aligned above it,
 # a channel of Metal1 tracks for the gate pads, PMOS top-aligned under the well
@@ -53,13 +52,6 @@ def m2(x, y1, y2):
     low, high = min(y1, y2) - VIA_REACH, max(y1, y2) + VIA_REACH
     short = max(0.0, 0.72 - (high - low)) / 2
     box(METAL2, x - 0.1, low - short, x + 0.1, high + short)
-
-
-def m3(x1, x2, y, width=0.2):
-    """Horizontal Metal3 between vias at x1 and x2."""
-    low, high = min(x1, x2) - VIA_REACH, max(x1, x2) + VIA_REACH
-    short = max(0.0, 0.72 - (high - low)) / 2
-    box(METAL3, low - short, y - width / 2, high + short, y + width / 2)
 
 
 def m1_bar(x1, x2, y):
@@ -166,7 +158,7 @@ def link(x, y_low, y_high):
     m2(x, y_low, y_high)
 
 
-# input latch (ctl_latch), drawn once and placed fifteen times
+# input latch (ctl_latch), drawn once and placed for every input
 # NMOS  Q | m | VSS | Q | QB | GN | m | G  | dn | D | VSS
 # PMOS  Q | m | VDD | Q | QB | G  | m | WLR CLK | dn | D | VDD
 LATCH_COLUMNS = [0.0, 0.57, 1.14, 1.71, 2.60, 3.17]
