@@ -1,5 +1,4 @@
-# Run: $PYTHON_EXE layout/control.py   (or klayout -zz -r layout/control.py); writes build/layout/control_latches.gds
-# Only the two lower input-latch rows are placed so far (doc/layout.md, Control).
+# Run: $PYTHON_EXE layout/control.py   (or klayout -zz -r layout/control.py); writes build/layout/control.gds
 import os
 
 try:
@@ -28,7 +27,7 @@ TRACK_PITCH = 0.5
 
 layout = db.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("control_latches")
+top = layout.create_cell("control")
 
 
 def nm(value):
@@ -65,6 +64,8 @@ def label(layer, text, x, y):
 
 class Row:
     """Ties, rails, wells and implants of one row from x1 to x2 with its bottom at y."""
+
+    reach = 1
 
     def __init__(self, y, x1, x2, n_max=0.6, p_max=1.2, track_count=6):
         self.y, self.x1, self.x2 = y, x1, x2
@@ -225,11 +226,13 @@ class Cell:
     A signal's NMOS track must lie below its PMOS neighbour's at the same x.
     """
 
-    def __init__(self, row, x0, columns, gates, tracks):
+    def __init__(self, row, x0, columns, gates, tracks, names=None):
         self.row, self.x0 = row, x0
         self.xs = [x0 + PITCH * i for i in range(len(columns))]
-        self.track = {net: row.tracks[i] for i, net in enumerate(tracks)}
-        members = {net: [] for net in tracks}
+        self.track = {net: row.tracks[i] for i, net in enumerate(tracks) if net}
+        self.names = names or {}
+        members = {net: [] for net in tracks if net}
+        self.free = [x for x, nets in zip(self.xs, columns) if all(net is None or net not in members for net in nets)]
         stubs = []
 
         # diffusion and contacts
@@ -269,7 +272,9 @@ class Cell:
                 members[signal].append(x)
 
         self.members = members
+        self.stubs = {}
         for x, y_contact, y_track in stubs:
+            self.stubs.setdefault(next(net for net, y in self.track.items() if abs(y - y_track) < 1e-6), []).append(x)
             via(VIA1, x, y_contact)
             box(METAL1, x - 0.13, y_contact - VIA_REACH, x + 0.13, y_contact + VIA_REACH)
             via(VIA1, x, y_track)
@@ -337,30 +342,233 @@ def oai21_cell(a1_width, a2_width, b_width, p_a_width, p_b_width):
     return columns, gates, ["A1", "A2", "B", "n1", "Y"]
 
 
-# Input latches, two rows at the lower edge from x -21.75 (under the chain)
-# to -0.86. Column k starts at BAND_X + 3.77 k, so the lower row's D and the
-# next column's Q keep the pins' 0.6 um pitch.
-BAND_X, BAND_PITCH = -19.6, 3.77
-BAND_X1, BAND_X2 = -21.75, -0.86
-ROW_STEP = 6.66
-PIN_HALF, PIN_TOP = 0.18, 0.42
-LOWER_LATCHES = ["D0", "D1", "D2", "D3", "D4"]
-UPPER_LATCHES = ["D5", "D6", "D7", "WE", "TM"]
-UPPER_OUTPUTS = {"D5": ("WD5", None), "D6": ("WD6", None), "D7": ("WD7", None), "WE": ("write", "read"), "TM": ("TML", None)}
-# T1 to T4 of both rows are joined on Metal2 at one latch's free slot each
-JUMPERS = {0: 1, 1: 2, 2: 3}
-X_CLK = -20.2
-X_VSS_SPINE, X_VDD_SPINE = -0.35, -0.8
+def pair_cell(n_width, p_width):
+    """Two inverters on one input sharing their supply column: Y1 A VSS A Y2."""
+    columns = [("Y1", "Y1"), ("VSS", "VDD"), ("Y2", "Y2")]
+    gates = [("A", n_width, "A", p_width), ("A", n_width, "A", p_width)]
+    return columns, gates, ["A", "Y1", "Y2"]
 
-# right edge, at the column slice's Metal3 heights
-RIGHT_RAILS = [("VSS", 0.255), ("VDD", 5.165), ("VSS", 5.945), ("VDD", 14.585), ("VSS", 15.365),
-               ("VDD", 39.995), ("VSS", 40.775), ("VDD", 55.635)]
+
+# Routing: Metal2 runs horizontally between rows and Metal3 vertically, except
+# for the lanes in the right region, where Metal2 runs down and Metal3 carries
+# the right-edge lines. Every routed shape is kept with its net and checked for
+# spacing against the others before the file is written.
+SPACE = 0.21
+routed = []
+problems = []
+
+
+def keep(layer, x1, y1, x2, y2, net):
+    shape = (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    for other_layer, other, other_net in routed:
+        if other_layer != layer or other_net == net:
+            continue
+        if (shape[0] < other[2] + SPACE and other[0] < shape[2] + SPACE
+                and shape[1] < other[3] + SPACE and other[1] < shape[3] + SPACE):
+            problems.append(f"{net} against {other_net} on {layer} near ({shape[0]:.2f}, {shape[1]:.2f}) {shape} {other}")
+    routed.append((layer, shape, net))
+    box(layer, *shape)
+
+
+def wire(layer, x1, y1, x2, y2, net):
+    """A 0.2 um wire between two via centres, ends covered, at least the minimum area."""
+    if abs(x1 - x2) < 1e-6:
+        low, high = min(y1, y2) - VIA_REACH, max(y1, y2) + VIA_REACH
+        short = max(0.0, 0.72 - (high - low)) / 2
+        keep(layer, x1 - 0.1, low - short, x1 + 0.1, high + short, net)
+    else:
+        low, high = min(x1, x2) - VIA_REACH, max(x1, x2) + VIA_REACH
+        short = max(0.0, 0.72 - (high - low)) / 2
+        keep(layer, low - short, y1 - 0.1, high + short, y1 + 0.1, net)
+
+
+def via2(x, y, net):
+    via(VIA2, x, y)
+    wire(METAL2, x, y, x, y, net)
+    wire(METAL3, x, y, x, y, net)
+
+
+def via1(x, y, net):
+    via(VIA1, x, y)
+    box(METAL1, x - 0.13, y - VIA_REACH, x + 0.13, y + VIA_REACH)
+    wire(METAL2, x, y, x, y, net)
+
+
+def register_cells():
+    """Metal2 and Metal3 already drawn by cells, the band and the latches, as fixed shapes."""
+    for layer in (METAL2, METAL3):
+        region = db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+        for polygon in region.each():
+            for piece in db.Region(polygon).decompose_trapezoids_to_region().each():
+                b = piece.bbox()
+                routed.append((layer, (b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000), "fixed"))
+
+
+class Placed(Cell):
+    """A gate whose nets carry macro names, with taps onto its tracks."""
+
+    def __init__(self, row, x0, spec, names, order=None):
+        columns, gates, tracks = spec
+        super().__init__(row, x0, columns, gates, order or tracks, names)
+        self.local = {global_name: local for local, global_name in names.items()}
+
+    def y(self, net):
+        return self.track[self.local[net]]
+
+    def tap(self, net, x):
+        """Via1 on the net's track at x (a free column or the gap beside the cell)."""
+        local = self.local[net]
+        y = self.track[local]
+        xs = self.members[local] + [x]
+        m1_bar(min(xs), max(xs), y)
+        via1(x, y, net)
+        return x, y
+
+
+def span(spec):
+    return PITCH * (len(spec[0]) - 1)
+
+
+def free_columns(spec, x0):
+    columns, _, tracks = spec
+    return [x0 + PITCH * i for i, nets in enumerate(columns) if all(n is None or n not in tracks for n in nets)]
+
+
+def place(row, cursor, specs, keepouts=()):
+    """Cells left to right from cursor; every keep-out x stays 0.41 um from Metal2 columns."""
+    placed = []
+    reach_before = 0
+    for item in specs:
+        spec, names, order = item[:3]
+        reach = item[3] if len(item) > 3 else row.reach
+        x0 = cursor + PITCH * max(0, reach + reach_before - 1) if placed else cursor
+        while True:
+            columns = [x0 + PITCH * i for i in range(len(spec[0]))]
+            free = free_columns(spec, x0)
+            busy = [x for x in columns if all(abs(x - f) > 1e-6 for f in free)]
+            if all(min([abs(k - x) for x in busy] + [9]) >= 0.41 and not (columns[0] - 0.3 < k < columns[-1] + 0.3
+                   and min([abs(k - f) for f in free] + [9]) > 1e-3) for k in keepouts):
+                break
+            x0 = round(x0 + 0.01, 3)
+        placed.append(Placed(row, x0, spec, names, order))
+        placed[-1].reach = max(reach, 1)
+        reach_before = reach
+        cursor = x0 + span(spec) + 2 * PITCH
+    return placed, cursor
+
+
+def clear(layer, x1, y1, x2, y2, net):
+    for other_layer, other, other_net in routed:
+        if (other_layer == layer and other_net != net and min(x1, x2) < other[2] + SPACE and other[0] < max(x1, x2) + SPACE
+                and min(y1, y2) < other[3] + SPACE and other[1] < max(y1, y2) + SPACE):
+            return False
+    return True
+
+
+def vertical_clear(x, y1, y2, net, layer=METAL3):
+    low, high = min(y1, y2) - VIA_REACH, max(y1, y2) + VIA_REACH
+    short = max(0.0, 0.72 - (high - low)) / 2
+    return clear(layer, x - 0.1, low - short, x + 0.1, high + short, net)
+
+
+def horizontal_clear(y, x1, x2, net, layer=METAL2):
+    low, high = min(x1, x2) - VIA_REACH, max(x1, x2) + VIA_REACH
+    short = max(0.0, 0.72 - (high - low)) / 2
+    return clear(layer, low - short, y - 0.1, high + short, y + 0.1, net)
+
+
+def candidates(cell):
+    reach = [PITCH * k for k in range(1, cell.reach + 1)]
+    return list(cell.free) + [cell.xs[0] - d for d in reach] + [cell.xs[-1] + d for d in reach]
+
+
+def choose_tap(cell, net, y_to):
+    """A free column of the cell whose Metal2 pad and Metal3 drop to y_to are clear."""
+    y = cell.y(net)
+    y_via = getattr(cell.row, "riser", y)
+    if y_via == y:
+        for x in cell.stubs.get(cell.local[net], []):
+            if vertical_clear(x, y, y_to, net):
+                return x
+    for x in candidates(cell):
+        if vertical_clear(x, y, y_via, net, METAL2) and vertical_clear(x, y_via, y_to, net):
+            return x
+    return None
+
+
+def draw_tap(cell, net, x, y_to):
+    """Via1 and Via2 on the track, or a Metal2 riser first where Metal3 lines cross the row."""
+    y = cell.y(net)
+    y_via = getattr(cell.row, "riser", y)
+    if all(abs(x - stub) > 1e-6 for stub in cell.stubs.get(cell.local[net], [])):
+        cell.tap(net, x)
+    if y_via != y:
+        wire(METAL2, x, y, x, y_via, net)
+    via(VIA2, x, y_via)
+    wire(METAL3, x, y_via, x, y_to, net)
+
+
+def route(net, terminals, tracks):
+    """Join the terminals on the first track where every drop and the trunk are clear.
+
+    A terminal is a placed cell (tapped at a free column) or an (x, y) point
+    that already has Metal3 (or gets a Metal3 drop from Metal2 through Via2).
+    """
+    why = []
+    for y_trunk in tracks:
+        plan = []
+        for terminal in terminals:
+            if isinstance(terminal, tuple):
+                x, y = terminal
+                plan.append((None, x, y) if vertical_clear(x, y, y_trunk, net) else None)
+            else:
+                x = choose_tap(terminal, net, y_trunk)
+                plan.append((terminal, x, None) if x is not None else None)
+        if None in plan:
+            why.append(f"{y_trunk}: terminal {plan.index(None)}")
+            continue
+        xs = [x for _, x, _ in plan]
+        if not horizontal_clear(y_trunk, min(xs), max(xs), net):
+            why.append(f"{y_trunk}: trunk {min(xs):.2f}..{max(xs):.2f}")
+            continue
+        for cell, x, y in plan:
+            if cell is None:
+                via(VIA2, x, y)
+                wire(METAL3, x, y, x, y_trunk, net)
+            else:
+                draw_tap(cell, net, x, y_trunk)
+            via(VIA2, x, y_trunk)
+        wire(METAL2, min(xs), y_trunk, max(xs), y_trunk, net)
+        return y_trunk
+    problems.append(f"no track for {net}: " + "; ".join(why))
+    return None
 
 
 def pin(name, x):
     """A Metal2 pin on the lower edge."""
     box(METAL2, x - PIN_HALF, 0, x + PIN_HALF, PIN_TOP)
     label(METAL2, name, x, 0.1)
+
+
+# data, write-enable and test-mode latches: two rows at the lower edge from
+# x -21.75 to -0.86. Column k starts at BAND_X + 3.77 k, so the lower row's D
+# and the next column's Q keep the pins' 0.6 um pitch.
+BAND_X, BAND_PITCH = -19.6, 3.77
+BAND_X1, BAND_X2 = -21.75, -0.86
+ROW_STEP = 6.66
+PIN_HALF, PIN_TOP = 0.18, 0.42
+LOWER_LATCHES = ["D0", "D1", "D2", "D3", "D4"]
+UPPER_LATCHES = ["TM", "WE", "D5", "D6", "D7"]
+UPPER_OUTPUTS = {"D5": ("WD5", None), "D6": ("WD6", None), "D7": ("WD7", None), "WE": ("write", "read"), "TM": ("TML", None)}
+X_CLK = -20.2
+X_VSS_SPINE, X_VDD_SPINE = -0.35, -0.8
+
+# one Metal2 line from each band track up to the same track of the address
+# row, at a free column of the band's latches
+BAND_DROPS = {"GN": (-15.26, 0), "G": (-19.03, 1), "wlrd": (-11.49, 2)}
+
+# right edge, at the column slice's Metal3 heights
+RIGHT_RAILS = [("VSS", 0.255), ("VDD", 5.165), ("VSS", 5.945), ("VDD", 14.585), ("VSS", 15.365)]
 
 
 def band():
@@ -384,6 +592,7 @@ def band():
     # upper row: D along Metal2 to x0 + 1.8 and down on Metal3; a data latch's
     # Q down on Metal3 from its own column and across to x0 + 0.6 at the edge
     y_jog = upper.y + 0.3
+    outputs = {}
     for k, name in enumerate(UPPER_LATCHES):
         x0 = BAND_X + BAND_PITCH * k
         x_d, x_q, x_qb = latch(upper, x0)
@@ -402,22 +611,15 @@ def band():
             via(VIA2, x0 + 0.6, 0.21)
             pin(q_net, x0 + 0.6)
         else:
-            for net, x in ((q_net, x_q), (qb_net, x_qb)):
-                if net:
-                    box(METAL2, x - 0.1, upper.y + 4.6, x + 0.1, upper.top)
-                    label(METAL2, net, x, upper.top - 0.1)
+            outputs[q_net] = x_q
+            if qb_net:
+                outputs[qb_net] = x_qb
 
-    # CLK up the left margin onto both rows' T4; GN, G and WLR joined between rows
+    # CLK up the left margin onto both rows' fourth track
     box(METAL2, X_CLK - PIN_HALF, 0, X_CLK + PIN_HALF, PIN_TOP)
-    box(METAL2, X_CLK - 0.1, 0, X_CLK + 0.1, upper.top)
     label(METAL2, "CLK", X_CLK, 0.1)
     for row in (lower, upper):
         via(VIA1, X_CLK, row.tracks[3])
-    for k, track in JUMPERS.items():
-        x = BAND_X + BAND_PITCH * (k + 1) + 0.57
-        via(VIA1, x, lower.tracks[track - 1])
-        via(VIA1, x, upper.tracks[track - 1])
-        m2(x, lower.tracks[track - 1], upper.tracks[track - 1])
 
     # supplies: a Metal2 spine for each near the right edge, under the
     # right-edge Metal3 rails, with every row's rail run out to it
@@ -429,16 +631,261 @@ def band():
     for x in (X_VSS_SPINE, X_VDD_SPINE):
         box(METAL2, x - 0.1, 0.0, x + 0.1, upper.top)
     for name, y in RIGHT_RAILS:
-        if y < upper.top:
-            x = X_VSS_SPINE if name == "VSS" else X_VDD_SPINE
-            box(METAL3, x - VIA_REACH, y - 0.2, 0.0, y + 0.2)
-            via(VIA2, x, y)
-            label(METAL3, name, -0.1, y)
-    return lower, upper
+        x = X_VSS_SPINE if name == "VSS" else X_VDD_SPINE
+        box(METAL3, x - VIA_REACH, y - 0.2, 0.0, y + 0.2)
+        via(VIA2, x, y)
+        label(METAL3, name, -0.1, y)
+    return lower, upper, outputs
 
 
-lower, upper = band()
+lower, upper, band_outputs = band()
+
+# rows above the band: the address latches and the latch gate under the
+# chain, the timing gates above them, and the right-edge drivers beside the chain
+address = Row(13.35, -39.76, -0.86)
+address.reach = 0
+logic = Row(21.3, -39.76, -6.9)
+wide = Row(28.8, -39.76, -22.45, n_max=1.0, p_max=1.5, track_count=7)
+drive_row = Row(29.0, -14.45, -6.9)
+sense_row = Row(35.66, -14.6, -6.9)
+odd_row = Row(42.32, -14.6, -6.9)
+even_row = Row(48.98, -14.6, -6.9)
+
+# address latches, D straight down to its pin
+ADDRESS_X = -39.36
+address_latches = {}
+for k, name in enumerate(["A0", "A1", "A2", "A3", "A4"]):
+    x0 = ADDRESS_X + BAND_PITCH * k
+    x_d, x_q, x_qb = latch(address, x0)
+    m2(x_d, 0.21, address.tracks[4])
+    pin(name, x_d)
+    address_latches[name] = (x0, x_q, x_qb)
+
+# latch gate, its inputs and the clock inverter, on the address row's global tracks
+X_TML, X_WRITE, X_READ = band_outputs["TML"], band_outputs["write"], band_outputs["read"]
+ADDRESS_KEEPOUTS = [X_CLK, X_TML, X_WRITE, X_READ] + [x for x, _ in BAND_DROPS.values()]
+(gaten, gate_nor, wlrd, wlrn, clkn), _ = place(address, -19.78, [
+    (inverter_cell(0.6, 1.2), {"A": "G", "Y": "GN"}, ["Y", "A"]),
+    (nor2_cell(0.6, 0.8), {"A": "CLK", "B": "wlrd", "Y": "G", "n1": "gate_n1"}, [None, "Y", "B", "A", "n1"]),
+    (inverter_cell(0.4, 0.8), {"A": "wlrn", "Y": "wlrd"}, [None, None, "Y", None, "A"]),
+    (inverter_cell(0.3, 0.6), {"A": "WLR", "Y": "wlrn"}, [None, None, None, None, "Y", "A"]),
+    (inverter_cell(0.5, 1.0, 2), {"A": "CLK", "Y": "clkn"}, [None, None, None, "A", None, "Y"]),
+], ADDRESS_KEEPOUTS)
+line_end = {0: BAND_DROPS["GN"][0], 1: max(BAND_DROPS["G"][0], gate_nor.xs[-1]), 2: max(BAND_DROPS["wlrd"][0], wlrd.xs[-1]),
+            3: clkn.xs[-1]}
+for index, x_end in line_end.items():
+    y = address.tracks[index]
+    box(METAL1, address.x1 + 0.1, y - 0.13, x_end + 0.18, y + 0.13)
+m1_bar(wlrd.xs[0], wlrn.xs[-1], address.tracks[4])
+
+# timing gates
+(hold, done, tapsel, wlenb, wlen, wdenn, wdenb), _ = place(logic, -38.7, [
+    (nand2_cell(0.6, 0.6), {"A": "done", "B": "CLK", "Y": "holdn"}, None),
+    (nand2_cell(0.6, 0.6), {"A": "setn", "B": "holdn", "Y": "done"}, None),
+    (aoi22_cell(0.6, 0.6, 0.8), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "setn", "p1": "tapsel_p1"},
+     None, 2),
+    (nand3_cell(0.6, 0.4), {"A": "CLK", "B": "holdn", "C": "setn", "Y": "wlenb", "n1": "wlenb_n1", "n2": "wlenb_n2"},
+     None, 2),
+    (inverter_cell(0.6, 1.2, 2), {"A": "wlenb", "Y": "WLEN"}, None),
+    (nor2_cell(0.2, 0.8), {"A": "wlenb", "B": "read", "Y": "wdenp", "n1": "wdenn_n1"}, None),
+    (inverter_cell(0.5, 1.0), {"A": "wdenp", "Y": "wdenb"}, [None, None, "A", "Y"]),
+])
+m1_bar(max(wdenn.members["Y"]), min(wdenb.members["A"]), wdenn.y("wdenp"))
+(wden, pre), _ = place(drive_row, -14.2, [
+    (inverter_cell(0.5, 1.0, 3), {"A": "wdenb", "Y": "WDEN"}, None),
+    (inverter_cell(0.5, 1.0, 1, 4), {"A": "clkn", "Y": "PRE_N"}, None),
+])
+(kill, saen), _ = place(wide, -38.7, [
+    (aoi22_cell(1.0, 1.0, 1.0, 4), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "KILLN", "n2": "kill_n2",
+                                    "p1": "kill_p1"}, None, 2),
+    (oai21_cell(1.0, 0.6, 1.0, 1.0, 0.5), {"A1": "TAP", "A2": "done", "B": "read", "Y": "saen", "n1": "saen_n1"}, None, 2),
+])
+(sae,), _ = place(sense_row, -13.6, [(inverter_cell(0.6, 1.2, 10), {"A": "saen", "Y": "SAE"}, None)])
+(pair_odd,), _ = place(odd_row, -13.73, [(pair_cell(0.5, 1.0), {"A": "odd", "Y1": "SEL0", "Y2": "SEL1_N"}, None)])
+(pair_even,), _ = place(even_row, -11.45, [(pair_cell(0.5, 1.0), {"A": "even", "Y1": "SEL0_N", "Y2": "SEL1"}, None)])
+
+# band lines up to the address row: CLK, the latch gate's three tracks, and
+# the test-mode and write-enable latches' outputs as Metal2 risers
+RISER_TOP = 18.5
+address.riser = RISER_TOP
+box(METAL2, X_CLK - 0.1, 0, X_CLK + 0.1, address.tracks[3] + VIA_REACH)
+via(VIA1, X_CLK, address.tracks[3])
+for x, index in BAND_DROPS.values():
+    for row in (lower, upper, address):
+        via(VIA1, x, row.tracks[index])
+    m2(x, lower.tracks[index], address.tracks[index])
+for x in (X_TML, X_WRITE, X_READ):
+    box(METAL2, x - 0.1, upper.y + 4.6, x + 0.1, RISER_TOP + VIA_REACH)
+
+register_cells()
+
+# supplies: address row to the band's spines, a Metal3 strap at the left end
+# for each supply, and the right-edge rails through two lanes beside the pins
+X_VSS_LANE, X_VDD_LANE = -7.05, -7.47
+X_VSS_STRAP, X_VDD_STRAP = -39.85, -39.43
+box(METAL2, X_VSS_SPINE - 0.1, upper.top, X_VSS_SPINE + 0.1, 15.365 + 0.2)
+box(METAL2, X_VDD_SPINE - 0.1, upper.top, X_VDD_SPINE + 0.1, address.vdd + VIA_REACH)
+box(METAL1, address.x2, address.vss - 0.15, X_VSS_SPINE + VIA_REACH, address.vss + 0.15)
+box(METAL1, address.x2, address.vdd - 0.15, X_VDD_SPINE + VIA_REACH, address.vdd + 0.15)
+via(VIA1, X_VSS_SPINE, address.vss)
+via(VIA1, X_VDD_SPINE, address.vdd)
+
+
+def stack(x, y, net):
+    via(VIA1, x, y)
+    via(VIA2, x, y)
+    wire(METAL2, x, y, x, y, net)
+
+
+for row in (address, logic, wide):
+    box(METAL1, X_VSS_STRAP - 0.145, row.vss - 0.15, row.x1, row.vss + 0.15)
+for row in (address, logic, wide):
+    stack(X_VSS_STRAP, row.vss, "VSS")
+wire(METAL3, X_VSS_STRAP, address.vss, X_VSS_STRAP, wide.vss, "VSS")
+for row in (logic, wide):
+    stack(X_VDD_STRAP, row.vdd, "VDD")
+wire(METAL3, X_VDD_STRAP, logic.vdd, X_VDD_STRAP, wide.vdd, "VDD")
+
+Y_LANE = 29.0
+RAIL_HALF, LINE_HALF = 0.2, 0.15
+for name, y in (("VSS", 40.775), ("VDD", 39.995), ("VDD", 55.635)):
+    x = X_VSS_LANE if name == "VSS" else X_VDD_LANE
+    keep(METAL3, x - VIA_REACH, y - RAIL_HALF, 0.0, y + RAIL_HALF, name)
+    via(VIA2, x, y)
+    label(METAL3, name, -0.1, y)
+wire(METAL2, X_VSS_LANE, Y_LANE, X_VSS_LANE, odd_row.vss, "VSS")
+wire(METAL2, X_VDD_LANE, Y_LANE, X_VDD_LANE, 55.635, "VDD")
+for row in (drive_row, sense_row, odd_row):
+    via(VIA1, X_VSS_LANE, row.vss)
+for row in (drive_row, sense_row, odd_row, even_row):
+    via(VIA1, X_VDD_LANE, row.vdd)
+via(VIA1, X_VSS_LANE, even_row.vss)
+wire(METAL2, X_VSS_LANE, odd_row.vss, X_VSS_LANE, even_row.vss, "VSS")
+via(VIA2, X_VSS_LANE, Y_LANE)
+via(VIA2, X_VDD_LANE, Y_LANE)
+wire(METAL3, X_VSS_LANE, Y_LANE, X_VSS_LANE, logic.vss, "VSS")
+stack(X_VSS_LANE, logic.vss, "VSS")
+wire(METAL3, X_VDD_LANE, Y_LANE, X_VDD_LANE, address.vdd, "VDD")
+stack(X_VDD_LANE, logic.vdd, "VDD")
+stack(X_VDD_LANE, address.vdd, "VDD")
+
+# address outputs: Metal3 lines over the address row, each from its latch's
+# output column to the net's lane or drop, the farther lanes lower so that no
+# lane crosses a line
+Y_TOP = 56.235
+OUTPUTS = [("A0", "odd", "even", 17.64, 17.22), ("A4", "RA4", "RA4B", 16.38, 16.80), ("A3", "RA3", "RA3B", 15.54, 15.96),
+           ("A2", "RA2", "RA2B", 14.70, 15.12), ("A1", "RA1", "RA1B", 13.86, 14.28)]
+PIN_X = {"KILLN": -0.6, "WLEN": -1.2, "RA1": -1.8, "RA1B": -2.4, "RA2": -3.0, "RA2B": -3.6, "RA3": -4.2, "RA3B": -4.8,
+         "RA4": -5.4, "RA4B": -6.0, "WLR": -6.6}
+X_ODD, X_EVEN = pair_odd.free[0], pair_even.free[0]
+Y_ZONE = (41.56, 41.98, 42.4)
+ends = {"odd": X_ODD, "even": X_EVEN}
+for name, q_net, qb_net, y_q, y_qb in OUTPUTS:
+    _, x_q, x_qb = address_latches[name]
+    for net, x, y in ((q_net, x_q, y_q), (qb_net, x_qb, y_qb)):
+        if y < address.y + 0.9:
+            box(METAL2, x - 0.1, y - VIA_REACH, x + 0.1, address.y + 1.0)
+        via(VIA2, x, y)
+        x_end = ends.get(net, PIN_X.get(net))
+        wire(METAL3, x, y, x_end, y, net)
+        y_up = Y_ZONE[2] if net in ends else Y_LANE
+        keep(METAL3, x_end - 0.1, y - 0.1, x_end + 0.1, y_up + VIA_REACH, net)
+        if net in ends:
+            via(VIA2, x_end, y_up)
+
+# decoder pins: Metal2 lanes from the upper edge down to the lane foot
+for net, x in PIN_X.items():
+    box(METAL2, x - 0.1, Y_LANE - VIA_REACH, x + 0.1, Y_TOP)
+    routed.append((METAL2, (x - 0.1, Y_LANE - VIA_REACH, x + 0.1, Y_TOP), net))
+    label(METAL2, net, x, Y_TOP - 0.1)
+    if net.startswith("RA"):
+        via(VIA2, x, Y_LANE)
+
+# chain pins on the left edge of the right region, each down its own lane
+CHAIN_LANES = {"TAP": (54.8, -15.84), "TAPW": (54.2, -15.42), "TML": (53.6, -15.0)}
+for net, (y, x) in CHAIN_LANES.items():
+    keep(METAL3, -16.0, y - LINE_HALF, x + VIA_REACH, y + LINE_HALF, net)
+    via(VIA2, x, y)
+    wire(METAL2, x, y, x, Y_LANE, net)
+    label(METAL3, net, -15.9, y)
+
+# right-edge drivers: each output down or up its own column to the slice's height
+EDGE = {"SAE": 36.125, "WDEN": 43.555, "SEL1": 44.325, "SEL0": 44.875, "SEL1_N": 46.385, "SEL0_N": 46.935,
+        "PRE_N": 52.975}
+
+
+def edge_line(net, x):
+    y = EDGE[net]
+    via(VIA2, x, y)
+    keep(METAL3, x - VIA_REACH, y - LINE_HALF, 0.0, y + LINE_HALF, net)
+    label(METAL3, net, -0.1, y)
+
+
+x = sae.free[-1]
+sae.tap("SAE", x)
+wire(METAL2, x, sae.y("SAE"), x, EDGE["SAE"], "SAE")
+edge_line("SAE", x)
+for cell, net, x in ((pair_odd, "SEL0", pair_odd.xs[0] - PITCH), (pair_odd, "SEL1_N", pair_odd.xs[-1] + PITCH),
+                     (pair_even, "SEL0_N", pair_even.xs[0] - PITCH), (pair_even, "SEL1", pair_even.xs[-1] + PITCH)):
+    cell.tap(net, x)
+    wire(METAL2, x, cell.y(net), x, EDGE[net], net)
+    edge_line(net, x)
+for cell, net in ((pair_odd, "odd"), (pair_even, "even")):
+    x = cell.free[0]
+    cell.tap(net, x)
+    wire(METAL2, x, Y_ZONE[2], x, cell.y(net), net)
+
+# PRE_N straight up from the precharge driver; WDEN up and across the zone
+# under the select row to a free column
+x = pre.free[-1]
+draw_tap(pre, "PRE_N", x, Y_ZONE[1])
+via(VIA2, x, Y_ZONE[1])
+wire(METAL2, x, Y_ZONE[1], x, EDGE["PRE_N"], "PRE_N")
+edge_line("PRE_N", x)
+x_wden, X_WDEN_DROP = choose_tap(wden, "WDEN", Y_ZONE[0]), -9.12
+draw_tap(wden, "WDEN", x_wden, Y_ZONE[0])
+via(VIA2, x_wden, Y_ZONE[0])
+wire(METAL2, x_wden, Y_ZONE[0], X_WDEN_DROP, Y_ZONE[0], "WDEN")
+wire(METAL2, X_WDEN_DROP, Y_ZONE[0], X_WDEN_DROP, EDGE["WDEN"], "WDEN")
+edge_line("WDEN", X_WDEN_DROP)
+
+# nets between the rows, longest first, on the tracks between the address
+# and timing rows (Z1), between the timing and wide rows (Z2), and on the
+# free tracks to the left of the chain
+Z1 = [19.15, 19.57, 19.99, 20.41, 20.83, 21.25]
+Z2 = [27.2, 27.62, 28.04, 28.46]
+LEFT = [28.88, 35.9, 36.32, 36.74, 37.16, 37.58]
+lane = {net: (x, Y_LANE) for net, x in PIN_X.items()}
+lane.update({net: (x, Y_LANE) for net, (_, x) in CHAIN_LANES.items()})
+NETS = [
+    ("read", [(X_READ, RISER_TOP), tapsel, wdenn, kill, saen], Z1 + Z2),
+    ("write", [(X_WRITE, RISER_TOP), tapsel, kill], Z1 + Z2),
+    ("TAP", [lane["TAP"], tapsel, kill, saen], Z2 + Z1),
+    ("TAPW", [lane["TAPW"], tapsel, kill], Z2 + Z1),
+    ("KILLN", [kill, lane["KILLN"]], Z2 + Z1),
+    ("WLEN", [wlen, lane["WLEN"]], Z2 + Z1),
+    ("CLK", [gate_nor, hold, wlenb], Z1 + Z2),
+    ("saen", [saen, sae], Z1 + Z2),
+    ("TML", [(X_TML, RISER_TOP), lane["TML"]], Z1 + Z2),
+    ("WLR", [wlrn, lane["WLR"]], Z1 + Z2),
+    ("clkn", [clkn, pre], Z1 + Z2),
+    ("wdenb", [wdenb, wden], Z1 + Z2),
+    ("wlenb", [wlenb, wlen, wdenn], Z1 + Z2 + LEFT),
+    ("done", [done, hold, saen], Z1 + Z2 + LEFT),
+    ("holdn", [hold, done, wlenb], Z1 + Z2 + LEFT),
+    ("setn", [tapsel, done, wlenb], Z1 + Z2 + LEFT),
+]
+for net, terminals, tracks in NETS:
+    route(net, terminals, tracks)
+
 os.makedirs("build/layout", exist_ok=True)
-layout.write("build/layout/control_latches.gds")
+layout.write("build/layout/control.gds")
+if os.environ.get("CONTROL_DEBUG"):
+    for name in ("gaten", "gate_nor", "wlrd", "wlrn", "clkn", "hold", "done", "tapsel", "wlenb", "wlen", "wdenn", "wdenb",
+                 "wden", "pre", "kill", "saen", "sae", "pair_odd", "pair_even"):
+        cell = globals()[name]
+        print(name, round(cell.xs[0], 2), round(cell.xs[-1], 2), [round(x, 2) for x in cell.free])
+for problem in problems:
+    print(problem)
 bounds = top.dbbox()
-print(f"control_latches x {bounds.left:.3f} .. {bounds.right:.3f} um, y {bounds.bottom:.3f} .. {bounds.top:.3f} um")
+print(f"control x {bounds.left:.3f} .. {bounds.right:.3f} um, y {bounds.bottom:.3f} .. {bounds.top:.3f} um")
