@@ -70,7 +70,8 @@ layout:
 	$(PYTHON) layout/column_slice.py
 	$(PYTHON) layout/row_decoder.py
 	$(PYTHON) layout/sae_chain.py
-	$(PYTHON) layout/own_rules.py build/layout/bitcell.gds build/layout/column_slice.gds build/layout/row_decoder.gds build/layout/sae_chain.gds
+	$(PYTHON) layout/control.py
+	$(PYTHON) layout/own_rules.py build/layout/bitcell.gds build/layout/column_slice.gds build/layout/row_decoder.gds build/layout/sae_chain.gds build/layout/control.gds
 
 kit-lvs: layout
 	PYTHON_EXE=$(KLAYOUT_PYTHON) sh layout/kit_lvs.sh

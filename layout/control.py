@@ -1,4 +1,5 @@
 # Run: $PYTHON_EXE layout/control.py   (or klayout -zz -r layout/control.py); writes build/layout/control.gds
+import math
 import os
 
 try:
@@ -42,7 +43,15 @@ def contact(x, y):
     box(CONT, x - CONT_HALF, y - CONT_HALF, x + CONT_HALF, y + CONT_HALF)
 
 
+cuts = {}
+
+
 def via(layer, x, y):
+    """A via cut, once: a second cut within 0.25 um on the same layer joins the first."""
+    for other_x, other_y in cuts.setdefault(layer, []):
+        if abs(other_x - x) < 0.25 and abs(other_y - y) < 0.25:
+            return
+    cuts[layer].append((x, y))
     box(layer, x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
 
 
@@ -370,15 +379,19 @@ def keep(layer, x1, y1, x2, y2, net):
     box(layer, *shape)
 
 
+def grid(value):
+    return math.ceil(round(value / 0.005, 6)) * 0.005
+
+
 def wire(layer, x1, y1, x2, y2, net):
     """A 0.2 um wire between two via centres, ends covered, at least the minimum area."""
     if abs(x1 - x2) < 1e-6:
         low, high = min(y1, y2) - VIA_REACH, max(y1, y2) + VIA_REACH
-        short = max(0.0, 0.72 - (high - low)) / 2
+        short = grid(max(0.0, 0.72 - (high - low)) / 2)
         keep(layer, x1 - 0.1, low - short, x1 + 0.1, high + short, net)
     else:
         low, high = min(x1, x2) - VIA_REACH, max(x1, x2) + VIA_REACH
-        short = max(0.0, 0.72 - (high - low)) / 2
+        short = grid(max(0.0, 0.72 - (high - low)) / 2)
         keep(layer, low - short, y1 - 0.1, high + short, y1 + 0.1, net)
 
 
@@ -646,7 +659,7 @@ address = Row(13.35, -39.76, -0.86)
 address.reach = 0
 logic = Row(21.3, -39.76, -6.9)
 wide = Row(28.8, -39.76, -22.45, n_max=1.0, p_max=1.5, track_count=7)
-drive_row = Row(29.0, -14.45, -6.9)
+drive_row = Row(29.0, -14.6, -6.9)
 sense_row = Row(35.66, -14.6, -6.9)
 odd_row = Row(42.32, -14.6, -6.9)
 even_row = Row(48.98, -14.6, -6.9)
@@ -804,7 +817,7 @@ for net, x in PIN_X.items():
 # chain pins on the left edge of the right region, each down its own lane
 CHAIN_LANES = {"TAP": (54.8, -15.84), "TAPW": (54.2, -15.42), "TML": (53.6, -15.0)}
 for net, (y, x) in CHAIN_LANES.items():
-    keep(METAL3, -16.0, y - LINE_HALF, x + VIA_REACH, y + LINE_HALF, net)
+    keep(METAL3, -16.0, y - LINE_HALF, max(x + VIA_REACH, -15.5), y + LINE_HALF, net)
     via(VIA2, x, y)
     wire(METAL2, x, y, x, Y_LANE, net)
     label(METAL3, net, -15.9, y)
