@@ -374,7 +374,7 @@ def keep(layer, x1, y1, x2, y2, net):
             continue
         if (shape[0] < other[2] + SPACE and other[0] < shape[2] + SPACE
                 and shape[1] < other[3] + SPACE and other[1] < shape[3] + SPACE):
-            problems.append(f"{net} against {other_net} on {layer} near ({shape[0]:.2f}, {shape[1]:.2f}) {shape} {other}")
+            problems.append(f"{net} against {other_net} on {layer} near ({shape[0]:.2f}, {shape[1]:.2f})")
     routed.append((layer, shape, net))
     box(layer, *shape)
 
@@ -393,12 +393,6 @@ def wire(layer, x1, y1, x2, y2, net):
         low, high = min(x1, x2) - VIA_REACH, max(x1, x2) + VIA_REACH
         short = grid(max(0.0, 0.72 - (high - low)) / 2)
         keep(layer, low - short, y1 - 0.1, high + short, y1 + 0.1, net)
-
-
-def via2(x, y, net):
-    via(VIA2, x, y)
-    wire(METAL2, x, y, x, y, net)
-    wire(METAL3, x, y, x, y, net)
 
 
 def via1(x, y, net):
@@ -655,10 +649,10 @@ lower, upper, band_outputs = band()
 
 # rows above the band: the address latches and the latch gate under the
 # chain, the timing gates above them, and the right-edge drivers beside the chain
-address = Row(13.35, -39.76, -0.86)
-address.reach = 0
-logic = Row(21.3, -39.76, -6.9)
-wide = Row(28.8, -39.76, -22.45, n_max=1.0, p_max=1.5, track_count=7)
+address_row = Row(13.35, -39.76, -0.86)
+address_row.reach = 0
+timing_row = Row(21.3, -39.76, -6.9)
+kill_row = Row(28.8, -39.76, -22.45, n_max=1.0, p_max=1.5, track_count=7)
 drive_row = Row(29.0, -14.6, -6.9)
 sense_row = Row(35.66, -14.6, -6.9)
 odd_row = Row(42.32, -14.6, -6.9)
@@ -669,15 +663,15 @@ ADDRESS_X = -39.36
 address_latches = {}
 for k, name in enumerate(["A0", "A1", "A2", "A3", "A4"]):
     x0 = ADDRESS_X + BAND_PITCH * k
-    x_d, x_q, x_qb = latch(address, x0)
-    m2(x_d, 0.21, address.tracks[4])
+    x_d, x_q, x_qb = latch(address_row, x0)
+    m2(x_d, 0.21, address_row.tracks[4])
     pin(name, x_d)
     address_latches[name] = (x0, x_q, x_qb)
 
 # latch gate, its inputs and the clock inverter, on the address row's global tracks
 X_TML, X_WRITE, X_READ = band_outputs["TML"], band_outputs["write"], band_outputs["read"]
 ADDRESS_KEEPOUTS = [X_CLK, X_TML, X_WRITE, X_READ] + [x for x, _ in BAND_DROPS.values()]
-(gaten, gate_nor, wlrd, wlrn, clkn), _ = place(address, -19.78, [
+(gaten, gate_nor, wlrd, wlrn, clkn), _ = place(address_row, -19.78, [
     (inverter_cell(0.6, 1.2), {"A": "G", "Y": "GN"}, ["Y", "A"]),
     (nor2_cell(0.6, 0.8), {"A": "CLK", "B": "wlrd", "Y": "G", "n1": "gate_n1"}, [None, "Y", "B", "A", "n1"]),
     (inverter_cell(0.4, 0.8), {"A": "wlrn", "Y": "wlrd"}, [None, None, "Y", None, "A"]),
@@ -687,12 +681,12 @@ ADDRESS_KEEPOUTS = [X_CLK, X_TML, X_WRITE, X_READ] + [x for x, _ in BAND_DROPS.v
 line_end = {0: BAND_DROPS["GN"][0], 1: max(BAND_DROPS["G"][0], gate_nor.xs[-1]), 2: max(BAND_DROPS["wlrd"][0], wlrd.xs[-1]),
             3: clkn.xs[-1]}
 for index, x_end in line_end.items():
-    y = address.tracks[index]
-    box(METAL1, address.x1 + 0.1, y - 0.13, x_end + 0.18, y + 0.13)
-m1_bar(wlrd.xs[0], wlrn.xs[-1], address.tracks[4])
+    y = address_row.tracks[index]
+    box(METAL1, address_row.x1 + 0.1, y - 0.13, x_end + 0.18, y + 0.13)
+m1_bar(wlrd.xs[0], wlrn.xs[-1], address_row.tracks[4])
 
 # timing gates
-(hold, done, tapsel, wlenb, wlen, wdenn, wdenb), _ = place(logic, -38.7, [
+(hold, done, tapsel, wlenb, wlen, wdenn, wdenb), _ = place(timing_row, -38.7, [
     (nand2_cell(0.6, 0.6), {"A": "done", "B": "CLK", "Y": "holdn"}, None),
     (nand2_cell(0.6, 0.6), {"A": "setn", "B": "holdn", "Y": "done"}, None),
     (aoi22_cell(0.6, 0.6, 0.8), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "setn", "p1": "tapsel_p1"},
@@ -708,7 +702,7 @@ m1_bar(max(wdenn.members["Y"]), min(wdenb.members["A"]), wdenn.y("wdenp"))
     (inverter_cell(0.5, 1.0, 3), {"A": "wdenb", "Y": "WDEN"}, None),
     (inverter_cell(0.5, 1.0, 1, 4), {"A": "clkn", "Y": "PRE_N"}, None),
 ])
-(kill, saen), _ = place(wide, -38.7, [
+(kill, saen), _ = place(kill_row, -38.7, [
     (aoi22_cell(1.0, 1.0, 1.0, 4), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "KILLN", "n2": "kill_n2",
                                     "p1": "kill_p1"}, None, 2),
     (oai21_cell(1.0, 0.6, 1.0, 1.0, 0.5), {"A1": "TAP", "A2": "done", "B": "read", "Y": "saen", "n1": "saen_n1"}, None, 2),
@@ -720,13 +714,13 @@ m1_bar(max(wdenn.members["Y"]), min(wdenb.members["A"]), wdenn.y("wdenp"))
 # band lines up to the address row: CLK, the latch gate's three tracks, and
 # the test-mode and write-enable latches' outputs as Metal2 risers
 RISER_TOP = 18.5
-address.riser = RISER_TOP
-box(METAL2, X_CLK - 0.1, 0, X_CLK + 0.1, address.tracks[3] + VIA_REACH)
-via(VIA1, X_CLK, address.tracks[3])
+address_row.riser = RISER_TOP
+box(METAL2, X_CLK - 0.1, 0, X_CLK + 0.1, address_row.tracks[3] + VIA_REACH)
+via(VIA1, X_CLK, address_row.tracks[3])
 for x, index in BAND_DROPS.values():
-    for row in (lower, upper, address):
+    for row in (lower, upper, address_row):
         via(VIA1, x, row.tracks[index])
-    m2(x, lower.tracks[index], address.tracks[index])
+    m2(x, lower.tracks[index], address_row.tracks[index])
 for x in (X_TML, X_WRITE, X_READ):
     box(METAL2, x - 0.1, upper.y + 4.6, x + 0.1, RISER_TOP + VIA_REACH)
 
@@ -737,11 +731,11 @@ register_cells()
 X_VSS_LANE, X_VDD_LANE = -7.05, -7.47
 X_VSS_STRAP, X_VDD_STRAP = -39.85, -39.43
 box(METAL2, X_VSS_SPINE - 0.1, upper.top, X_VSS_SPINE + 0.1, 15.365 + 0.2)
-box(METAL2, X_VDD_SPINE - 0.1, upper.top, X_VDD_SPINE + 0.1, address.vdd + VIA_REACH)
-box(METAL1, address.x2, address.vss - 0.15, X_VSS_SPINE + VIA_REACH, address.vss + 0.15)
-box(METAL1, address.x2, address.vdd - 0.15, X_VDD_SPINE + VIA_REACH, address.vdd + 0.15)
-via(VIA1, X_VSS_SPINE, address.vss)
-via(VIA1, X_VDD_SPINE, address.vdd)
+box(METAL2, X_VDD_SPINE - 0.1, upper.top, X_VDD_SPINE + 0.1, address_row.vdd + VIA_REACH)
+box(METAL1, address_row.x2, address_row.vss - 0.15, X_VSS_SPINE + VIA_REACH, address_row.vss + 0.15)
+box(METAL1, address_row.x2, address_row.vdd - 0.15, X_VDD_SPINE + VIA_REACH, address_row.vdd + 0.15)
+via(VIA1, X_VSS_SPINE, address_row.vss)
+via(VIA1, X_VDD_SPINE, address_row.vdd)
 
 
 def stack(x, y, net):
@@ -750,14 +744,14 @@ def stack(x, y, net):
     wire(METAL2, x, y, x, y, net)
 
 
-for row in (address, logic, wide):
+for row in (address_row, timing_row, kill_row):
     box(METAL1, X_VSS_STRAP - 0.145, row.vss - 0.15, row.x1, row.vss + 0.15)
-for row in (address, logic, wide):
+for row in (address_row, timing_row, kill_row):
     stack(X_VSS_STRAP, row.vss, "VSS")
-wire(METAL3, X_VSS_STRAP, address.vss, X_VSS_STRAP, wide.vss, "VSS")
-for row in (logic, wide):
+wire(METAL3, X_VSS_STRAP, address_row.vss, X_VSS_STRAP, kill_row.vss, "VSS")
+for row in (timing_row, kill_row):
     stack(X_VDD_STRAP, row.vdd, "VDD")
-wire(METAL3, X_VDD_STRAP, logic.vdd, X_VDD_STRAP, wide.vdd, "VDD")
+wire(METAL3, X_VDD_STRAP, timing_row.vdd, X_VDD_STRAP, kill_row.vdd, "VDD")
 
 Y_LANE = 29.0
 RAIL_HALF, LINE_HALF = 0.2, 0.15
@@ -776,11 +770,11 @@ via(VIA1, X_VSS_LANE, even_row.vss)
 wire(METAL2, X_VSS_LANE, odd_row.vss, X_VSS_LANE, even_row.vss, "VSS")
 via(VIA2, X_VSS_LANE, Y_LANE)
 via(VIA2, X_VDD_LANE, Y_LANE)
-wire(METAL3, X_VSS_LANE, Y_LANE, X_VSS_LANE, logic.vss, "VSS")
-stack(X_VSS_LANE, logic.vss, "VSS")
-wire(METAL3, X_VDD_LANE, Y_LANE, X_VDD_LANE, address.vdd, "VDD")
-stack(X_VDD_LANE, logic.vdd, "VDD")
-stack(X_VDD_LANE, address.vdd, "VDD")
+wire(METAL3, X_VSS_LANE, Y_LANE, X_VSS_LANE, timing_row.vss, "VSS")
+stack(X_VSS_LANE, timing_row.vss, "VSS")
+wire(METAL3, X_VDD_LANE, Y_LANE, X_VDD_LANE, address_row.vdd, "VDD")
+stack(X_VDD_LANE, timing_row.vdd, "VDD")
+stack(X_VDD_LANE, address_row.vdd, "VDD")
 
 # address outputs: Metal3 lines over the address row, each from its latch's
 # output column to the net's lane or drop, the farther lanes lower so that no
@@ -796,8 +790,8 @@ ends = {"odd": X_ODD, "even": X_EVEN}
 for name, q_net, qb_net, y_q, y_qb in OUTPUTS:
     _, x_q, x_qb = address_latches[name]
     for net, x, y in ((q_net, x_q, y_q), (qb_net, x_qb, y_qb)):
-        if y < address.y + 0.9:
-            box(METAL2, x - 0.1, y - VIA_REACH, x + 0.1, address.y + 1.0)
+        if y < address_row.y + 0.9:
+            box(METAL2, x - 0.1, y - VIA_REACH, x + 0.1, address_row.y + 1.0)
         via(VIA2, x, y)
         x_end = ends.get(net, PIN_X.get(net))
         wire(METAL3, x, y, x_end, y, net)
@@ -863,7 +857,7 @@ wire(METAL2, X_WDEN_DROP, Y_ZONE[0], X_WDEN_DROP, EDGE["WDEN"], "WDEN")
 edge_line("WDEN", X_WDEN_DROP)
 
 # nets between the rows, longest first, on the tracks between the address
-# and timing rows (Z1), between the timing and wide rows (Z2), and on the
+# and timing rows (Z1), between the timing and kill rows (Z2), and on the
 # free tracks to the left of the chain
 Z1 = [19.15, 19.57, 19.99, 20.41, 20.83, 21.25]
 Z2 = [27.2, 27.62, 28.04, 28.46]
@@ -893,12 +887,10 @@ for net, terminals, tracks in NETS:
 
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/control.gds")
-if os.environ.get("CONTROL_DEBUG"):
-    for name in ("gaten", "gate_nor", "wlrd", "wlrn", "clkn", "hold", "done", "tapsel", "wlenb", "wlen", "wdenn", "wdenb",
-                 "wden", "pre", "kill", "saen", "sae", "pair_odd", "pair_even"):
-        cell = globals()[name]
-        print(name, round(cell.xs[0], 2), round(cell.xs[-1], 2), [round(x, 2) for x in cell.free])
+bounds = top.dbbox()
+print(f"control x {bounds.left:.3f} .. {bounds.right:.3f} um, y {bounds.bottom:.3f} .. {bounds.top:.3f} um, "
+      f"{bounds.width() * bounds.height():.1f} um2")
 for problem in problems:
     print(problem)
-bounds = top.dbbox()
-print(f"control x {bounds.left:.3f} .. {bounds.right:.3f} um, y {bounds.bottom:.3f} .. {bounds.top:.3f} um")
+if problems:
+    raise SystemExit(1)
