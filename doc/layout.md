@@ -1,6 +1,6 @@
 # Layout
 
-Four cells are drawn: our own 6T bitcell, which fixes the pitch, one column slice (two columns, one bit), which stands in all 8 columns of the macro once extracted, the row decoder with its replica row, and the sense-enable delay chain. Control is partly drawn (see Control below). Each is typed out by a short klayout.db script in layout/ with plain shapes on the kit's layers. We did not use the kit's transistor PCells, because every device here is a stack of gate fingers whose contact rows are shared with its neighbour and whose gates meet on a poly spine, and drawing them ourselves keeps each contact row where the routing needs it. No GDS is committed; `make layout` writes the cells to build/layout/.
+Five cells are drawn: our own 6T bitcell, which fixes the pitch, one column slice (two columns, one bit), which stands in all 8 columns of the macro once extracted, the row decoder with its replica row, the sense-enable delay chain and control. Each is typed out by a short klayout.db script in layout/ with plain shapes on the kit's layers. We did not use the kit's transistor PCells, because every device here is a stack of gate fingers whose contact rows are shared with its neighbour and whose gates meet on a poly spine, and drawing them ourselves keeps each contact row where the routing needs it. No GDS is committed; `make layout` writes the cells to build/layout/.
 
 Every cell passes DRC and LVS on its own, so every tie and well enclosure lies inside the cell and the bounding box is the pitch.
 
@@ -232,20 +232,72 @@ The extracted chain carries 28.2 fF of wiring (sae_chain.wiring_fF), about half 
 
 ## Control
 
-Control is not finished. layout/control.py contains the row template, the input latch, the logic gates as column descriptions, and the two lower latch rows. It writes what is placed to build/layout/control_latches.gds (cell control_latches, x = -21.99 um to 0, y = 0 to 13.11 um), and it is neither in `make layout` nor in signoff.
+Control is drawn in the macro frame by layout/control.py, so its own coordinates are the macro's. It fills x = -40.0 um to 0 and y = 0 to 56.235 um except the SAE chain's box (x = -22.0 um to -16.0 um above y = 28.9 um), where it draws nothing, so the cell is an L wrapped round the chain. The bounding box is 40.0 um x 56.235 um, 2249.4 um2 (figure control.area_um2). Every device of cells/control.sp is drawn at its schematic size, the wide ones as parallel fingers, and only Metal1 to Metal3 are used.
 
-Rows are horizontal, with the NMOS above a VSS rail and the PMOS under a VDD rail, 6.42 um tall. Between them, a channel of Metal1 tracks carries the gate pads, and contact columns stand 0.57 um apart. The input latch is 3.68 um wide. In a latch row, GN, G, WLR and CLK run on the first four tracks through every latch, and each node reaches across the channel on Metal2. The logic gates use the same template, with every inner net on a track of its own and Metal2 stubs from the contact columns. A second template with 1.0 um NMOS and 1.5 um PMOS fingers and seven tracks serves the wordline kill.
+### Rows
 
-The drawn part holds ten latches in two rows at the lower edge, from x = -21.75 um (under the chain) to -0.86 um, columns 3.77 um apart. The lower row (D0 to D4) takes D and gives WD straight down to its pins. The upper row (D5 to D7, WE and TM) reaches its pins on Metal3 lines over the lower row, and the two rows' global tracks are joined on Metal2 at free columns of the latches. Two Metal2 spines near the right edge join both rows' rails to the right-edge Metal3 rails at 0.255, 5.165 and 5.945 um. This part, the latch row and the gates were each checked with signoff's DRC and LVS against their own netlists in a scratch configuration outside the repository (LVS for the latch rows only). All were clean.
+Every row follows one template: a substrate tie and VSS rail at the bottom, NMOS above it, a channel of Metal1 tracks for the gate pads, and PMOS under the well tie and VDD rail. Contact columns stand 0.57 um apart. The normal row is 6.42 um tall with 0.6 um NMOS and 1.2 um PMOS fingers and six tracks. The kill row uses 1.0 um and 1.5 um fingers and seven tracks.
 
-Not yet drawn: the third latch row (A0 to A4 or their placement at the top), the logic rows, the routing between them, the pins on the upper and right edges, and signoff/control.toml.
+| row | y (um) | x (um) | contents |
+| --- | --- | --- | --- |
+| data latches, lower | 0.03 to 6.45 | -21.75 to -0.86 | D0 to D4 |
+| data latches, upper | 6.69 to 13.11 | -21.75 to -0.86 | TM, WE, D5, D6, D7 |
+| address | 13.35 to 19.77 | -39.76 to -0.86 | A0 to A4 latches, then the latch gate (gaten, gate), the WLR buffers and the clock inverter |
+| timing | 21.3 to 27.72 | -39.76 to -6.9 | hold, done, tapsel, wlenb, wlen, wdenn, wdenb |
+| kill | 28.8 to 36.42 | -39.76 to -22.45 | kill, saen |
+| drive | 29.0 to 35.42 | -14.6 to -6.9 | wden, pre |
+| sense | 35.66 to 42.08 | -14.6 to -6.9 | sae |
+| select | 42.32 to 48.74 and 48.98 to 55.4 | -14.6 to -6.9 | sel0 with sel1n, and sel0n with sel1, each pair on one input and one shared supply column |
 
-The floorplan is what is left to settle. Fifteen latches take their inputs from the lower edge, the eight RA outputs leave at the upper edge between x = -6.0 um and -1.8 um, and the right-edge lines SAE, WDEN, SEL and PRE_N cross the same region at fixed heights. The latch rows already reach under the chain (x < -16 um, below y = 28.9 um), which is control growing to the left. Two arrangements were worked out on paper:
+The data rows are the two latch rows drawn first. Their upper row now holds TM and WE at its left end, so TML, write and read leave the band away from the decoder's pins. The band's GN, G and WLR tracks are joined between its rows by Metal2 at free columns of its latches (x = -15.26, -19.03 and -11.49 um), and those lines go on up to the same tracks of the address row, where the latch gate drives them. CLK comes up its own line at x = -20.2 um. The address latches sit under the chain and to its left, so each D input goes straight down to its pin.
 
-- A1 to A4 in one row under the upper edge. Their inputs rise through a Metal2 corridor on the left of the logic rows, and the RA outputs jog to their pins on Metal3 above that row. We estimate that the logic then has about 88 contact columns in four rows for about 86 that the gates need, so it leaves no room for routing.
-- A1 to A4 as a block of two rows of two latches at the upper right (columns at x = -8.7 um and -5.02 um, rows at y = 40.34 um and 47.0 um). The lower row's outputs rise through the upper row's free columns, and the eight RA jogs and WLR's jog fit on five Metal3 tracks above the block. The logic then has the rows beside the block as well, but the Metal2 stubs of pins and outputs that stand closer than 0.41 um impose an order on those tracks that we have not yet found.
+The right-edge drivers stand beside the chain, each at the height of the line it drives, or with a short column to it. The area between them and the decoder's pins (x = -6.9 um to 0) holds no devices, only the lanes described below.
 
-Either way the logic wants the space under the chain as well, or a denser gate style.
+### Routing
+
+Nets between rows run on Metal2 along the zones between rows (six tracks between the address and timing rows, at y = 19.15 um to 21.25 um, and more from 27.2 um up), and on Metal3 across the rows. Each gate reaches a net from a free column (one whose contacts carry only a supply) or from the gap beside it, and an output also from its own drain column. The script lists every such net with its gates and the tracks it may use, takes the first track on which the trunk and every drop are clear, and checks every routed shape against the others, so it stops if two ever clash. The address outputs are the exception. They run on Metal3 straight over the address row to their lanes, and a line going farther right sits lower, so that no lane crosses a line. For the same reason a gate in the address row reaches the zone above it on Metal2 up to y = 18.5 um before it turns to Metal3.
+
+The area right of the drivers carries lanes. Each decoder pin comes straight down from the upper edge on Metal2 to y = 29.0 um and goes on in Metal3 to its net. TAP, TAPW and TML come in from the chain on Metal3 and turn down lanes at x = -15.84, -15.42 and -15.0 um. VSS and VDD run down lanes at x = -7.05 and -7.47 um from the right-edge rails to the rows' rails. The address and timing rows also meet the band's spines at x = -0.35 and -0.8 um, and two Metal3 straps at x = -39.85 and -39.43 um join the rows on the left.
+
+### Pins
+
+| port | layer | place |
+| --- | --- | --- |
+| A0, A1, A2, A3, A4 | Metal2, 0.36 um, y = 0 to 0.42 um | x = -36.19, -32.42, -28.65, -24.88, -21.11 um |
+| CLK | same | x = -20.2 um |
+| TM, WE | same | x = -17.8, -14.03 um |
+| D0 to D7 | same | x = -16.43, -12.66, -8.89, -5.12, -1.35, -10.26, -6.49, -2.72 um |
+| WD0 to WD7 | same | x = -19.6, -15.83, -12.06, -8.29, -4.52, -11.46, -7.69, -3.92 um |
+| KILLN, WLEN, RA1, RA1B, RA2, RA2B, RA3, RA3B, RA4, RA4B, WLR | Metal2, 0.2 um | upper edge, x = -0.6 to -6.6 um in steps of 0.6 um |
+| TAP, TAPW, TML | Metal3, 0.3 um | left edge of the right part, x = -16.0 um, y = 54.8, 54.2, 53.6 um |
+| SAE, WDEN, SEL1, SEL0, SEL1_N, SEL0_N, PRE_N | Metal3, 0.3 um | right edge, y = 36.125, 43.555, 44.325, 44.875, 46.385, 46.935, 52.975 um |
+| VSS | Metal3, 0.4 um | right edge, y = 0.255, 5.945, 15.365, 40.775 um |
+| VDD | Metal3, 0.4 um | right edge, y = 5.165, 14.585, 39.995, 55.635 um |
+
+Adjacent lower-edge pins are at least 0.6 um apart. The decoder names the address pins A1 to A4B, and the level above joins them by abutment. Every port is complete inside the cell, and the Metal3 at the right edge is clear at y = 25.775 and 37.025 um, where the slice has lines of its own.
+
+### Wiring
+
+The extracted control carries 454.8 fF of wiring (figure control.wiring_fF), of which 173 fF is on the supplies. cells/control.sp had no wire estimates to remove. The largest signal nets are CLK (47.8 fF, most of it the latch tracks in three rows), wlrd (35.3 fF, the same tracks), TAPW (26.1 fF), KILLN (23.0 fF), read (22.3 fF), TAP (20.0 fF), RA1 (19.3 fF) and saen (19.0 fF). WLEN has 13.9 fF in control, on top of the 26.8 fF it has inside the drawn decoder.
+
+### Timing
+
+The row of signoff/control.toml is CLK at 50% to WLEN at 50% in the read cycle of benches/control.sp, with the drawn decoder as WLEN's load. The limit is 400 ps. With the schematic control's 167 ps and the schematic decoder's 571 ps the ss_cold read took 2.96 ns, so at 400 ps, with the decoder at its own 700 ps limit, it still keeps 0.18 ns to its 3.5 ns limit.
+
+| corner | extracted control and decoder | extracted control, schematic decoder | schematic control and decoder |
+| --- | --- | --- | --- |
+| tt | 195 ps | 161 ps | 108 ps |
+| ss_cold | 308 ps | 258 ps | 167 ps |
+| ff_hot | 148 ps | | 85 ps |
+| ss, 1.08 V, 105 C | 307 ps | | 165 ps |
+| ff, 1.08 V, 105 C | 204 ps | | 116 ps |
+| ss, 1.32 V, -40 C | 183 ps | | 100 ps |
+
+The extracted figures of the first three rows come from `signoff run signoff/control.toml -j 2` at commit 2859607, the others from `signoff sim signoff/control.toml control` at the same commit, with `--schematic`, `--corner` and `--at` as needed, and the schematic decoder from a copy of the configuration without the decoder's layout. No row judges the last three lines.
+
+Control's own wiring costs 53 ps of the 87 ps added at tt and 91 ps of the 141 ps added at ss_cold, and the drawn decoder's WLEN the rest. The sense path slows as well: TAP to SAE takes 140, 235 and 97 ps extracted at tt, ss_cold and ff_hot against 111, 175 and 80 ps on the schematic, and TAP to KILLN takes 111, 181 and 79 ps against 54, 86 and 39 ps. PRE_N still rises ahead of WLEN in the extracted control, by 43, 76 and 37 ps.
+
+Note that both delays add to the macro's access time. The README gives 1.885 ns at tt against the 2.0 ns typical limit, with control and the decoder as schematics. Adding the 87 ps here and the 29 ps on TAP to SAE brings that to about 2.0 ns, so the assembled read at tt must be checked with the drawn control before this cut is taken as final. It has not been run.
 
 ## Assembled macro
 
@@ -253,7 +305,7 @@ The whole macro is put together by layout/sram32x8.py from the drawn blocks in b
 
 ![sram32x8](sram32x8.png)
 
-The outlines below are the blocks' bounding boxes in the macro's frame, printed by `$PYTHON_EXE layout/sram32x8.py` (which `make layout` runs). The macro's outline is the bounding box of the drawn blocks, with the 0.8 um band under the lower edge that holds the write-data via stacks and the pins. Control is not drawn yet, so its row gives the floorplan's outline, and the picture and the macro's figures are without it.
+The outlines below are the blocks' bounding boxes in the macro's frame, printed by `$PYTHON_EXE layout/sram32x8.py` (which `make layout` runs). The macro's outline is the bounding box of the drawn blocks, with the 0.8 um band under the lower edge that holds the write-data via stacks and the pins. The picture and the macro's figures below the table are still without control.
 
 | block | x (um) | y (um) | size (um) | area (um2) |
 | --- | --- | --- | --- | --- |
@@ -261,8 +313,8 @@ The outlines below are the blocks' bounding boxes in the macro's frame, printed 
 | column slices, 8 | 0 to 44.8 | 0 to 56.235 | 44.8 x 56.235 | 2,519.3 |
 | row decoder | -21.9 to 0 | 56.235 to 119.6 | 21.9 x 63.365 | 1,387.7 |
 | SAE chain | -22.0 to -16.0 | 28.9 to 56.235 | 6.0 x 27.335 | 164.0 |
-| control | -16.0 to 0 | 0 to 56.235 | not drawn yet | |
-| sram32x8 | -22.0 to 44.8 | -0.8 to 119.675 | 66.8 x 120.475 | 8,047.7 |
+| control | -40.0 to 0 | 0 to 56.235 | 40.0 x 56.235 | 2,249.4 |
+| sram32x8 | -40.0 to 44.8 | -0.8 to 119.675 | 84.8 x 120.475 | 10,216.3 |
 
 The blocks were drawn to meet at their shared edges, so most nets join by abutment: the wordlines and the array's VDD rails in Metal1 at the decoder's right edge, the bitlines in Metal2 at the slices' upper edge, the control lines and rails in Metal3 at control's right edge and between the slices, the decoder's inputs and WLR in Metal2 at y = 56.235 um, and TAP, TAPW and TML in Metal3 at x = -16 um. The script draws only the few straps that abutment cannot make.
 
@@ -296,12 +348,13 @@ signoff/sram32x8_assembled.toml checks the assembled macro: DRC, LVS of the flat
 | DRC, LVS, extraction and the row | `signoff run signoff/column_slice.toml` | pass |
 | DRC, LVS, extraction and the row | `signoff run signoff/row_decoder.toml` | pass |
 | DRC, LVS, extraction and the row | `signoff run signoff/sae_chain.toml -j 1` | pass |
+| DRC, LVS, extraction and the row | `signoff run signoff/control.toml -j 2` | pass |
 | LU.b and the wide-metal spacing rules | `make layout` (layout/own_rules.py) | no violation in any cell |
 | the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | both cells match (cells/sense_amp.sp lists the two pair dummies) |
 | the macro on the extracted slice | the read bench in `signoff run signoff/sram32x8.toml`, every corner | see the README |
 | abutment | signoff's DRC (the kit's decks) on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
 | abutment | the kit's run_drc.py (no density) on the row decoder beside 16 x 2 bitcells, odd rows mirrored, once outside CI | clean |
-| DRC, LVS, LEF, extraction and the read row of the assembled macro | `signoff run signoff/sram32x8_assembled.toml -j 2` | DRC and LEF pass; LVS, extraction and the row wait for control |
+| DRC, LVS, LEF, extraction and the read row of the assembled macro | `signoff run signoff/sram32x8_assembled.toml -j 2` | DRC and LEF passed before control was drawn; not run since |
 
 layout/own_rules.py measures two of the kit's rules on its own: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie (LU.b), and the space beside a wide line must be at least 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um.
 
@@ -310,12 +363,13 @@ layout/kit_lvs.sh runs the kit's run_lvs.py on each cell against its schematic. 
 ## Running
 
 ```
-make layout          # build/layout/bitcell.gds, column_slice.gds, row_decoder.gds, sae_chain.gds and the assembled sram32x8.gds, then layout/own_rules.py
+make layout          # build/layout/bitcell.gds, column_slice.gds, row_decoder.gds, sae_chain.gds, control.gds and the assembled sram32x8.gds, then layout/own_rules.py
 make kit-lvs         # the kit's LVS on both cells
 signoff run signoff/bitcell.toml
 signoff run signoff/column_slice.toml
 signoff run signoff/row_decoder.toml
 signoff run signoff/sae_chain.toml -j 1
+signoff run signoff/control.toml -j 2
 $PYTHON_EXE layout/snapshot.py build/layout/bitcell.gds doc/bitcell.png 400
 $PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220
 signoff run signoff/sram32x8_assembled.toml -j 2
