@@ -282,7 +282,7 @@ The extracted control carries 454.8 fF of wiring (figure control.wiring_fF), of 
 
 ### Timing
 
-The row of signoff/control.toml is CLK at 50% to WLEN at 50% in the read cycle of benches/control.sp, with the drawn decoder as WLEN's load. The limit is 400 ps. With the schematic control's 167 ps and the schematic decoder's 571 ps the ss_cold read took 2.96 ns, so at 400 ps, with the decoder at its own 700 ps limit, it still keeps 0.18 ns to its 3.5 ns limit.
+The row of signoff/control.toml is CLK at 50% to WLEN at 50% in the read cycle of benches/control.sp, with the drawn decoder as WLEN's load. The limit is 400 ps. The ss_cold read took 2.96 ns with control as a schematic (167 ps here) and the 571 ps schematic decoder, so with control at 400 ps and the decoder at its own 700 ps limit it still keeps about 0.18 ns to its 3.5 ns limit.
 
 | corner | extracted control and decoder | extracted control, schematic decoder | schematic control and decoder |
 | --- | --- | --- | --- |
@@ -293,7 +293,7 @@ The row of signoff/control.toml is CLK at 50% to WLEN at 50% in the read cycle o
 | ff, 1.08 V, 105 C | 204 ps | | 116 ps |
 | ss, 1.32 V, -40 C | 183 ps | | 100 ps |
 
-The extracted figures of the first three rows come from `signoff run signoff/control.toml -j 2` at commit 2859607, the others from `signoff sim signoff/control.toml control` at the same commit, with `--schematic`, `--corner` and `--at` as needed, and the schematic decoder from a copy of the configuration without the decoder's layout. No row judges the last three lines.
+The extracted figures of the first three lines come from `signoff run signoff/control.toml -j 2` at commit 2859607. The others come from `signoff sim signoff/control.toml control` with `--schematic`, `--corner` and `--at` as needed, at commits 7b52f65 to 2859607, which write the same control layout, and the middle column from a copy of the configuration without the decoder's layout. No row judges the last three lines.
 
 Control's own wiring costs 53 ps of the 87 ps added at tt and 91 ps of the 141 ps added at ss_cold, and the drawn decoder's WLEN the rest. The sense path slows as well: TAP to SAE takes 140, 235 and 97 ps extracted at tt, ss_cold and ff_hot against 111, 175 and 80 ps on the schematic, and TAP to KILLN takes 111, 181 and 79 ps against 54, 86 and 39 ps. PRE_N still rises ahead of WLEN in the extracted control, by 43, 76 and 37 ps.
 

@@ -1,6 +1,6 @@
 # First drawn control: supplies open, one latch track short, four DRC rules
 
-The first `signoff extract signoff/control.toml control` found VDD and VSS each in two pieces and the latches' WLR track without its driver. The band's two Metal2 supply spines had been left out when the band code was reworked, so the band's rails reached the right-edge rails only through the rows above, and not at all for the lower row. The address row's WLR track also stopped at the band's drop at x = -11.49 um, 0.57 um short of the wlrd inverter's output column. Both spines are back, and the track now runs to whichever of the two lies farther right.
+The first `signoff extract signoff/control.toml control` found VDD and VSS each in two pieces and the latches' WLR track without its driver. The band's two Metal2 supply spines had been left out when the band code was reworked, which cut the band's rails and the right-edge rails at y = 0.255 um to 5.945 um off from the rest of each supply. The address row's WLR track also stopped at the band's drop at x = -11.49 um, 0.57 um short of the wlrd inverter's output column. Both spines are back, and the track now runs to whichever of the two lies farther right.
 
 The next DRC run found four rules:
 
