@@ -484,6 +484,15 @@ def horizontal_clear(y, x1, x2, net, layer=METAL2):
     return clear(layer, low - short, y - 0.1, high + short, y + 0.1, net)
 
 
+CHAIN_X1, CHAIN_X2, CHAIN_Y1 = -22.0, -16.0, 28.9
+
+
+def under_chain(y, x1, x2):
+    """True where a trunk would come within spacing of the SAE chain's box."""
+    return (y + 0.1 + SPACE > CHAIN_Y1 and x2 + VIA_REACH > CHAIN_X1 - SPACE
+            and x1 - VIA_REACH < CHAIN_X2 + SPACE)
+
+
 def candidates(cell):
     reach = [PITCH * k for k in range(1, cell.reach + 1)]
     return list(cell.free) + [cell.xs[0] - d for d in reach] + [cell.xs[-1] + d for d in reach]
@@ -535,7 +544,7 @@ def route(net, terminals, tracks):
             why.append(f"{y_trunk}: terminal {plan.index(None)}")
             continue
         xs = [x for _, x, _ in plan]
-        if not horizontal_clear(y_trunk, min(xs), max(xs), net):
+        if under_chain(y_trunk, min(xs), max(xs)) or not horizontal_clear(y_trunk, min(xs), max(xs), net):
             why.append(f"{y_trunk}: trunk {min(xs):.2f}..{max(xs):.2f}")
             continue
         for cell, x, y in plan:
