@@ -234,6 +234,8 @@ The extracted chain carries 28.2 fF of wiring (sae_chain.wiring_fF), about half 
 
 Control is drawn in the macro frame by layout/control.py, so its own coordinates are the macro's. It fills x = -40.0 um to 0 and y = 0 to 56.235 um except the SAE chain's box (x = -22.0 um to -16.0 um above y = 28.9 um), where it draws nothing, so the cell is an L wrapped round the chain. The bounding box is 40.0 um x 56.235 um, 2249.4 um2 (figure control.area_um2). Every device of cells/control.sp is drawn at its schematic size, the wide ones as parallel fingers, and only Metal1 to Metal3 are used.
 
+![control](control.png)
+
 ### Rows
 
 Every row follows one template: a substrate tie and VSS rail at the bottom, NMOS above it, a channel of Metal1 tracks for the gate pads, and PMOS under the well tie and VDD rail. Contact columns stand 0.57 um apart. The normal row is 6.42 um tall with 0.6 um NMOS and 1.2 um PMOS fingers and six tracks. The kill row uses 1.0 um and 1.5 um fingers and seven tracks.
@@ -295,7 +297,7 @@ The row of signoff/control.toml is CLK at 50% to WLEN at 50% in the read cycle o
 
 The extracted figures of the first three lines come from `signoff run signoff/control.toml -j 2` at commit 2859607. The others come from `signoff sim signoff/control.toml control` with `--schematic`, `--corner` and `--at` as needed, at commits 7b52f65 to 2859607, which write the same control layout, and the middle column from a copy of the configuration without the decoder's layout. No row judges the last three lines.
 
-Control's own wiring costs 53 ps of the 87 ps added at tt and 91 ps of the 141 ps added at ss_cold, and the drawn decoder's WLEN the rest. The sense path slows as well: TAP to SAE takes 140, 235 and 97 ps extracted at tt, ss_cold and ff_hot against 111, 175 and 80 ps on the schematic, and TAP to KILLN takes 111, 181 and 79 ps against 54, 86 and 39 ps. PRE_N still rises ahead of WLEN in the extracted control, by 43, 76 and 37 ps.
+Control's own wiring costs 53 ps of the 87 ps added at tt and 91 ps of the 141 ps added at ss_cold, and the drawn decoder's WLEN the rest. The sense path slows as well. TAP to SAE takes 140, 235 and 97 ps extracted at tt, ss_cold and ff_hot against 111, 175 and 80 ps on the schematic, and TAP to KILLN takes 111, 181 and 79 ps against 54, 86 and 39 ps. PRE_N still rises ahead of WLEN in the extracted control, by 43, 76 and 37 ps.
 
 Note that both delays add to the macro's access time. The README gives 1.885 ns at tt against the 2.0 ns typical limit, with control and the decoder as schematics. Adding the 87 ps here and the 29 ps on TAP to SAE brings that to about 2.0 ns, so the assembled read at tt must be checked with the drawn control before this cut is taken as final. It has not been run.
 
@@ -372,6 +374,7 @@ signoff run signoff/sae_chain.toml -j 1
 signoff run signoff/control.toml -j 2
 $PYTHON_EXE layout/snapshot.py build/layout/bitcell.gds doc/bitcell.png 400
 $PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220
+$PYTHON_EXE layout/snapshot.py build/layout/control.gds doc/control.png 300
 signoff run signoff/sram32x8_assembled.toml -j 2
 $PYTHON_EXE layout/snapshot.py build/layout/sram32x8.gds doc/sram32x8.png 400
 ```
