@@ -299,7 +299,7 @@ The extracted figures of the first three lines come from `signoff run signoff/co
 
 Control's own wiring costs 53 ps of the 87 ps added at tt and 91 ps of the 141 ps added at ss_cold, and the drawn decoder's WLEN the rest. The sense path slows as well. TAP to SAE takes 140, 235 and 97 ps extracted at tt, ss_cold and ff_hot against 111, 175 and 80 ps on the schematic, and TAP to KILLN takes 111, 181 and 79 ps against 54, 86 and 39 ps. PRE_N still rises ahead of WLEN in the extracted control, by 43, 76 and 37 ps.
 
-Note that both delays add to the macro's access time. The latest read at tt with the decoder and chain drawn and control as a schematic gave 1.835 to 1.946 ns against the 2.0 ns typical limit (doc/failures/access-drawn-decoder-chain.md). Control's own wiring adds 53 ps to CLK to WLEN and 29 ps to TAP to SAE at tt, which would take the slowest read to about 2.03 ns, so the assembled read at tt must be run with the drawn control before this cut is taken as final. It has not been run. The kill should hold, since control's wiring delays KILLN (57 ps at ss_cold) about as much as SAE (64 ps).
+Note that both delays add to the macro's access time. The latest read at tt with the decoder and chain drawn and control as a schematic gave 1.835 to 1.946 ns against the 2.0 ns typical limit (doc/failures/access-drawn-decoder-chain.md). Control's own wiring adds 53 ps to CLK to WLEN and 31 ps to TAP to SAE at tt (middle column, and the same bench for TAP to SAE), which would take the slowest read to about 2.03 ns, so the assembled read at tt must be run with the drawn control before this cut is taken as final. It has not been run. The kill should hold, since control's wiring delays KILLN (57 ps at ss_cold) about as much as SAE (64 ps).
 
 ## Assembled macro
 
