@@ -1,6 +1,6 @@
 # Layout
 
-Three cells are drawn: our own 6T bitcell, which fixes the pitch, one column slice (two columns, one bit), which stands in all 8 columns of the macro once extracted, and the row decoder with its replica row. Each is typed out by a short klayout.db script in layout/ with plain shapes on the kit's layers. We did not use the kit's transistor PCells, because every device here is a stack of gate fingers whose contact rows are shared with its neighbour and whose gates meet on a poly spine, and drawing them ourselves keeps each contact row where the routing needs it. No GDS is committed; `make layout` writes the cells to build/layout/.
+Five cells are drawn: our own 6T bitcell, which fixes the pitch, one column slice (two columns, one bit), which stands in all 8 columns of the macro once extracted, the row decoder with its replica row, the sense-enable delay chain and control. Each is typed out by a short klayout.db script in layout/ with plain shapes on the kit's layers. We did not use the kit's transistor PCells, because every device here is a stack of gate fingers whose contact rows are shared with its neighbour and whose gates meet on a poly spine, and drawing them ourselves keeps each contact row where the routing needs it. No GDS is committed; `make layout` writes the cells to build/layout/.
 
 Every cell passes DRC and LVS on its own, so every tie and well enclosure lies inside the cell and the bounding box is the pitch.
 
@@ -196,13 +196,130 @@ The kill device was widened for the macro's own row wordline_open_after_sae (SAE
 
 On the schematic with its estimates, WLR followed the wordline by 8, 17 and 6 ps at tt, ss_cold and ff_hot. With the schematic bitcells on the drawn decoder the lag was 32, 54 and 25 ps, since the drawn wordline load is heavier than the schematic cell's.
 
+## SAE chain
+
+The chain is drawn in the macro frame, so its own coordinates are the macro's: it spans x = -22.0 um to -16.0 um and y = 28.900 um to 56.235 um, 6.0 um by 27.3 um, 164.0 um2 (figure sae_chain.area_um2). Its top edge meets the row decoder and its right edge meets control.
+
+The 38 devices of cells/sae_chain.sp (40 fingers, the output PMOS being folded) stand in one column, gates horizontal. From left to right the column holds the substrate tie under its VSS rail (x = -21.70 um), the NMOS, right-aligned at x = -20.60 um, a 0.62 um gap in which every gate has its contacted pad (x = -20.29 um), the PMOS from x = -19.98 um, and the well tie under its VDD rail (x = -17.15 um). Each stage's gate pad hangs from the drain row of the stage above, so a stage reaches the next one across the gap in Metal1 and poly alone. From the top down the column holds:
+
+- the TM inverter, level with the TM pin;
+- stages 1 and 2, with WLR brought from the top edge round the left side to stage 1;
+- the early NAND, hanging from stage 2;
+- stages 3 to 8;
+- the normal NAND, hanging from stage 8, and the output NAND under it;
+- stages 9 to 11;
+- the write buffer, hanging from stage 11.
+
+Where a tap's gate hangs from its stage, the chain goes on round it on a Metal2 bypass of 2 um to 5 um, with no other Metal2 within 0.9 um. The long wires are TAP, TAPW and early_n, which have strong drivers and heavy loads, and TM and tm_n, which are static in a read. The first drawing, with all NANDs at the top, was a fifth slower than the schematic (doc/failures/layout-sae-chain-tap-tracks.md).
+
+The taps are set by three constants at the top of layout/sae_chain.py. Moving the early tap is a one-line change of EARLY_TAP_STAGE, as long as the early tap stays above the normal one. tests/faults/early_tap_stage.patch moves it to stage 4 in the schematic and the layout together, and the patched layout is still clean against the patched schematic.
+
+The NAND stacks keep the schematic's 0.19 um uncontacted node between their series gates. Their outer junctions extract exactly as given in cells/sae_chain.sp (0.204 pF and 1.88 um on the output stack), and the inner node extracts as the same 0.19 um of diffusion, which Magic shares between the two devices.
+
+| port | layer | place |
+| --- | --- | --- |
+| WLR | Metal2, 0.2 um | top edge, x = -16.6 um |
+| TAP | Metal3, 0.3 um | right edge, y = 54.8 um |
+| TAPW | Metal3, 0.3 um | right edge, y = 54.2 um |
+| TM | Metal3, 0.3 um | right edge, y = 53.6 um (control's TML) |
+| VSS | Metal3 rail, 0.4 um | full width, y = 40.775 um |
+| VDD | Metal3 rail, 0.4 um | full width, y = 39.995 um |
+
+The supply rails sit at the column slice's heights, where control carries its own rails, so the level above only has to join the pieces. Every port is complete inside the cell.
+
+The row of signoff/sae_chain.toml is the normal tap's delay from WLR (tap_rise), with WLR driven through 1 kOhm into 18 fF and 5 fF on each tap (benches/sae_chain.sp; these loads belong to the level above and stay in the testbench). The limit is 800 ps, about 120 ps over the schematic's slowest figure. Extracted figures come from `signoff run signoff/sae_chain.toml -j 1` at commit 1d40ce5, schematic figures from `signoff sim signoff/sae_chain.toml sae_chain --schematic`.
+
+| corner | normal tap, extracted | normal tap, schematic | early tap, extracted | write tap, extracted |
+| --- | --- | --- | --- | --- |
+| tt | 475 ps | 411 ps | 177 ps | 523 ps |
+| ss_cold | 755 ps | 643 ps | 289 ps | 788 ps |
+| ff_hot | 356 ps | 314 ps | 126 ps | 405 ps |
+| ss, 1.08 V, 105 C | 796 ps | 677 ps | 282 ps | 877 ps |
+| ff, 1.08 V, 105 C | 477 ps | 420 ps | 175 ps | 525 ps |
+| ss, 1.32 V, -40 C | 473 ps | 406 ps | 173 ps | 526 ps |
+
+The last three rows come from `signoff sim signoff/sae_chain.toml sae_chain --corner ss_cold --at temp=105` and the like at the same commit, and no row judges them. Note that the ss, 1.08 V, 105 C crossing is 4 ps under the limit.
+
+The extracted chain carries 28.2 fF of wiring (sae_chain.wiring_fF), about half of it on the supplies. Each plain stage node has about 0.5 fF, s8 2.4 fF and s2 1.7 fF with their bypasses, and TAP 6.9 fF. cells/sae_chain.sp had no wire estimate to remove. Most of the 13% to 18% slowdown against the schematic is in the stages, whose drain rows and gate pads add about 0.5 fF to nodes that drive about 1.5 fF of gates.
+
+## Control
+
+Control is drawn in the macro frame by layout/control.py, so its own coordinates are the macro's. It fills x = -40.0 um to 0 and y = 0 to 56.235 um except the SAE chain's box (x = -22.0 um to -16.0 um above y = 28.9 um), where it draws nothing, so the cell is an L wrapped round the chain. The bounding box is 40.0 um x 56.235 um, 2249.4 um2 (figure control.area_um2). Every device of cells/control.sp is drawn at its schematic size, the wide ones as parallel fingers, and only Metal1 to Metal3 are used.
+
+![control](control.png)
+
+### Rows
+
+Every row follows one template: a substrate tie and VSS rail at the bottom, NMOS above it, a channel of Metal1 tracks for the gate pads, and PMOS under the well tie and VDD rail. Contact columns stand 0.57 um apart. The normal row is 6.42 um tall with 0.6 um NMOS and 1.2 um PMOS fingers and six tracks. The kill row uses 1.0 um and 1.5 um fingers and seven tracks.
+
+| row | y (um) | x (um) | contents |
+| --- | --- | --- | --- |
+| data latches, lower | 0.03 to 6.45 | -21.75 to -0.86 | D0 to D4 |
+| data latches, upper | 6.69 to 13.11 | -21.75 to -0.86 | TM, WE, D5, D6, D7 |
+| address | 13.35 to 19.77 | -39.76 to -0.86 | A0 to A4 latches, then the latch gate (gaten, gate), the WLR buffers and the clock inverter |
+| timing | 21.3 to 27.72 | -39.76 to -6.9 | hold, done, tapsel, wlenb, wlen, wdenn, wdenb |
+| kill | 28.8 to 36.42 | -39.76 to -22.45 | kill, saen |
+| drive | 29.0 to 35.42 | -14.6 to -6.9 | wden, pre |
+| sense | 35.66 to 42.08 | -14.6 to -6.9 | sae |
+| select | 42.32 to 48.74 and 48.98 to 55.4 | -14.6 to -6.9 | sel0 with sel1n, and sel0n with sel1, each pair on one input and one shared supply column |
+
+The data rows are the two latch rows drawn first. Their upper row now holds TM and WE at its left end, so TML, write and read leave the band away from the decoder's pins. The band's GN, G and WLR tracks are joined between its rows by Metal2 at free columns of its latches (x = -15.26, -19.03 and -11.49 um), and those lines go on up to the same tracks of the address row, where the latch gate drives them. CLK comes up its own line at x = -20.2 um. The address latches sit under the chain and to its left, so each D input goes straight down to its pin.
+
+The right-edge drivers stand beside the chain, each at the height of the line it drives, or with a short column to it. The area between them and the decoder's pins (x = -6.9 um to 0) holds no devices, only the lanes described below.
+
+### Routing
+
+Nets between rows run on Metal2 along the zones between rows (six tracks between the address and timing rows, at y = 19.15 um to 21.25 um, and more from 27.2 um up), and on Metal3 across the rows. Each gate reaches a net from a free column (one whose contacts carry only a supply) or from the gap beside it, and an output also from its own drain column. The script lists every such net with its gates and the tracks it may use, takes the first track on which the trunk and every drop are clear, and checks every routed shape against the others, so it stops if two ever clash. The address outputs are the exception. They run on Metal3 straight over the address row to their lanes, and a line going farther right sits lower, so that no lane crosses a line. For the same reason a gate in the address row reaches the zone above it on Metal2 up to y = 18.5 um before it turns to Metal3.
+
+The area right of the drivers carries lanes. Each decoder pin comes straight down from the upper edge on Metal2 to y = 29.0 um and goes on in Metal3 to its net. TAP, TAPW and TML come in from the chain on Metal3 and turn down lanes at x = -15.84, -15.42 and -15.0 um. VSS and VDD run down lanes at x = -7.05 and -7.47 um from the right-edge rails to the rows' rails. The address and timing rows also meet the band's spines at x = -0.35 and -0.8 um, and two Metal3 straps at x = -39.85 and -39.43 um join the rows on the left.
+
+### Pins
+
+| port | layer | place |
+| --- | --- | --- |
+| A0, A1, A2, A3, A4 | Metal2, 0.36 um, y = 0 to 0.42 um | x = -36.19, -32.42, -28.65, -24.88, -21.11 um |
+| CLK | same | x = -20.2 um |
+| TM, WE | same | x = -17.8, -14.03 um |
+| D0 to D7 | same | x = -16.43, -12.66, -8.89, -5.12, -1.35, -10.26, -6.49, -2.72 um |
+| WD0 to WD7 | same | x = -19.6, -15.83, -12.06, -8.29, -4.52, -11.46, -7.69, -3.92 um |
+| KILLN, WLEN, RA1, RA1B, RA2, RA2B, RA3, RA3B, RA4, RA4B, WLR | Metal2, 0.2 um | upper edge, x = -0.6 to -6.6 um in steps of 0.6 um |
+| TAP, TAPW, TML | Metal3, 0.3 um | left edge of the right part, x = -16.0 um, y = 54.8, 54.2, 53.6 um |
+| SAE, WDEN, SEL1, SEL0, SEL1_N, SEL0_N, PRE_N | Metal3, 0.3 um | right edge, y = 36.125, 43.555, 44.325, 44.875, 46.385, 46.935, 52.975 um |
+| VSS | Metal3, 0.4 um | right edge, y = 0.255, 5.945, 15.365, 40.775 um |
+| VDD | Metal3, 0.4 um | right edge, y = 5.165, 14.585, 39.995, 55.635 um |
+
+Adjacent lower-edge pins are at least 0.6 um apart. The decoder names the address pins A1 to A4B, and the level above joins them by abutment. Every port is complete inside the cell, and the Metal3 at the right edge is clear at y = 25.775 and 37.025 um, where the slice has lines of its own.
+
+### Wiring
+
+The extracted control carries 454.8 fF of wiring (figure control.wiring_fF), of which 173 fF is on the supplies. cells/control.sp had no wire estimates to remove. The largest signal nets are CLK (47.8 fF, most of it the latch tracks in three rows), wlrd (35.3 fF, the same tracks), TAPW (26.1 fF), KILLN (23.0 fF), read (22.3 fF), TAP (20.0 fF), RA1 (19.3 fF) and saen (19.0 fF). WLEN has 13.9 fF in control, on top of the 26.8 fF it has inside the drawn decoder.
+
+### Timing
+
+The row of signoff/control.toml is CLK at 50% to WLEN at 50% in the read cycle of benches/control.sp, with the drawn decoder as WLEN's load. The limit is 400 ps. The ss_cold read took 2.96 ns with control as a schematic (167 ps here) and the 571 ps schematic decoder, so with control at 400 ps and the decoder at its own 700 ps limit it still keeps about 0.18 ns to its 3.5 ns limit.
+
+| corner | extracted control and decoder | extracted control, schematic decoder | schematic control and decoder |
+| --- | --- | --- | --- |
+| tt | 195 ps | 161 ps | 108 ps |
+| ss_cold | 308 ps | 258 ps | 167 ps |
+| ff_hot | 148 ps | | 85 ps |
+| ss, 1.08 V, 105 C | 307 ps | | 165 ps |
+| ff, 1.08 V, 105 C | 204 ps | | 116 ps |
+| ss, 1.32 V, -40 C | 183 ps | | 100 ps |
+
+The extracted figures of the first three lines come from `signoff run signoff/control.toml -j 2` at commit 2859607. The others come from `signoff sim signoff/control.toml control` with `--schematic`, `--corner` and `--at` as needed, at commits 7b52f65 to 2859607, which write the same control layout, and the middle column from a copy of the configuration without the decoder's layout. No row judges the last three lines.
+
+Control's own wiring costs 53 ps of the 87 ps added at tt and 91 ps of the 141 ps added at ss_cold, and the drawn decoder's WLEN the rest. The sense path slows as well. TAP to SAE takes 140, 235 and 97 ps extracted at tt, ss_cold and ff_hot against 111, 175 and 80 ps on the schematic, and TAP to KILLN takes 111, 181 and 79 ps against 54, 86 and 39 ps. PRE_N still rises ahead of WLEN in the extracted control, by 43, 76 and 37 ps.
+
+Note that both delays add to the macro's access time. The latest read at tt with the decoder and chain drawn and control as a schematic gave 1.835 to 1.946 ns against the 2.0 ns typical limit (doc/failures/access-drawn-decoder-chain.md). Control's own wiring adds 53 ps to CLK to WLEN and 31 ps to TAP to SAE at tt (middle column, and the same bench for TAP to SAE), which would take the slowest read to about 2.03 ns, so the assembled read at tt must be run with the drawn control before this cut is taken as final. It has not been run. The kill should hold, since control's wiring delays KILLN (57 ps at ss_cold) about as much as SAE (64 ps).
+
 ## Assembled macro
 
 The whole macro is put together by layout/sram32x8.py from the drawn blocks in build/layout, and written to build/layout/sram32x8.gds (top cell sram32x8) with its abstract, build/layout/sram32x8.lef. Every block is drawn in the macro's own frame, where x = 0 is the left edge of the array and of slice 0 and y = 0 is the lower edge of the slices. The script places the row decoder, the SAE chain and control at the origin with no offset, tiles the bitcell 16 x 16 from y = 56.235 um with every odd row mirrored in y, and places slice b at x = 5.6 b um.
 
 ![sram32x8](sram32x8.png)
 
-The outlines below are the blocks' bounding boxes in the macro's frame, printed by `$PYTHON_EXE layout/sram32x8.py` (which `make layout` runs). The macro's outline is the bounding box of the drawn blocks, with the 0.8 um band under the lower edge that holds the write-data via stacks and the pins. Control is not drawn yet, so its row gives the floorplan's outline, and the picture and the macro's figures are without it.
+The outlines below are the blocks' bounding boxes in the macro's frame, printed by `$PYTHON_EXE layout/sram32x8.py` (which `make layout` runs). The macro's outline is the bounding box of the drawn blocks, with the 0.8 um band under the lower edge that holds the write-data via stacks and the pins. The picture and the macro's figures below the table are still without control.
 
 | block | x (um) | y (um) | size (um) | area (um2) |
 | --- | --- | --- | --- | --- |
@@ -210,8 +327,8 @@ The outlines below are the blocks' bounding boxes in the macro's frame, printed 
 | column slices, 8 | 0 to 44.8 | 0 to 56.235 | 44.8 x 56.235 | 2,519.3 |
 | row decoder | -21.9 to 0 | 56.235 to 119.6 | 21.9 x 63.365 | 1,387.7 |
 | SAE chain | -22.0 to -16.0 | 28.9 to 56.235 | 6.0 x 27.335 | 164.0 |
-| control | -16.0 to 0 | 0 to 56.235 | not drawn yet | |
-| sram32x8 | -22.0 to 44.8 | -0.8 to 119.675 | 66.8 x 120.475 | 8,047.7 |
+| control | -40.0 to 0 | 0 to 56.235 | 40.0 x 56.235 | 2,249.4 |
+| sram32x8 | -40.0 to 44.8 | -0.8 to 119.675 | 84.8 x 120.475 | 10,216.3 |
 
 The blocks were drawn to meet at their shared edges, so most nets join by abutment: the wordlines and the array's VDD rails in Metal1 at the decoder's right edge, the bitlines in Metal2 at the slices' upper edge, the control lines and rails in Metal3 at control's right edge and between the slices, the decoder's inputs and WLR in Metal2 at y = 56.235 um, and TAP, TAPW and TML in Metal3 at x = -16 um. The script draws only the few straps that abutment cannot make.
 
@@ -244,12 +361,14 @@ signoff/sram32x8_assembled.toml checks the assembled macro: DRC, LVS of the flat
 | DRC, LVS, extraction and the row | `signoff run signoff/bitcell.toml` | pass |
 | DRC, LVS, extraction and the row | `signoff run signoff/column_slice.toml` | pass |
 | DRC, LVS, extraction and the row | `signoff run signoff/row_decoder.toml` | pass |
+| DRC, LVS, extraction and the row | `signoff run signoff/sae_chain.toml -j 1` | pass |
+| DRC, LVS, extraction and the row | `signoff run signoff/control.toml -j 2` | pass |
 | LU.b and the wide-metal spacing rules | `make layout` (layout/own_rules.py) | no violation in any cell |
 | the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | both cells match (cells/sense_amp.sp lists the two pair dummies) |
 | the macro on the extracted slice | the read bench in `signoff run signoff/sram32x8.toml`, every corner | see the README |
 | abutment | signoff's DRC (the kit's decks) on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
 | abutment | the kit's run_drc.py (no density) on the row decoder beside 16 x 2 bitcells, odd rows mirrored, once outside CI | clean |
-| DRC, LVS, LEF, extraction and the read row of the assembled macro | `signoff run signoff/sram32x8_assembled.toml -j 2` | DRC and LEF pass; LVS, extraction and the row wait for control |
+| DRC, LVS, LEF, extraction and the read row of the assembled macro | `signoff run signoff/sram32x8_assembled.toml -j 2` | DRC and LEF passed before control was drawn; not run since |
 
 layout/own_rules.py measures two of the kit's rules on its own: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie (LU.b), and the space beside a wide line must be at least 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um.
 
@@ -258,13 +377,16 @@ layout/kit_lvs.sh runs the kit's run_lvs.py on each cell against its schematic. 
 ## Running
 
 ```
-make layout          # build/layout/bitcell.gds, column_slice.gds, row_decoder.gds, sae_chain.gds and the assembled sram32x8.gds, then layout/own_rules.py
+make layout          # build/layout/bitcell.gds, column_slice.gds, row_decoder.gds, sae_chain.gds, control.gds and the assembled sram32x8.gds, then layout/own_rules.py
 make kit-lvs         # the kit's LVS on both cells
 signoff run signoff/bitcell.toml
 signoff run signoff/column_slice.toml
 signoff run signoff/row_decoder.toml
+signoff run signoff/sae_chain.toml -j 1
+signoff run signoff/control.toml -j 2
 $PYTHON_EXE layout/snapshot.py build/layout/bitcell.gds doc/bitcell.png 400
 $PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220
+$PYTHON_EXE layout/snapshot.py build/layout/control.gds doc/control.png 300
 signoff run signoff/sram32x8_assembled.toml -j 2
 $PYTHON_EXE layout/snapshot.py build/layout/sram32x8.gds doc/sram32x8.png 400
 ```
