@@ -524,40 +524,35 @@ def draw_tap(cell, net, x, y_to):
     wire(METAL3, x, y_via, x, y_to, net)
 
 
-def route(net, terminals, tracks):
-    """Join the terminals on the first track where every drop and the trunk are clear.
+def route(net, terminals, y_trunk):
+    """Join the terminals on the track at y_trunk, or report the drop or trunk that is not clear.
 
     A terminal is a placed cell (tapped at a free column) or an (x, y) point
     that already has Metal3 (or gets a Metal3 drop from Metal2 through Via2).
     """
-    why = []
-    for y_trunk in tracks:
-        plan = []
-        for terminal in terminals:
-            if isinstance(terminal, tuple):
-                x, y = terminal
-                plan.append((None, x, y) if vertical_clear(x, y, y_trunk, net) else None)
-            else:
-                x = choose_tap(terminal, net, y_trunk)
-                plan.append((terminal, x, None) if x is not None else None)
-        if None in plan:
-            why.append(f"{y_trunk}: terminal {plan.index(None)}")
-            continue
-        xs = [x for _, x, _ in plan]
-        if under_chain(y_trunk, min(xs), max(xs)) or not horizontal_clear(y_trunk, min(xs), max(xs), net):
-            why.append(f"{y_trunk}: trunk {min(xs):.2f}..{max(xs):.2f}")
-            continue
-        for cell, x, y in plan:
-            if cell is None:
-                via(VIA2, x, y)
-                wire(METAL3, x, y, x, y_trunk, net)
-            else:
-                draw_tap(cell, net, x, y_trunk)
-            via(VIA2, x, y_trunk)
-        wire(METAL2, min(xs), y_trunk, max(xs), y_trunk, net)
-        return y_trunk
-    problems.append(f"no track for {net}: " + "; ".join(why))
-    return None
+    plan = []
+    for terminal in terminals:
+        if isinstance(terminal, tuple):
+            x, y = terminal
+            plan.append((None, x, y) if vertical_clear(x, y, y_trunk, net) else None)
+        else:
+            x = choose_tap(terminal, net, y_trunk)
+            plan.append((terminal, x, None) if x is not None else None)
+    if None in plan:
+        problems.append(f"{net} on {y_trunk}: terminal {plan.index(None)} is blocked")
+        return
+    xs = [x for _, x, _ in plan]
+    if under_chain(y_trunk, min(xs), max(xs)) or not horizontal_clear(y_trunk, min(xs), max(xs), net):
+        problems.append(f"{net} on {y_trunk}: trunk {min(xs):.2f}..{max(xs):.2f} is blocked")
+        return
+    for cell, x, y in plan:
+        if cell is None:
+            via(VIA2, x, y)
+            wire(METAL3, x, y, x, y_trunk, net)
+        else:
+            draw_tap(cell, net, x, y_trunk)
+        via(VIA2, x, y_trunk)
+    wire(METAL2, min(xs), y_trunk, max(xs), y_trunk, net)
 
 
 def pin(name, x):
@@ -865,34 +860,31 @@ wire(METAL2, x_wden, Y_ZONE[0], X_WDEN_DROP, Y_ZONE[0], "WDEN")
 wire(METAL2, X_WDEN_DROP, Y_ZONE[0], X_WDEN_DROP, EDGE["WDEN"], "WDEN")
 edge_line("WDEN", X_WDEN_DROP)
 
-# nets between the rows, longest first, on the tracks between the address
-# and timing rows (Z1), between the timing and kill rows (Z2), and on the
-# free tracks to the left of the chain
-Z1 = [19.15, 19.57, 19.99, 20.41, 20.83, 21.25]
-Z2 = [27.2, 27.62, 28.04, 28.46]
-LEFT = [28.88, 35.9, 36.32, 36.74, 37.16, 37.58]
+# nets between the rows, each on its own Metal2 track: between the address
+# and timing rows (19.15 to 21.25) and between the timing and kill rows
+# (27.2 to 28.46); nets that never overlap share a track
 lane = {net: (x, Y_LANE) for net, x in PIN_X.items()}
 lane.update({net: (x, Y_LANE) for net, (_, x) in CHAIN_LANES.items()})
 NETS = [
-    ("read", [(X_READ, RISER_TOP), tapsel, wdenn, kill, saen], Z1 + Z2),
-    ("write", [(X_WRITE, RISER_TOP), tapsel, kill], Z1 + Z2),
-    ("TAP", [lane["TAP"], tapsel, kill, saen], Z2 + Z1),
-    ("TAPW", [lane["TAPW"], tapsel, kill], Z2 + Z1),
-    ("KILLN", [kill, lane["KILLN"]], Z2 + Z1),
-    ("WLEN", [wlen, lane["WLEN"]], Z2 + Z1),
-    ("CLK", [gate_nor, hold, wlenb], Z1 + Z2),
-    ("saen", [saen, sae], Z1 + Z2),
-    ("TML", [(X_TML, RISER_TOP), lane["TML"]], Z1 + Z2),
-    ("WLR", [wlrn, lane["WLR"]], Z1 + Z2),
-    ("clkn", [clkn, pre], Z1 + Z2),
-    ("wdenb", [wdenb, wden], Z1 + Z2),
-    ("wlenb", [wlenb, wlen, wdenn], Z1 + Z2 + LEFT),
-    ("done", [done, hold, saen], Z1 + Z2 + LEFT),
-    ("holdn", [hold, done, wlenb], Z1 + Z2 + LEFT),
-    ("setn", [tapsel, done, wlenb], Z1 + Z2 + LEFT),
+    ("read", [(X_READ, RISER_TOP), tapsel, wdenn, kill, saen], 19.15),
+    ("write", [(X_WRITE, RISER_TOP), tapsel, kill], 19.57),
+    ("TAP", [lane["TAP"], tapsel, kill, saen], 27.2),
+    ("TAPW", [lane["TAPW"], tapsel, kill], 27.62),
+    ("KILLN", [kill, lane["KILLN"]], 28.04),
+    ("WLEN", [wlen, lane["WLEN"]], 28.46),
+    ("CLK", [gate_nor, hold, wlenb], 19.99),
+    ("saen", [saen, sae], 20.41),
+    ("TML", [(X_TML, RISER_TOP), lane["TML"]], 20.83),
+    ("WLR", [wlrn, lane["WLR"]], 20.41),
+    ("clkn", [clkn, pre], 20.83),
+    ("wdenb", [wdenb, wden], 19.57),
+    ("wlenb", [wlenb, wlen, wdenn], 21.25),
+    ("done", [done, hold, saen], 20.41),
+    ("holdn", [hold, done, wlenb], 20.83),
+    ("setn", [tapsel, done, wlenb], 28.46),
 ]
-for net, terminals, tracks in NETS:
-    route(net, terminals, tracks)
+for net, terminals, y_trunk in NETS:
+    route(net, terminals, y_trunk)
 
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/control.gds")
