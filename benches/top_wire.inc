@@ -1,17 +1,16 @@
-* wire of the top's own nets in sram32x8, outside the blocks
+* wire of the top's own nets in sram32x8, the assembly's straps outside the blocks
 * PRE_N, SAE, WDEN and the selects cross the slices in Metal3 inside the drawn
-* slice, so their wire comes with its extracted netlist and has no estimate here.
+* slice, and TAP, TAPW and the decoder's inputs pass between abutting blocks, so
+* their wire comes with the extracted blocks and has no estimate here.
 
-* data from the input latches to the write drivers, up to 48 um
-cwd0 xdut.wd0 0 2f
-cwd1 xdut.wd1 0 3f
-cwd2 xdut.wd2 0 4f
-cwd3 xdut.wd3 0 5f
-cwd4 xdut.wd4 0 6f
-cwd5 xdut.wd5 0 7f
-cwd6 xdut.wd6 0 8f
-cwd7 xdut.wd7 0 9f
-
-* replica wordline to the chain beside the decoder, and the tap back to control
-ctap xdut.tap 0 1f
-ctapw xdut.tapw 0 1f
+* write data from control's lower edge to each slice's D line: each net's
+* capacitance in the extracted assembled macro less control's and the slice's
+* own parts (6.06 fF)
+cwd0 xdut.wd0 0 4.9f
+cwd1 xdut.wd1 0 7.9f
+cwd2 xdut.wd2 0 9.1f
+cwd3 xdut.wd3 0 9.9f
+cwd4 xdut.wd4 0 11.1f
+cwd5 xdut.wd5 0 14.0f
+cwd6 xdut.wd6 0 15.6f
+cwd7 xdut.wd7 0 10.8f
