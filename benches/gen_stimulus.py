@@ -267,6 +267,18 @@ def read_cycles():
     ]
 
 
+def access_lines(edge_ns, direction):
+    """CLK at 50% to every DOUT bit at 50%, on the DOUT edge in the given direction."""
+    lines = []
+    for bit in range(8):
+        lines += ["let acc = -1",
+                  f"meas tran acc trig v(clk) val=$&half td={edge_ns - 0.1:.4f}n rise=1 "
+                  f"targ v(dout{bit}) val=$&half td={edge_ns:.4f}n {direction}=1",
+                  "let acc_ns = acc * 1e9",
+                  'echo "access_ns = $&acc_ns"']
+    return lines
+
+
 def read_files():
     cycles = read_cycles()
     expect = simulate_words(cycles, checker)
@@ -297,13 +309,7 @@ def read_files():
     # access: CLK 50% to every DOUT bit 50%, both edges, normal mode
     for label, direction in (("normal_1", "rise"), ("normal_0", "fall"),
                              ("after_flip", "rise")):
-        k = index[label]
-        for bit in range(8):
-            lines += ["let acc = -1",
-                      f"meas tran acc trig v(clk) val=$&half td={edge(k) - 0.1:.4f}n rise=1 "
-                      f"targ v(dout{bit}) val=$&half td={edge(k):.4f}n {direction}=1",
-                      "let acc_ns = acc * 1e9",
-                      f'echo "access_ns = $&acc_ns"']
+        lines += access_lines(edge(index[label]), direction)
 
     # differential at the sense-amplifier inputs at SAE 50%, bit by bit
     for polarity, normal, margin in ((1, "normal_1", "margin_1"), (0, "normal_0", "margin_0")):
@@ -451,13 +457,7 @@ def assembled_read_files():
              ".control", "set num_threads=1", "run", "rusage everything"]
     lines += supply_probe()
     for label in ("rise", "fall"):
-        k = index[label]
-        for bit in range(8):
-            lines += ["let acc = -1",
-                      f"meas tran acc trig v(clk) val=$&half td={edge(k) - 0.1:.4f}n rise=1 "
-                      f"targ v(dout{bit}) val=$&half td={edge(k):.4f}n {label}=1",
-                      "let acc_ns = acc * 1e9",
-                      'echo "access_ns = $&acc_ns"']
+        lines += access_lines(edge(index[label]), label)
     lines += dout_check(sorted(expect), expect, "bits_read", "read_errors")
     lines += ['echo "bits_read = $&bits_read"', 'echo "read_errors = $&read_errors"', ".endc"]
     return {
