@@ -5,9 +5,9 @@
 
 * predecode gate, 3-input NAND
 .subckt rowdec_nand3 A B C Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; three in series, kept small for the WLEN load
-XMN2 n1 B n2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMN3 n2 C VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN1 Y A n1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   ; address pair widened for the doubled predriver, A and B are static in a read
+XMN2 n1 B n2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMN3 n2 C VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; WLEN kept small for its load, last in the stack
 XMP1 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   ; one on at a time, drives one inverter
 XMP2 Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMP3 Y C VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -17,9 +17,12 @@ XMP3 Y C VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * sits at the top of the stack, so a kill charges the gate output alone and
 * not the stack below it. A footer shared by all rows was twice as slow.
 .subckt rowdec_nand3k A B KILLN Y VDD VSS
-XMNK Y KILLN n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; three in series, light inputs
-XMN1 n1 A n2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMN2 n2 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+* At 0.6u the stack's fall into the driver's gate took a third of WLEN to WL.
+* The two address devices are 1.2u. The kill device stays at 0.6u, because its
+* drain sits on the output and a wider one slowed the kill by 4 ps.
+XMNK Y KILLN n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN1 n1 A n2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   ; 1.2u, the stack sets the row gate's fall
+XMN2 n2 B VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMP1 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   ; only holds the row off, the kill ends it
 XMP2 Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * At 0.8u the kill device left the wordline open 0.155 to 0.157 ns after SAE at
@@ -31,8 +34,8 @@ XMPK Y KILLN VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1   ; ends the wordline, int
 * wordline. Every width is half the real one's.
 .subckt rowdec_nand3k_half A B KILLN Y VDD VSS
 XMNK Y KILLN n1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMN1 n1 A n2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMN2 n2 B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN1 n1 A n2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN2 n2 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMP1 Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMP2 Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMPK Y KILLN VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
@@ -40,8 +43,8 @@ XMPK Y KILLN VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
 
 * predecode line driver, 4 row gates and 32 um of line
 .subckt rowdec_predrive A Y VDD VSS
-XMN Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; about 12 fF load
-XMP Y A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1   ; rise matched to the fall
+XMN Y A VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   ; about 17 fF of drawn line and 4 row gates
+XMP Y A VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1   ; 2.4u, the line's rise is in the access path
 .ends rowdec_predrive
 
 * wordline driver, 32 access gates and 48 um of wordline

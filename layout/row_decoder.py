@@ -8,11 +8,13 @@ except ImportError:
     import pya as db
 
 # device sizes (um), as in cells/row_decoder.sp
-NAND_N_W, NAND_P_W = 0.6, 0.3
-ROW_N_W, ROW_P_W, ROW_KILL_P_W = 0.6, 0.3, 1.6
-PREDRIVE_N_W, PREDRIVE_P_W = 0.6, 1.2
+# NMOS stacks list their widths from the VSS end: WLEN, then the address pair in
+# a predecoder; the high and low lines, then the kill in a row gate.
+NAND_N_W, NAND_P_W = (0.6, 1.2, 1.2), 0.3
+ROW_N_W, ROW_P_W, ROW_KILL_P_W = (1.2, 1.2, 0.6), 0.3, 1.6
+PREDRIVE_N_W, PREDRIVE_P_W = 1.2, 2.4
 WL_DRIVE_N_W, WL_DRIVE_P_W = 3.0, 2.4
-HALF_ROW_N_W, HALF_ROW_P_W, HALF_KILL_P_W = 0.3, 0.15, 0.8
+HALF_ROW_N_W, HALF_ROW_P_W, HALF_KILL_P_W = (0.6, 0.6, 0.3), 0.15, 0.8
 HALF_DRIVE_N_W, HALF_DRIVE_P_W = 1.5, 1.2
 LOAD_W, LOAD_L = 0.15, 1.0
 GATE_L = 0.13
@@ -43,7 +45,9 @@ PTAP = (0.105, 0.405)
 VSS_RAIL = (0.105, 0.405)
 N_BOTTOM = 0.735
 WL_STRAP = (0.875, 1.075)
-TRACKS = (1.665, 2.065, 2.465)
+# Gate tracks from the VSS end of a stack outwards. They sit as high as the
+# PMOS and the link allow, so the NMOS under the two lower ones can be 1.2 um.
+TRACKS = (2.895, 2.525, 2.155)
 Y_IN = 2.21
 LINK = (2.785, 2.945)
 NWELL_BOTTOM = 2.375
@@ -148,7 +152,10 @@ class Row:
         # The via sits 0.25 um left of the pad, because its wider Metal1 would
         # come within 0.18 um of the NAND's output column.
         self.box(METAL1, x - 0.3, y - CONT_HALF, x, y + CONT_HALF)
+        # It also moves 0.025 um off the track, up on the top track and down on
+        # the others, so its Metal1 keeps 0.18 um to the middle track or the link.
         x -= 0.25
+        y += 0.025 if y == max(TRACKS) else -0.025
         y_rail = (VSS_RAIL[0] + VSS_RAIL[1]) / 2 if net == "VSS" else ROW_PITCH
         self.via1(x, y)
         self.via1(x, y_rail)
@@ -169,9 +176,9 @@ class Row:
         self.box(METAL1, x - CONT_HALF, bottom, x + CONT_HALF, top_)
 
 
-def nand3(row, x0, n_width, p_widths, kill_fingers=1):
+def nand3(row, x0, n_widths, p_widths, kill_fingers=1):
     """Three gates on a 0.8 um pitch: a series NMOS stack from VSS (left) to the
-    output (right) and parallel PMOS, VDD | g0 | Y | g1 | VDD | g2 | Y.
+    output (right), one width per gate, and parallel PMOS, VDD | g0 | Y | g1 | VDD | g2 | Y.
     With two kill fingers the last PMOS gets a second finger right of the
     output, Y | g2 | VDD, on a 0.51 um pitch.
     Returns the pads of the three gates, the output column and the last column."""
@@ -181,9 +188,11 @@ def nand3(row, x0, n_width, p_widths, kill_fingers=1):
     p_widths = p_widths[:2] + [p_widths[2] / kill_fingers]
 
     # NMOS stack, contacted at its ends only
-    row.box(ACTIV, columns[0] - 0.15, N_BOTTOM, columns[3] + 0.15, N_BOTTOM + n_width)
-    row.contacts(columns[0], N_BOTTOM, N_BOTTOM + n_width, down=VSS_RAIL[1] - 0.1)
-    row.contacts(columns[3], N_BOTTOM, N_BOTTOM + n_width, up=LINK[1])
+    for k, width in enumerate(n_widths):
+        row.box(ACTIV, columns[k] - (0.15 if k == 0 else 0), N_BOTTOM,
+                columns[k + 1] + (0.15 if k == 2 else 0), N_BOTTOM + width)
+    row.contacts(columns[0], N_BOTTOM, N_BOTTOM + n_widths[0], down=VSS_RAIL[1] - 0.1)
+    row.contacts(columns[3], N_BOTTOM, N_BOTTOM + n_widths[2], up=LINK[1])
 
     # PMOS, top-aligned under the VDD rail
     regions = [max(CONT_REGION, *p_widths[max(0, k - 1):k + 1]) for k in range(4)]
@@ -253,10 +262,10 @@ def inverter(row, x0, n_width, p_width, out_low=None):
     return outputs
 
 
-def stage(row, x0, n_width, p_widths, n_drive, p_drive, out_low=None, kill_fingers=1):
+def stage(row, x0, n_widths, p_widths, n_drive, p_drive, out_low=None, kill_fingers=1):
     """A NAND3 driving an inverter through one Metal1 link; returns the NAND's pads
     and the inverter's output columns."""
-    pads, y_column, x_last = nand3(row, x0, n_width, p_widths, kill_fingers)
+    pads, y_column, x_last = nand3(row, x0, n_widths, p_widths, kill_fingers)
     x_drive = y_column + 0.7 if x_last == y_column else x_last + 0.51
     row.box(METAL1, y_column, Y_IN - CONT_HALF, x_drive, Y_IN + CONT_HALF)
     return pads, inverter(row, x_drive, n_drive, p_drive, out_low)
@@ -344,9 +353,9 @@ pads, outputs = stage(row, X_STAGE, HALF_ROW_N_W, [HALF_ROW_P_W, HALF_ROW_P_W, H
                       HALF_DRIVE_N_W, HALF_DRIVE_P_W, kill_fingers=KILL_FINGERS)
 rep_taps = [row.y(pads[0][1])]
 row.track(X_REP, *pads[0])
-(_, y_low), (x_pad, y_high) = pads[:2]
-row.box(METAL1, X_REP - CONT_HALF, y_low, X_REP + CONT_HALF, y_high + CONT_HALF)
-row.box(METAL1, X_REP - CONT_HALF, y_high - CONT_HALF, x_pad, y_high + CONT_HALF)
+(_, y_first), (x_pad, y_second) = pads[:2]
+row.box(METAL1, X_REP - CONT_HALF, min(y_first, y_second) - CONT_HALF, X_REP + CONT_HALF, max(y_first, y_second) + CONT_HALF)
+row.box(METAL1, X_REP - CONT_HALF, y_second - CONT_HALF, x_pad, y_second + CONT_HALF)
 row.tie(*pads[2], "VDD")
 x_wlr = outputs[0]
 row.via1(x_wlr, Y_IN)
@@ -406,7 +415,7 @@ for k, (name, x_pin) in enumerate(PINS.items()):
     input_y[name] = y
 
 # vertical lines: inputs, predecode lines and the kill
-top_tap = rows[max(PREDECODERS)].y(TRACKS[2])
+top_tap = rows[max(PREDECODERS)].y(max(TRACKS))
 for name in INPUT_LINES:
     m2(X_INPUT[name], input_y[name], top_tap)
 m2(X_BUS["KILLN"], input_y["KILLN"], rows[-1].y(TRACKS[2]))
