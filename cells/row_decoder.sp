@@ -3,12 +3,13 @@
 .subckt row_decoder A1 A1B A2 A2B A3 A3B A4 A4B WLEN KILLN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLR VDD VSS
 
-* predecode gate, 3-input NAND
+* Predecode gate, 3-input NAND. WLEN goes on A at the output end of the stack,
+* so the address pair below it has its nodes discharged before WLEN rises.
 .subckt rowdec_nand3 A B C Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   ; address pair widened for the doubled predriver, A and B are static in a read
-XMN2 n1 B n2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMN3 n2 C VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; WLEN kept small for its load, last in the stack
-XMP1 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1   ; one on at a time, drives one inverter
+XMN1 Y A n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; WLEN, kept small for its load
+XMN2 n1 B n2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1   ; address pair at 1.2u for the doubled predriver
+XMN3 n2 C VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMP1 Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1   ; WLEN, ends the row into the 3.6u predriver
 XMP2 Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMP3 Y C VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 .ends rowdec_nand3
@@ -60,23 +61,23 @@ XMP Y A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 .ends rowdec_wldrive_half
 
 * low predecode, A2 A1, gated by WLEN
-xlown0 A1B A2B WLEN lown0 VDD VSS rowdec_nand3
+xlown0 WLEN A2B A1B lown0 VDD VSS rowdec_nand3
 xlow0 lown0 low0 VDD VSS rowdec_predrive
-xlown1 A1 A2B WLEN lown1 VDD VSS rowdec_nand3
+xlown1 WLEN A2B A1 lown1 VDD VSS rowdec_nand3
 xlow1 lown1 low1 VDD VSS rowdec_predrive
-xlown2 A1B A2 WLEN lown2 VDD VSS rowdec_nand3
+xlown2 WLEN A2 A1B lown2 VDD VSS rowdec_nand3
 xlow2 lown2 low2 VDD VSS rowdec_predrive
-xlown3 A1 A2 WLEN lown3 VDD VSS rowdec_nand3
+xlown3 WLEN A2 A1 lown3 VDD VSS rowdec_nand3
 xlow3 lown3 low3 VDD VSS rowdec_predrive
 
 * high predecode, A4 A3, gated by WLEN
-xhighn0 A3B A4B WLEN highn0 VDD VSS rowdec_nand3
+xhighn0 WLEN A4B A3B highn0 VDD VSS rowdec_nand3
 xhigh0 highn0 high0 VDD VSS rowdec_predrive
-xhighn1 A3 A4B WLEN highn1 VDD VSS rowdec_nand3
+xhighn1 WLEN A4B A3 highn1 VDD VSS rowdec_nand3
 xhigh1 highn1 high1 VDD VSS rowdec_predrive
-xhighn2 A3B A4 WLEN highn2 VDD VSS rowdec_nand3
+xhighn2 WLEN A4 A3B highn2 VDD VSS rowdec_nand3
 xhigh2 highn2 high2 VDD VSS rowdec_predrive
-xhighn3 A3 A4 WLEN highn3 VDD VSS rowdec_nand3
+xhighn3 WLEN A4 A3 highn3 VDD VSS rowdec_nand3
 xhigh3 highn3 high3 VDD VSS rowdec_predrive
 
 * row gates and wordline drivers
@@ -116,7 +117,7 @@ xwl15 wln15 WL15 VDD VSS rowdec_wldrive
 * Replica row. The same four gates as a real row with the address inputs
 * tied on. Both inputs of its row gate switch together, as they do in the
 * selected row, because a row gate with one input held on would fall early.
-xrepn VDD VDD WLEN repn VDD VSS rowdec_nand3
+xrepn WLEN VDD VDD repn VDD VSS rowdec_nand3
 xrep repn rep VDD VSS rowdec_predrive
 * The replica is never killed. It falls through WLEN, so the chain and the
 * done latch see one pulse whichever tap ends the row.

@@ -8,9 +8,9 @@ except ImportError:
     import pya as db
 
 # device sizes (um), as in cells/row_decoder.sp
-# NMOS stacks list their widths from the VSS end: WLEN, then the address pair in
-# a predecoder; the high and low lines, then the kill in a row gate.
-NAND_N_W, NAND_P_W = (0.6, 1.2, 1.2), 0.3
+# Stacks list their widths from the VSS end: the address pair, then WLEN in a
+# predecoder; the high and low lines, then the kill in a row gate.
+NAND_N_W, NAND_P_W = (1.2, 1.2, 0.6), [0.3, 0.3, 0.6]
 ROW_N_W, ROW_P_W, ROW_KILL_P_W = (1.2, 1.2, 0.6), 0.3, 1.6
 PREDRIVE_N_W, PREDRIVE_P_W = 1.2, 2.4
 WL_DRIVE_N_W, WL_DRIVE_P_W = 3.0, 2.4
@@ -336,8 +336,8 @@ PREDECODERS = {3: ("high0", "A3B", "A4B"), 7: ("high1", "A3", "A4B"), 8: ("high2
 outputs_y = {}
 for index, (line, first, second) in PREDECODERS.items():
     row = rows[index]
-    pads, outputs = stage(row, X_STAGE, NAND_N_W, [NAND_P_W] * 3, PREDRIVE_N_W, PREDRIVE_P_W)
-    for (x_pad, y), name in zip(pads, ("WLEN", second, first)):
+    pads, outputs = stage(row, X_STAGE, NAND_N_W, NAND_P_W, PREDRIVE_N_W, PREDRIVE_P_W)
+    for (x_pad, y), name in zip(pads, (first, second, "WLEN")):
         row.track(X_INPUT[name], x_pad, y)
     x_line = X_BUS["high" if line.startswith("high") else line]
     row.stack(outputs[0], Y_IN)
@@ -362,10 +362,16 @@ row.via1(x_wlr, Y_IN)
 
 # replica predecode line: xrepn on WLEN alone, then xrep
 row = rows[4]
-pads, outputs = stage(row, X_STAGE, NAND_N_W, [NAND_P_W] * 3, PREDRIVE_N_W, PREDRIVE_P_W)
-row.track(X_INPUT["WLEN"], *pads[0])
-row.tie(*pads[1], "VDD")
-row.tie(*pads[2], "VDD")
+pads, outputs = stage(row, X_STAGE, NAND_N_W, NAND_P_W, PREDRIVE_N_W, PREDRIVE_P_W)
+row.tie(*pads[0], "VDD")
+row.track(X_INPUT["WLEN"], *pads[2])
+
+# The middle gate is joined to the first one in poly, because a via on its pad
+# finds no room between the WLEN track and the link. Its pad keeps enough
+# Metal1 for the minimum area.
+(x_first, _), (x_second, y_second) = pads[:2]
+row.box(GATPOLY, x_first - GATE_L / 2, y_second - 0.15, x_second + GATE_L / 2, y_second - 0.15 + GATE_L)
+row.box(METAL1, x_second - 0.58, y_second - CONT_HALF, x_second, y_second + CONT_HALF)
 row.stack(outputs[0], Y_IN)
 m3(row.y(Y_IN), outputs[0], X_REP)
 square(VIA2, X_REP, row.y(Y_IN), VIA_HALF)
