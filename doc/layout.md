@@ -139,11 +139,13 @@ From the right edge inwards a row holds:
 | -5.80 to -2.59 | row gate (rowdec_nand3k), kill device at the output end of the stack |
 | -10.19 to -7.04 | Metal2 lines: low3, low2, low1, low0, KILLN and the high lines |
 | -11.24, -10.82 | Metal2 supply straps, VSS and VDD, through every rail |
-| -17.55 to -11.49 | predecoders and the replica row, one group a row |
+| -17.55 to -11.49 | predecoders (NAND3 and a 1.2/2.4 um line driver) and the replica row, one group a row |
 | -17.82 | Metal2 replica predecode line (rep) |
 | -21.7 to -18.24 | Metal2 input lines A1 to A4B and WLEN |
 
 The wordline leaves the driver's last drain column on a Metal1 strap at the bitcell's WL height (0.2 um wide, 0.975 um from the row's bitline edge), and the VDD rail widens to the array's 0.59 um for the last 0.2 um, so both abut the array. The four high lines share one x, each running only over the four rows it serves. Row gates reach their three lines on Metal1 tracks between NMOS and PMOS.
+
+Every NAND3 stack is drawn with one width per gate, so its Activ steps at the uncontacted nodes. The tracks sit high in the gap (2.895, 2.525 and 2.155 um from the row's VSS edge, for the gate at the VSS end, the middle gate and the gate at the output end), which leaves room for 1.2 um NMOS under the two lower gates. In a row gate those carry the high and low lines, and the kill device at the output end stays at 0.6 um. In a predecoder the address pair sits at the VSS end, 1.2 um wide, and WLEN is at the output end with 0.6 um of NMOS and 0.6 um of PMOS. The top track leaves no room for a PMOS wider than 0.3 um on the gate at the VSS end, so a wider device must go on one of the other two gates. Where a gate pad is tied to a rail (replica and load gates), its via moves 0.025 um off the track to keep 0.18 um of Metal1 to the next track or the link. In the replica predecoder the middle gate is joined to the first in poly, as neither a via nor a track fits between the WLEN track and the link.
 
 The row gate's kill PMOS (XMPK, 1.6 um) is drawn as two 0.8 um fingers that share the output drain. The first sits in the gate's own 0.8 um pitch, and the second lies right of the output column with its own VDD column 0.51 um further on. The two gates are joined by a poly bar above the PMOS, since a bar below it would come within 0.18 um of the driver's gate pad. To make room the row gate sits 0.32 um further left than the single-finger one did, and the driver, the wordline strap and every pin stay where they were. The half row gate in the replica folds its 0.8 um kill device the same way, in two 0.4 um fingers. A single finger would carry twice the drain of half the real gate on its output and put WLR 6 ps later at ss_cold.
 
@@ -161,36 +163,51 @@ The address inputs turn onto Metal3 tracks in rows 0 and 1 and run left to their
 
 ### Wiring
 
-The schematic used to carry wire estimates on twelve nets, 72.8 fF in all. They were removed from cells/row_decoder.sp, because LVS compares against it. The extracted decoder has 325 fF of wire (figure row_decoder.wiring_fF), and on the nets that had estimates, with every capacitor on the net counted, coupling included:
+The schematic used to carry wire estimates on twelve nets, 72.8 fF in all. They were removed from cells/row_decoder.sp, because LVS compares against it. The extracted decoder has 333.6 fF of wire (figure row_decoder.wiring_fF), and on the nets that had estimates, with every capacitor on the net counted, coupling included:
 
 | net | estimate | extracted |
 | --- | --- | --- |
-| low0 to low3 | 6.4 fF each | 17.0 to 17.7 fF |
-| high0 to high3 | 6.4 fF each | 6.0 to 6.4 fF |
-| rep | 6.4 fF | 13.6 fF |
+| low0 to low3 | 6.4 fF each | 18.3 to 19.0 fF |
+| high0 to high3 | 6.4 fF each | 6.4 to 6.7 fF |
+| rep | 6.4 fF | 14.3 fF |
 | WLR | 4.8 fF | 6.9 fF |
-| WLEN | 4 fF | 26.8 fF |
-| KILLN | 6.4 fF | 37.1 fF |
+| WLEN | 4 fF | 30.3 fF |
+| KILLN | 6.4 fF | 36.0 fF |
+
+The wider stacks added about 1 fF to each predecode line and 3.5 fF to WLEN against the 0.6 um decoder, mostly as larger junctions and pads.
 
 Most of it is side coupling between the long Metal2 lines, which is why those lines keep 0.43 um apart (doc/failures/layout-decoder-line-coupling.md). WLEN and KILLN are now a heavier load on control's drivers than the estimates said.
 
 ### Timing
 
-The decoder's row is the wordline's rise, from WLEN at 50% to WL5 at 50%, on benches/row_decoder.sp. The bench keeps the array's share of the wordline load: 16 bitcells and the 9.6 fF wire estimate inside the array. The limit is 700 ps, which keeps the read at ss_cold about 0.4 ns inside its 3.5 ns access limit. The figures for the current decoder (1.6 um kill device) are from `signoff run signoff/row_decoder.toml -j 2` at commit 89da2ca. The 0.8 um kill device was measured with `signoff sim signoff/row_decoder.toml row_decoder` on the decoder of commit 6053b18, and gave the same rise as the sign-off run at commit 4e50959. The earlier columns are from `signoff sim signoff/row_decoder.toml row_decoder` at commit 38c7004 (drawn decoder, schematic bitcells) and `signoff sim signoff/row_decoder.toml row_decoder --schematic` with the schematic of commit 105fe3a (wire estimates, schematic bitcells).
+The decoder's row is the wordline's rise, from WLEN at 50% to WL5 at 50%, on benches/row_decoder.sp. The bench keeps the array's share of the wordline load: 16 bitcells and the 9.6 fF wire estimate inside the array. The limit is 530 ps, about 12% over the current decoder at ss_cold. The figures for the current decoder (1.2 um stacks, WLEN at the output end of the predecode stack) are from `signoff run signoff/row_decoder.toml -j 2` at commit e787ef5. Those for the 1.6 um kill device with 0.6 um stacks are from the same run at commit 89da2ca. The 0.8 um kill device was measured with `signoff sim signoff/row_decoder.toml row_decoder` on the decoder of commit 6053b18, and gave the same rise as the sign-off run at commit 4e50959. The earlier columns are from `signoff sim signoff/row_decoder.toml row_decoder` at commit 38c7004 (drawn decoder, schematic bitcells) and `signoff sim signoff/row_decoder.toml row_decoder --schematic` with the schematic of commit 105fe3a (wire estimates, schematic bitcells).
 
-| corner | schematic with estimates | drawn, schematic bitcells | drawn, extracted bitcells, 0.8 um kill | drawn, extracted bitcells, 1.6 um kill |
-| --- | --- | --- | --- | --- |
-| tt | 369 ps | 374 ps | 395 ps | 397 ps |
-| ss_cold | 571 ps | 598 ps | 630 ps | 635 ps |
-| ff_hot | 284 ps | 277 ps | 292 ps | 294 ps |
+| corner | schematic with estimates | drawn, schematic bitcells | drawn, extracted bitcells, 0.8 um kill | drawn, extracted bitcells, 1.6 um kill | current decoder |
+| --- | --- | --- | --- | --- | --- |
+| tt | 369 ps | 374 ps | 395 ps | 397 ps | 302 ps |
+| ss_cold | 571 ps | 598 ps | 630 ps | 635 ps | 473 ps |
+| ff_hot | 284 ps | 277 ps | 292 ps | 294 ps | 227 ps |
 
 The same runs give the kill, from KILLN at 50% falling to WL5 at 50% falling (kill_to_wl_fall_ps), and the lag of WLR behind the wordline on its rise (wlr_lag_ps):
 
-| corner | kill, 0.8 um | kill, 1.6 um | WLR lag, 0.8 um | WLR lag, 1.6 um |
-| --- | --- | --- | --- | --- |
-| tt | 125 ps | 92 ps | 10.5 ps | 12.0 ps |
-| ss_cold | 191 ps | 139 ps | 22.1 ps | 24.7 ps |
-| ff_hot | 89 ps | 67 ps | 9.8 ps | 10.7 ps |
+| corner | kill, 0.8 um | kill, 1.6 um | kill, current | WLR lag, 0.8 um | WLR lag, 1.6 um | WLR lag, current |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 125 ps | 92 ps | 91 ps | 10.5 ps | 12.0 ps | 12.5 ps |
+| ss_cold | 191 ps | 139 ps | 137 ps | 22.1 ps | 24.7 ps | 22.4 ps |
+| ff_hot | 89 ps | 67 ps | 66 ps | 9.8 ps | 10.7 ps | 10.9 ps |
+
+The current figures of kill and lag come from `signoff sim signoff/row_decoder.toml row_decoder --corner CORNER` on the decoder of commit e787ef5, which gives the same rise as its sign-off run. The same runs put the wordline's fall after WLEN falls (wl_fall_ps) at 291, 467 and 204 ps, against 356, 576 and 249 ps for the 0.6 um stacks, and WLR's fall at 266, 427 and 193 ps against 340, 550 and 244 ps.
+
+At tt the rise splits into four stages, measured with probes on the internal nets added to a copy of the sign-off's tt deck:
+
+| stage | 0.6 um stacks | current |
+| --- | --- | --- |
+| WLEN to the predecode NAND3 output (lown1) falling | 59 ps | 50 ps |
+| to the predecode line (low1) rising | 85 ps | 62 ps |
+| to the row gate output (wln5) falling | 126 ps | 82 ps |
+| to WL5 rising | 128 ps | 108 ps |
+
+The reasons for each size are in doc/failures/decoder-wlen-to-wordline.md.
 
 The kill device was widened for the macro's own row wordline_open_after_sae (SAE at 50% rising to the selected wordline at 50% falling, at most 0.15 ns). On the read bench at ss_cold (`signoff sim signoff/sram32x8.toml read --corner ss_cold`) it read 0.155 to 0.157 ns with the 0.8 um device at commit 6053b18, and 0.120 to 0.125 ns at commit 89da2ca. The same run's access time moved from 2.82 to 3.00 ns to 2.84 to 3.01 ns, and its read energy from 2.041 pJ to 2.047 pJ.
 
