@@ -50,13 +50,13 @@ XPEA early_n s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNEB early_x TM VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XPEB early_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * normal NAND on stage 8
-* The stage and the width set the normal differential, and with it the access
-* time. With the drawn chain and decoder and the array's extracted wire, 0.6u
-* gives 160 mV and 1.946 ns of access at tt (read bench). 0.3u took the access
-* to 2.012 ns on a trial copy, over the 2.0 ns limit.
-XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.057p ps=0.79u ad=0.204p pd=1.88u
+* The narrow stack delays the falling edge, and with it sets the normal
+* differential and the access time. With decoder, chain and control drawn and
+* extracted, 0.3u gives 185 to 186 mV, 46.1% and 1.901 ns at tt, and 0.6u gave
+* 170 mV and 50.3% (read bench on trial copies).
+XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ps=0.38u ad=0.102p pd=1.28u
 XPNA normal_n s8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ps=1.88u ad=0.057p pd=0.79u
+XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ps=1.28u ad=0.057p pd=0.38u
 XPNB normal_n tm_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * output NAND, rises through 3.6u PMOS into about 25 fF of done, kill and SAE gates
