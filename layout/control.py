@@ -545,14 +545,24 @@ def route(net, terminals, y_trunk):
     if under_chain(y_trunk, min(xs), max(xs)) or not horizontal_clear(y_trunk, min(xs), max(xs), net):
         problems.append(f"{net} on {y_trunk}: trunk {min(xs):.2f}..{max(xs):.2f} is blocked")
         return
+    landed = []
     for cell, x, y in plan:
         if cell is None:
             via(VIA2, x, y)
             wire(METAL3, x, y, x, y_trunk, net)
         else:
             draw_tap(cell, net, x, y_trunk)
-        via(VIA2, x, y_trunk)
+        if all(abs(x - other) >= 0.2 + SPACE for other in landed):
+            via(VIA2, x, y_trunk)
+            landed.append(x)
     wire(METAL2, min(xs), y_trunk, max(xs), y_trunk, net)
+
+    # two drops closer than the Metal3 space are filled across and share one
+    # Via2, to avoid a notch and a via pair below the cut space
+    xs = sorted(xs)
+    for x1, x2 in zip(xs, xs[1:]):
+        if x2 - x1 < 0.2 + SPACE:
+            box(METAL3, x1 - 0.1, y_trunk - VIA_REACH, x2 + 0.1, y_trunk + VIA_REACH)
 
 
 def pin(name, x):
@@ -653,11 +663,12 @@ lower, upper, band_outputs = band()
 
 # rows above the band: the address latches and the latch gate under the
 # chain, the timing gates above them, and the right-edge drivers beside the chain
+KILL_X = -34.97
 address_row = Row(13.35, -39.76, -0.86)
 address_row.reach = 0
 timing_row = Row(21.3, -39.76, -6.9)
 kill_row = Row(28.8, -39.76, -22.45, n_max=1.0, p_max=1.5, track_count=7)
-drive_row = Row(29.0, -14.6, -6.9)
+saen_row = Row(29.0, -14.6, -6.9, n_max=1.0, p_max=1.2, track_count=5)
 sense_row = Row(35.66, -14.6, -6.9)
 odd_row = Row(42.32, -14.6, -6.9)
 even_row = Row(48.98, -14.6, -6.9)
@@ -690,25 +701,33 @@ for index, x_end in line_end.items():
 m1_bar(wlrd.xs[0], wlrn.xs[-1], address_row.tracks[4])
 
 # timing gates
-(hold, done, tapsel, wlenb, wlen, wdenn, wdenb), _ = place(timing_row, -38.7, [
+(hold, done, wlenb, wlen, wdenn, wdenb), _ = place(timing_row, -38.7, [
     (nand2_cell(0.6, 0.6), {"A": "done", "B": "CLK", "Y": "holdn"}, None),
-    (nand2_cell(0.6, 0.6), {"A": "setn", "B": "holdn", "Y": "done"}, None),
-    (aoi22_cell(0.6, 0.6, 0.8), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "setn", "p1": "tapsel_p1"},
-     None, 2),
+    (nand2_cell(0.6, 0.6), {"A": "setn", "B": "holdn", "Y": "done"}, None, 2),
     (nand3_cell(0.6, 0.4), {"A": "CLK", "B": "holdn", "C": "setn", "Y": "wlenb", "n1": "wlenb_n1", "n2": "wlenb_n2"},
      None, 2),
-    (inverter_cell(0.6, 1.2, 2), {"A": "wlenb", "Y": "WLEN"}, None),
+    (inverter_cell(0.6, 1.2, 4), {"A": "wlenb", "Y": "WLEN"}, None),
     (nor2_cell(0.2, 0.8), {"A": "wlenb", "B": "read", "Y": "wdenp", "n1": "wdenn_n1"}, None),
     (inverter_cell(0.5, 1.0), {"A": "wdenp", "Y": "wdenb"}, [None, None, "A", "Y"]),
 ])
-m1_bar(max(wdenn.members["Y"]), min(wdenb.members["A"]), wdenn.y("wdenp"))
-(wden, pre), _ = place(drive_row, -14.2, [
-    (inverter_cell(0.5, 1.0, 3), {"A": "wdenb", "Y": "WDEN"}, None),
+
+# enable drivers at the right end of the timing row, clear of the chain lanes
+(wden, pre), _ = place(timing_row, -14.2, [
+    (inverter_cell(0.5, 1.0, 3), {"A": "wdenb", "Y": "WDEN"}, [None, None, None, "A", "Y"]),
     (inverter_cell(0.5, 1.0, 1, 4), {"A": "clkn", "Y": "PRE_N"}, None),
 ])
-(kill, saen), _ = place(kill_row, -38.7, [
+m1_bar(max(wdenn.members["Y"]), min(wdenb.members["A"]), wdenn.y("wdenp"))
+m1_bar(max(wdenb.members["Y"]), min(wden.members["A"]), wdenb.y("wdenb"))
+
+# tap logic: the done-latch and kill selects at the right end of the kill
+# row, the sense enable beside the chain under its driver
+(tapsel, kill), _ = place(kill_row, KILL_X, [
+    (aoi22_cell(0.6, 0.6, 0.8), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "setn", "p1": "tapsel_p1"},
+     None, 3),
     (aoi22_cell(1.0, 1.0, 1.0, 4), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "KILLN", "n2": "kill_n2",
                                     "p1": "kill_p1"}, None, 2),
+])
+(saen,), _ = place(saen_row, -13.6, [
     (oai21_cell(1.0, 0.6, 1.0, 1.0, 0.5), {"A1": "TAP", "A2": "done", "B": "read", "Y": "saen", "n1": "saen_n1"}, None, 2),
 ])
 (sae,), _ = place(sense_row, -13.6, [(inverter_cell(0.6, 1.2, 10), {"A": "saen", "Y": "SAE"}, None)])
@@ -766,9 +785,9 @@ for name, y in (("VSS", 40.775), ("VDD", 39.995), ("VDD", 55.635)):
     label(METAL3, name, -0.1, y)
 wire(METAL2, X_VSS_LANE, Y_LANE, X_VSS_LANE, odd_row.vss, "VSS")
 wire(METAL2, X_VDD_LANE, Y_LANE, X_VDD_LANE, 55.635, "VDD")
-for row in (drive_row, sense_row, odd_row):
+for row in (saen_row, sense_row, odd_row):
     via(VIA1, X_VSS_LANE, row.vss)
-for row in (drive_row, sense_row, odd_row, even_row):
+for row in (saen_row, sense_row, odd_row, even_row):
     via(VIA1, X_VDD_LANE, row.vdd)
 via(VIA1, X_VSS_LANE, even_row.vss)
 wire(METAL2, X_VSS_LANE, odd_row.vss, X_VSS_LANE, even_row.vss, "VSS")
@@ -823,11 +842,13 @@ for net, (y, x) in CHAIN_LANES.items():
 # right-edge drivers: each output down or up its own column to the slice's height
 EDGE = {"SAE": 36.125, "WDEN": 43.555, "SEL1": 44.325, "SEL0": 44.875, "SEL1_N": 46.385, "SEL0_N": 46.935,
         "PRE_N": 52.975}
+X_PRE_N = -8.5
 
 
-def edge_line(net, x):
+def edge_line(net, x, drop=True):
     y = EDGE[net]
-    via(VIA2, x, y)
+    if drop:
+        via(VIA2, x, y)
     keep(METAL3, x - VIA_REACH, y - LINE_HALF, 0.0, y + LINE_HALF, net)
     label(METAL3, net, -0.1, y)
 
@@ -846,19 +867,26 @@ for cell, net in ((pair_odd, "odd"), (pair_even, "even")):
     cell.tap(net, x)
     wire(METAL2, x, Y_ZONE[2], x, cell.y(net), net)
 
-# PRE_N straight up from the precharge driver; WDEN up and across the zone
-# under the select row to a free column
-x = pre.free[-1]
-draw_tap(pre, "PRE_N", x, Y_ZONE[1])
-via(VIA2, x, Y_ZONE[1])
-wire(METAL2, x, Y_ZONE[1], x, EDGE["PRE_N"], "PRE_N")
-edge_line("PRE_N", x)
-x_wden, X_WDEN_DROP = choose_tap(wden, "WDEN", Y_ZONE[0]), -9.12
-draw_tap(wden, "WDEN", x_wden, Y_ZONE[0])
-via(VIA2, x_wden, Y_ZONE[0])
-wire(METAL2, x_wden, Y_ZONE[0], X_WDEN_DROP, Y_ZONE[0], "WDEN")
-wire(METAL2, X_WDEN_DROP, Y_ZONE[0], X_WDEN_DROP, EDGE["WDEN"], "WDEN")
-edge_line("WDEN", X_WDEN_DROP)
+# PRE_N up from the precharge driver, over to x = -8.5 under the select
+# rows, and up to its line; WDEN straight up on Metal3 into its line,
+# with no Via2 there because the select row's Metal2 lies under it
+x = choose_tap(pre, "PRE_N", Y_ZONE[0])
+draw_tap(pre, "PRE_N", x, Y_ZONE[0])
+via(VIA2, x, Y_ZONE[0])
+wire(METAL2, x, Y_ZONE[0], X_PRE_N, Y_ZONE[0], "PRE_N")
+wire(METAL2, X_PRE_N, Y_ZONE[0], X_PRE_N, EDGE["PRE_N"], "PRE_N")
+edge_line("PRE_N", X_PRE_N)
+x = choose_tap(wden, "WDEN", EDGE["WDEN"])
+draw_tap(wden, "WDEN", x, EDGE["WDEN"])
+edge_line("WDEN", x, drop=False)
+
+# sense enable: TAP from its lane on the input's own track, saen up a
+# shared supply column into the SAE driver
+saen.tap("TAP", CHAIN_LANES["TAP"][1])
+x = saen.free[0]
+saen.tap("saen", x)
+sae.tap("saen", x)
+wire(METAL2, x, saen.y("saen"), x, sae.y("saen"), "saen")
 
 # nets between the rows, each on its own Metal2 track: between the address
 # and timing rows (19.15 to 21.25) and between the timing and kill rows
@@ -866,22 +894,20 @@ edge_line("WDEN", X_WDEN_DROP)
 lane = {net: (x, Y_LANE) for net, x in PIN_X.items()}
 lane.update({net: (x, Y_LANE) for net, (_, x) in CHAIN_LANES.items()})
 NETS = [
-    ("read", [(X_READ, RISER_TOP), tapsel, wdenn, kill, saen], 19.15),
+    ("setn", [tapsel, done, wlenb], 28.46),
+    ("read", [(X_READ, RISER_TOP), wdenn, tapsel, kill, saen], 19.15),
     ("write", [(X_WRITE, RISER_TOP), tapsel, kill], 19.57),
-    ("TAP", [lane["TAP"], tapsel, kill, saen], 27.2),
+    ("TAP", [lane["TAP"], tapsel, kill], 27.2),
     ("TAPW", [lane["TAPW"], tapsel, kill], 27.62),
     ("KILLN", [kill, lane["KILLN"]], 28.04),
     ("WLEN", [wlen, lane["WLEN"]], 28.46),
     ("CLK", [gate_nor, hold, wlenb], 19.99),
-    ("saen", [saen, sae], 20.41),
     ("TML", [(X_TML, RISER_TOP), lane["TML"]], 20.83),
     ("WLR", [wlrn, lane["WLR"]], 20.41),
     ("clkn", [clkn, pre], 20.83),
-    ("wdenb", [wdenb, wden], 19.57),
     ("wlenb", [wlenb, wlen, wdenn], 21.25),
     ("done", [done, hold, saen], 20.41),
     ("holdn", [hold, done, wlenb], 20.83),
-    ("setn", [tapsel, done, wlenb], 28.46),
 ]
 for net, terminals, y_trunk in NETS:
     route(net, terminals, y_trunk)
