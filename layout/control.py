@@ -319,10 +319,11 @@ def nor2_cell(n_width, p_width):
     return columns, gates, ["A", "B", "Y", "n1"]
 
 
-def nand3_cell(n_width, p_width):
-    """Each device in two fingers: NMOS Y A n1 B n2 C VSS C n2 B n1 A Y, PMOS VDD A Y B VDD C Y C VDD B Y A VDD."""
-    columns = [("Y", "VDD"), ("n1", "Y"), ("n2", "VDD"), ("VSS", "Y"), ("n2", "VDD"), ("n1", "Y"), ("Y", "VDD")]
-    gates = [(s, n_width, s, p_width) for s in "ABCCBA"]
+def nand3_cell(n_width, p_width, groups=1):
+    """Each device in two fingers a group: NMOS Y A n1 B n2 C VSS C n2 B n1 A Y, PMOS VDD A Y B VDD C Y C VDD B Y A VDD."""
+    group = [("n1", "Y"), ("n2", "VDD"), ("VSS", "Y"), ("n2", "VDD"), ("n1", "Y"), ("Y", "VDD")]
+    columns = [("Y", "VDD")] + group * groups
+    gates = [(s, n_width, s, p_width) for s in "ABCCBA" * groups]
     return columns, gates, ["A", "B", "C", "n1", "n2", "Y"]
 
 
@@ -348,6 +349,16 @@ def oai21_cell(a1_width, a2_width, b_width, p_a_width, p_b_width):
     columns = [("VSS", "VDD"), ("n1", "Y"), ("Y", "p1"), ("n1", "VDD"), ("VSS", None), ("n1", None), ("Y", None), ("n1", None)]
     gates = [("B", b_width, "B", p_b_width), ("A2", a2_width, "A2", p_a_width), ("A1", a1_width, "A1", p_a_width),
              ("B", b_width, None, 0), ("B", b_width, None, 0), ("A1", a1_width, None, 0), ("A1", a1_width, None, 0)]
+    return columns, gates, ["A1", "A2", "B", "n1", "Y"]
+
+
+def oai21_wide_cell(n_width, a2_width, p_a_width, p_b_width):
+    """A1 and B in four fingers each: NMOS n1 A1 Y A1 n1 B VSS B n1 A1 Y A1 n1 B VSS B n1 A2 Y, PMOS VDD A1 p1 A2 Y B VDD."""
+    columns = [("n1", "VDD"), ("Y", "p1"), ("n1", "Y"), ("VSS", "VDD"), ("n1", None), ("Y", None), ("n1", None),
+               ("VSS", None), ("n1", None), ("Y", None)]
+    gates = [("A1", n_width, "A1", p_a_width), ("A1", n_width, "A2", p_a_width), ("B", n_width, "B", p_b_width),
+             ("B", n_width, None, 0), ("A1", n_width, None, 0), ("A1", n_width, None, 0), ("B", n_width, None, 0),
+             ("B", n_width, None, 0), ("A2", a2_width, None, 0)]
     return columns, gates, ["A1", "A2", "B", "n1", "Y"]
 
 
@@ -667,9 +678,9 @@ KILL_X = -34.97
 address_row = Row(13.35, -39.76, -0.86)
 address_row.reach = 0
 timing_row = Row(21.3, -39.76, -6.9)
-kill_row = Row(28.8, -39.76, -22.45, n_max=1.0, p_max=1.5, track_count=7)
-saen_row = Row(29.0, -14.6, -6.9, n_max=1.0, p_max=1.2, track_count=5)
-sense_row = Row(35.66, -14.6, -6.9)
+kill_row = Row(28.8, -39.76, -22.45, n_max=2.0, p_max=1.5, track_count=7)
+saen_row = Row(29.0, -14.6, -6.9, n_max=1.5, p_max=1.2, track_count=5)
+sense_row = Row(36.06, -14.6, -6.9, n_max=0.6, p_max=2.6, track_count=2)
 odd_row = Row(42.32, -14.6, -6.9)
 even_row = Row(48.98, -14.6, -6.9)
 
@@ -704,17 +715,17 @@ m1_bar(wlrd.xs[0], wlrn.xs[-1], address_row.tracks[4])
 (hold, done, wlenb, wlen, wdenn, wdenb), _ = place(timing_row, -38.7, [
     (nand2_cell(0.6, 0.6), {"A": "done", "B": "CLK", "Y": "holdn"}, None),
     (nand2_cell(0.6, 0.6), {"A": "setn", "B": "holdn", "Y": "done"}, None, 2),
-    (nand3_cell(0.6, 0.4), {"A": "CLK", "B": "holdn", "C": "setn", "Y": "wlenb", "n1": "wlenb_n1", "n2": "wlenb_n2"},
+    (nand3_cell(0.6, 0.2, 2), {"A": "CLK", "B": "holdn", "C": "setn", "Y": "wlenb", "n1": "wlenb_n1", "n2": "wlenb_n2"},
      None, 2),
     (inverter_cell(0.6, 1.2, 4), {"A": "wlenb", "Y": "WLEN"}, None),
     (nor2_cell(0.2, 0.8), {"A": "wlenb", "B": "read", "Y": "wdenp", "n1": "wdenn_n1"}, None),
-    (inverter_cell(0.5, 1.0), {"A": "wdenp", "Y": "wdenb"}, [None, None, "A", "Y"]),
+    (inverter_cell(0.5, 1.0), {"A": "wdenp", "Y": "wdenb"}, [None, None, "A", "Y"], 0),
 ])
 
 # enable drivers at the right end of the timing row, clear of the chain lanes
-(wden, pre), _ = place(timing_row, -14.2, [
-    (inverter_cell(0.5, 1.0, 3), {"A": "wdenb", "Y": "WDEN"}, [None, None, None, "A", "Y"]),
+(pre, wden), _ = place(timing_row, -13.05, [
     (inverter_cell(0.5, 1.0, 1, 4), {"A": "clkn", "Y": "PRE_N"}, None),
+    (inverter_cell(0.5, 1.0, 3), {"A": "wdenb", "Y": "WDEN"}, [None, None, None, "A", "Y"]),
 ])
 m1_bar(max(wdenn.members["Y"]), min(wdenb.members["A"]), wdenn.y("wdenp"))
 m1_bar(max(wdenb.members["Y"]), min(wden.members["A"]), wdenb.y("wdenb"))
@@ -724,13 +735,13 @@ m1_bar(max(wdenb.members["Y"]), min(wden.members["A"]), wdenb.y("wdenb"))
 (tapsel, kill), _ = place(kill_row, KILL_X, [
     (aoi22_cell(0.6, 0.6, 0.8), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "setn", "p1": "tapsel_p1"},
      None, 3),
-    (aoi22_cell(1.0, 1.0, 1.0, 4), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "KILLN", "n2": "kill_n2",
+    (aoi22_cell(1.0, 2.0, 1.0, 4), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "KILLN", "n2": "kill_n2",
                                     "p1": "kill_p1"}, None, 2),
 ])
-(saen,), _ = place(saen_row, -13.6, [
-    (oai21_cell(1.0, 0.6, 1.0, 1.0, 0.5), {"A1": "TAP", "A2": "done", "B": "read", "Y": "saen", "n1": "saen_n1"}, None, 2),
+(saen,), _ = place(saen_row, -14.17, [
+    (oai21_wide_cell(1.5, 0.6, 1.0, 0.5), {"A1": "TAP", "A2": "done", "B": "read", "Y": "saen", "n1": "saen_n1"}, None, 2),
 ])
-(sae,), _ = place(sense_row, -13.6, [(inverter_cell(0.6, 1.2, 10), {"A": "saen", "Y": "SAE"}, None)])
+(sae,), _ = place(sense_row, -13.6, [(inverter_cell(0.6, 2.4, 5, 8), {"A": "saen", "Y": "SAE"}, None)])
 (pair_odd,), _ = place(odd_row, -13.73, [(pair_cell(0.5, 1.0), {"A": "odd", "Y1": "SEL0", "Y2": "SEL1_N"}, None)])
 (pair_even,), _ = place(even_row, -11.45, [(pair_cell(0.5, 1.0), {"A": "even", "Y1": "SEL0_N", "Y2": "SEL1"}, None)])
 
@@ -884,6 +895,7 @@ edge_line("WDEN", x, drop=False)
 # shared supply column into the SAE driver
 saen.tap("TAP", CHAIN_LANES["TAP"][1])
 x = saen.free[0]
+assert any(abs(x - other) < 1e-6 for other in sae.free)
 saen.tap("saen", x)
 sae.tap("saen", x)
 wire(METAL2, x, saen.y("saen"), x, sae.y("saen"), "saen")
@@ -891,11 +903,23 @@ wire(METAL2, x, saen.y("saen"), x, sae.y("saen"), "saen")
 # nets between the rows, each on its own Metal2 track: between the address
 # and timing rows (19.15 to 21.25) and between the timing and kill rows
 # (27.2 to 28.46); nets that never overlap share a track
+# clkn leaves the clock inverter on its left, because its own columns sit
+# beside the supply lanes and the trunk must end short of the VSS stack
+X_CLKN = clkn.xs[0] - PITCH
+
+# read reaches the sense enable on a second track, since the first ends
+# at the VDD stack
+X_READ_UP = -9.0
+draw_tap(clkn, "clkn", X_CLKN, 20.83)
+
 lane = {net: (x, Y_LANE) for net, x in PIN_X.items()}
 lane.update({net: (x, Y_LANE) for net, (_, x) in CHAIN_LANES.items()})
 NETS = [
+    ("done", [done, hold, saen], 20.41),
     ("setn", [tapsel, done, wlenb], 28.46),
-    ("read", [(X_READ, RISER_TOP), wdenn, tapsel, kill, saen], 19.15),
+    ("clkn", [(X_CLKN, 20.83), pre], 20.83),
+    ("read", [(X_READ, RISER_TOP), wdenn, tapsel, kill, (X_READ_UP, 19.15)], 19.15),
+    ("read", [(X_READ_UP, 19.15), saen], 21.25),
     ("write", [(X_WRITE, RISER_TOP), tapsel, kill], 19.57),
     ("TAP", [lane["TAP"], tapsel, kill], 27.2),
     ("TAPW", [lane["TAPW"], tapsel, kill], 27.62),
@@ -904,9 +928,7 @@ NETS = [
     ("CLK", [gate_nor, hold, wlenb], 19.99),
     ("TML", [(X_TML, RISER_TOP), lane["TML"]], 20.83),
     ("WLR", [wlrn, lane["WLR"]], 20.41),
-    ("clkn", [clkn, pre], 20.83),
     ("wlenb", [wlenb, wlen, wdenn], 21.25),
-    ("done", [done, hold, saen], 20.41),
     ("holdn", [hold, done, wlenb], 20.83),
 ]
 for net, terminals, y_trunk in NETS:
