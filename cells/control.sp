@@ -122,7 +122,7 @@ xhold done CLK holdn VDD VSS ctl_nand2 wn=0.6u wp=0.6u   ; drives the WLEN gate
 * The selected tap also ends WLEN directly through setn, so the predecoder has
 * closed the row, five stages after setn, well before the kill is released.
 xwlenb CLK holdn setn wlenb VDD VSS ctl_nand3
-xwlen wlenb WLEN VDD VSS ctl_inv wn=2.4u wp=4.8u   ; 42 fF of wire and 9 gates; 1.2u/2.4u took 116 ps at tt, 3.6u/7.2u gains 3 ps for 2 columns
+xwlen wlenb WLEN VDD VSS ctl_inv wn=2.4u wp=7.2u   ; 42 fF of wire and 9 gates, only the rise is timed; 1.2u/2.4u took 116 ps at tt
 
 * Wordline kill. The selected tap turns off the top device of every row
 * gate's stack and pulls the gate high, three stages from the tap to the

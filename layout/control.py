@@ -509,6 +509,11 @@ def candidates(cell):
     return list(cell.free) + [cell.xs[0] - d for d in reach] + [cell.xs[-1] + d for d in reach]
 
 
+# the chain's taps come in from the right, so their trunks end at the
+# rightmost clear column of each gate
+FROM_RIGHT = {"TAP", "TAPW"}
+
+
 def choose_tap(cell, net, y_to):
     """A free column of the cell whose Metal2 pad and Metal3 drop to y_to are clear."""
     y = cell.y(net)
@@ -517,7 +522,8 @@ def choose_tap(cell, net, y_to):
         for x in cell.stubs.get(cell.local[net], []):
             if vertical_clear(x, y, y_to, net):
                 return x
-    for x in candidates(cell):
+    order = sorted(candidates(cell), reverse=True) if net in FROM_RIGHT else candidates(cell)
+    for x in order:
         if vertical_clear(x, y, y_via, net, METAL2) and vertical_clear(x, y_via, y_to, net):
             return x
     return None
@@ -717,8 +723,8 @@ m1_bar(wlrd.xs[0], wlrn.xs[-1], address_row.tracks[4])
     (nand2_cell(0.6, 0.6), {"A": "setn", "B": "holdn", "Y": "done"}, None, 2),
     (nand3_cell(0.6, 0.2, 2), {"A": "CLK", "B": "holdn", "C": "setn", "Y": "wlenb", "n1": "wlenb_n1", "n2": "wlenb_n2"},
      None, 2),
-    (inverter_cell(0.6, 1.2, 4), {"A": "wlenb", "Y": "WLEN"}, None),
-    (nor2_cell(0.2, 0.8), {"A": "wlenb", "B": "read", "Y": "wdenp", "n1": "wdenn_n1"}, None),
+    (inverter_cell(0.6, 1.2, 4, 6), {"A": "wlenb", "Y": "WLEN"}, [None, None, None, None, "Y", "A"], 0),
+    (nor2_cell(0.2, 0.8), {"A": "wlenb", "B": "read", "Y": "wdenp", "n1": "wdenn_n1"}, ["B", None, "Y", "n1", None, "A"], 0),
     (inverter_cell(0.5, 1.0), {"A": "wdenp", "Y": "wdenb"}, [None, None, "A", "Y"], 0),
 ])
 
@@ -727,6 +733,9 @@ m1_bar(wlrd.xs[0], wlrn.xs[-1], address_row.tracks[4])
     (inverter_cell(0.5, 1.0, 1, 4), {"A": "clkn", "Y": "PRE_N"}, None),
     (inverter_cell(0.5, 1.0, 3), {"A": "wdenb", "Y": "WDEN"}, [None, None, None, "A", "Y"]),
 ])
+# wlenb stays on Metal1 along its own track through the WLEN driver to the
+# write-enable gate, which keeps the nand's output light
+m1_bar(max(wlenb.members["Y"]), min(wdenn.members["A"]), wlenb.y("wlenb"))
 m1_bar(max(wdenn.members["Y"]), min(wdenb.members["A"]), wdenn.y("wdenp"))
 m1_bar(max(wdenb.members["Y"]), min(wden.members["A"]), wdenb.y("wdenb"))
 
@@ -915,20 +924,19 @@ draw_tap(clkn, "clkn", X_CLKN, 20.83)
 lane = {net: (x, Y_LANE) for net, x in PIN_X.items()}
 lane.update({net: (x, Y_LANE) for net, (_, x) in CHAIN_LANES.items()})
 NETS = [
+    ("TAP", [lane["TAP"], tapsel, kill], 27.2),
+    ("TAPW", [lane["TAPW"], tapsel, kill], 27.62),
     ("done", [done, hold, saen], 20.41),
     ("setn", [tapsel, done, wlenb], 28.46),
     ("clkn", [(X_CLKN, 20.83), pre], 20.83),
     ("read", [(X_READ, RISER_TOP), wdenn, tapsel, kill, (X_READ_UP, 19.15)], 19.15),
     ("read", [(X_READ_UP, 19.15), saen], 21.25),
     ("write", [(X_WRITE, RISER_TOP), tapsel, kill], 19.57),
-    ("TAP", [lane["TAP"], tapsel, kill], 27.2),
-    ("TAPW", [lane["TAPW"], tapsel, kill], 27.62),
     ("KILLN", [kill, lane["KILLN"]], 28.04),
     ("WLEN", [wlen, lane["WLEN"]], 28.46),
     ("CLK", [gate_nor, hold, wlenb], 19.99),
     ("TML", [(X_TML, RISER_TOP), lane["TML"]], 20.83),
     ("WLR", [wlrn, lane["WLR"]], 20.41),
-    ("wlenb", [wlenb, wlen, wdenn], 21.25),
     ("holdn", [hold, done, wlenb], 20.83),
 ]
 for net, terminals, y_trunk in NETS:
