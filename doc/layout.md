@@ -250,26 +250,30 @@ Control is drawn in the macro frame by layout/control.py, so its own coordinates
 
 ### Rows
 
-Every row follows one template: a substrate tie and VSS rail at the bottom, NMOS above it, a channel of Metal1 tracks for the gate pads, and PMOS under the well tie and VDD rail. Contact columns stand 0.57 um apart. The normal row is 6.42 um tall with 0.6 um NMOS and 1.2 um PMOS fingers and six tracks. The kill row uses 1.0 um and 1.5 um fingers and seven tracks.
+Every row follows one template: a substrate tie and VSS rail at the bottom, NMOS above it, a channel of Metal1 tracks for the gate pads, and PMOS under the well tie and VDD rail. Contact columns stand 0.57 um apart. The normal row is 6.42 um tall with 0.6 um NMOS and 1.2 um PMOS fingers and six tracks. Three rows differ, because their devices are wide. The kill row has 2.0 um NMOS and 1.5 um PMOS fingers and seven tracks, the sense-enable row 1.5 um and 1.2 um fingers and five tracks, and the SAE driver's row 0.6 um and 2.6 um fingers and only two tracks. A row's finger height is kept about 0.2 um above its widest PMOS device, so the PMOS contacts stay clear of the top track.
 
 | row | y (um) | x (um) | contents |
 | --- | --- | --- | --- |
 | data latches, lower | 0.03 to 6.45 | -21.75 to -0.86 | D0 to D4 |
 | data latches, upper | 6.69 to 13.11 | -21.75 to -0.86 | TM, WE, D5, D6, D7 |
 | address | 13.35 to 19.77 | -39.76 to -0.86 | A0 to A4 latches, then the latch gate (gaten, gate), the WLR buffers and the clock inverter |
-| timing | 21.3 to 27.72 | -39.76 to -6.9 | hold, done, tapsel, wlenb, wlen, wdenn, wdenb |
-| kill | 28.8 to 36.42 | -39.76 to -22.45 | kill, saen |
-| drive | 29.0 to 35.42 | -14.6 to -6.9 | wden, pre |
-| sense | 35.66 to 42.08 | -14.6 to -6.9 | sae |
+| timing | 21.3 to 27.72 | -39.76 to -6.9 | hold, done, wlenb, wlen, wdenn, wdenb, then pre and wden at the right end |
+| kill | 28.8 to 37.42 | -39.76 to -22.45 | tapsel and kill, at the right end next to the chain |
+| sense enable | 29.0 to 35.82 | -14.6 to -6.9 | saen |
+| sense | 36.06 to 41.88 | -14.6 to -6.9 | sae |
 | select | 42.32 to 48.74 and 48.98 to 55.4 | -14.6 to -6.9 | sel0 with sel1n, and sel0n with sel1, each pair on one input and one shared supply column |
 
-The data rows are the two latch rows drawn first. Their upper row now holds TM and WE at its left end, so TML, write and read leave the band away from the decoder's pins. The band's GN, G and WLR tracks are joined between its rows by Metal2 at free columns of its latches (x = -15.26, -19.03 and -11.49 um), and those lines go on up to the same tracks of the address row, where the latch gate drives them. CLK comes up its own line at x = -20.2 um. The address latches sit under the chain and to its left, so each D input goes straight down to its pin.
+The data rows are the two latch rows drawn first. Their upper row holds TM and WE at its left end, so TML, write and read leave the band away from the decoder's pins. The band's GN, G and WLR tracks are joined between its rows by Metal2 at free columns of its latches (x = -15.26, -19.03 and -11.49 um), and those lines go on up to the same tracks of the address row, where the latch gate drives them. CLK comes up its own line at x = -20.2 um. The address latches sit under the chain and to its left, so each D input goes straight down to its pin.
 
-The right-edge drivers stand beside the chain, each at the height of the line it drives, or with a short column to it. The area between them and the decoder's pins (x = -6.9 um to 0) holds no devices, only the lanes described below.
+The sense path is stacked beside the chain. saen sits in the row just above the lane feet and sae directly over it, and saen reaches the SAE driver up a supply column that the two cells share (x = -12.46 um). The tap selects (tapsel, kill) take the right end of the kill row, as close to the chain's lanes as the chain's box allows. The WLEN driver follows the WLEN gate in the timing row, and the precharge and write-enable drivers (pre, wden) fill the right end of that row, under the lane feet. The area between the drivers and the decoder's pins (x = -6.9 um to 0) holds no devices, only the lanes described below.
 
 ### Routing
 
-Nets between rows run on Metal2 along the zones between rows (six tracks between the address and timing rows, at y = 19.15 um to 21.25 um, and more from 27.2 um up), and on Metal3 across the rows. Each gate reaches a net from a free column (one whose contacts carry only a supply) or from the gap beside it, and an output also from its own drain column. The script lists every such net with its gates and the tracks it may use, takes the first track on which the trunk and every drop are clear, and checks every routed shape against the others, so it stops if two ever clash. The address outputs are the exception. They run on Metal3 straight over the address row to their lanes, and a line going farther right sits lower, so that no lane crosses a line. For the same reason a gate in the address row reaches the zone above it on Metal2 up to y = 18.5 um before it turns to Metal3.
+Nets between rows run on Metal2 along the zones between rows (six tracks between the address and timing rows, at y = 19.15 um to 21.25 um, and four from 27.2 um to 28.46 um), and on Metal3 across the rows. Each net has its own track, named in the script's net list, and nets that never overlap share one. Each gate reaches a net from a free column (one whose contacts carry only a supply) or from the gap beside it, and an output also from its own drain column. TAP and TAPW take the rightmost clear column of each gate, since they come in from the right. The script checks every routed shape against the others and stops if two ever clash. Two drops of one net closer than the Metal3 space are filled across and share one Via2.
+
+A few nets leave the zones. wlenb runs on Metal1 along its own track from the WLEN gate through the WLEN driver to the write-enable gate, with no drops. TAP reaches saen on saen's own input track, drawn out to the TAP lane. read gets to saen on a second track (y = 21.25 um, from x = -9.0 um), because its first track cannot pass the VDD stack at x = -7.47 um. clkn leaves the clock inverter on the inverter's left, so that its trunk ends short of the VSS stack. WDEN rises on Metal3 straight into its right-edge line, with no Via2 there, because the select row's Metal2 lies underneath. PRE_N rises on Metal3 to y = 41.56 um, crosses to x = -8.5 um on Metal2 and goes up there to its line.
+
+The address outputs run on Metal3 straight over the address row to their lanes, and a line going farther right sits lower, so that no lane crosses a line. For the same reason a gate in the address row reaches the zone above it on Metal2 up to y = 18.5 um before it turns to Metal3.
 
 The area right of the drivers carries lanes. Each decoder pin comes straight down from the upper edge on Metal2 to y = 29.0 um and goes on in Metal3 to its net. TAP, TAPW and TML come in from the chain on Metal3 and turn down lanes at x = -15.84, -15.42 and -15.0 um. VSS and VDD run down lanes at x = -7.05 and -7.47 um from the right-edge rails to the rows' rails. The address and timing rows also meet the band's spines at x = -0.35 and -0.8 um, and two Metal3 straps at x = -39.85 and -39.43 um join the rows on the left.
 
@@ -292,26 +296,31 @@ Adjacent lower-edge pins are at least 0.6 um apart. The decoder names the addres
 
 ### Wiring
 
-The extracted control carries 454.8 fF of wiring (figure control.wiring_fF), of which 173 fF is on the supplies. cells/control.sp had no wire estimates to remove. The largest signal nets are CLK (47.8 fF, most of it the latch tracks in three rows), wlrd (35.3 fF, the same tracks), TAPW (26.1 fF), KILLN (23.0 fF), read (22.3 fF), TAP (20.0 fF), RA1 (19.3 fF) and saen (19.0 fF). WLEN has 13.9 fF in control, on top of the 26.8 fF it has inside the drawn decoder.
+The extracted control carries 462.3 fF of wiring (figure control.wiring_fF), of which 178 fF is on the supplies. cells/control.sp had no wire estimates to remove. The largest signal nets are CLK (50.5 fF, most of it the latch tracks in three rows), wlrd (35.4 fF, the same tracks), read (26.4 fF), TAPW (24.6 fF), TAP (20.3 fF), write (19.5 fF) and KILLN (19.4 fF). The timed nets inside the sense path are now short: saen has 7.7 fF (19.0 fF before the sense enable moved next to its driver) and wlenb 9.2 fF. WLEN has 15.2 fF in control, on top of the 26.8 fF it has inside the drawn decoder. TAP, TAPW and KILLN still run their full lanes and part of the zone, so they kept most of their wire (doc/failures/control-tap-wire.md).
 
 ### Timing
 
 The row of signoff/control.toml is CLK at 50% to WLEN at 50% in the read cycle of benches/control.sp, with the drawn decoder as WLEN's load. The limit is 400 ps. The ss_cold read took 2.96 ns with control as a schematic (167 ps here) and the 571 ps schematic decoder, so with control at 400 ps and the decoder at its own 700 ps limit it still keeps about 0.18 ns to its 3.5 ns limit.
 
-| corner | extracted control and decoder | extracted control, schematic decoder | schematic control and decoder |
+| figure of benches/control.sp | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| tt | 195 ps | 161 ps | 108 ps |
-| ss_cold | 308 ps | 258 ps | 167 ps |
-| ff_hot | 148 ps | | 85 ps |
-| ss, 1.08 V, 105 C | 307 ps | | 165 ps |
-| ff, 1.08 V, 105 C | 204 ps | | 116 ps |
-| ss, 1.32 V, -40 C | 183 ps | | 100 ps |
+| CLK to WLEN | 120 ps | 190 ps | 90 ps |
+| TAP to SAE | 91 ps | 163 ps | 56 ps |
+| TAP to KILLN | 87 ps | 149 ps | 58 ps |
+| CLK to PRE_N | 152 ps | 231 ps | 111 ps |
 
-The extracted figures of the first three lines come from `signoff run signoff/control.toml -j 2` at commit 2859607. The others come from `signoff sim signoff/control.toml control` with `--schematic`, `--corner` and `--at` as needed, at commits 7b52f65 to 2859607, which write the same control layout, and the middle column from a copy of the configuration without the decoder's layout. No row judges the last three lines.
+These come from `signoff run signoff/control.toml -j 2` at commit 83c90f3. The first cut of the drawn control gave 195, 308 and 148 ps from CLK to WLEN.
 
-Control's own wiring costs 53 ps of the 87 ps added at tt and 91 ps of the 141 ps added at ss_cold, and the drawn decoder's WLEN the rest. The sense path slows as well. TAP to SAE takes 140, 235 and 97 ps extracted at tt, ss_cold and ff_hot against 111, 175 and 80 ps on the schematic, and TAP to KILLN takes 111, 181 and 79 ps against 54, 86 and 39 ps. PRE_N still rises ahead of WLEN in the extracted control, by 43, 76 and 37 ps.
+In the macro the same paths are shorter, since the bench's loads are estimates. The read bench at tt (`signoff sim signoff/sram32x8.toml read --corner tt`, with decoder, chain and control drawn) now gives the figures below, and a probe of its deck at the 35 ns read gives 118 ps from CLK to WLEN, 73 ps from TAP to SAE (37 ps to saen, 37 ps on to SAE) and 64 ps from TAP to KILLN.
 
-Note that both delays add to the macro's access time. The latest read at tt with the decoder and chain drawn and control as a schematic gave 1.835 to 1.946 ns against the 2.0 ns typical limit (doc/failures/access-drawn-decoder-chain.md). Control's own wiring adds 53 ps to CLK to WLEN and 31 ps to TAP to SAE at tt (middle column, and the same bench for TAP to SAE), which would take the slowest read to about 2.03 ns, so the assembled read at tt must be run with the drawn control before this cut is taken as final. It has not been run. The kill should hold, since control's wiring delays KILLN (57 ps at ss_cold) about as much as SAE (64 ps).
+| read at tt | first cut | now |
+| --- | --- | --- |
+| access | 1.991 to 2.093 ns | 1.819 to 1.928 ns |
+| dv_normal | 190.2 to 191.4 mV | 172.0 to 172.9 mV |
+| margin ratio | 56.2 to 56.3 % | 51.94 to 51.96 % |
+| wordline open after SAE | 0.078 to 0.086 ns | 0.086 to 0.093 ns |
+
+Note that PRE_N now rises after WLEN (32 ps at tt, 42 ps at ss_cold in the control bench), where it used to lead by 43 to 76 ps. It still leads the replica wordline by 0.45 ns at tt in the macro, and WDEN still trails WLEN by two stages. Only the read at tt has been run on the macro with this control.
 
 ## Assembled macro
 
