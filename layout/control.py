@@ -509,8 +509,8 @@ def candidates(cell):
     return list(cell.free) + [cell.xs[0] - d for d in reach] + [cell.xs[-1] + d for d in reach]
 
 
-# the chain's taps come in from the right, so their trunks end at the
-# rightmost clear column of each gate
+# TAP and TAPW take the rightmost clear column of each gate, because they
+# arrive from the right and their trunks then end sooner
 FROM_RIGHT = {"TAP", "TAPW"}
 
 
@@ -574,8 +574,8 @@ def route(net, terminals, y_trunk):
             landed.append(x)
     wire(METAL2, min(xs), y_trunk, max(xs), y_trunk, net)
 
-    # two drops closer than the Metal3 space are filled across and share one
-    # Via2, to avoid a notch and a via pair below the cut space
+    # Two drops closer than the Metal3 space are filled across and share one
+    # Via2, because a notch or a via pair there would break the space rules.
     xs = sorted(xs)
     for x1, x2 in zip(xs, xs[1:]):
         if x2 - x1 < 0.2 + SPACE:
@@ -728,25 +728,26 @@ m1_bar(wlrd.xs[0], wlrn.xs[-1], address_row.tracks[4])
     (inverter_cell(0.5, 1.0), {"A": "wdenp", "Y": "wdenb"}, [None, None, "A", "Y"], 0),
 ])
 
-# enable drivers at the right end of the timing row, clear of the chain lanes
+# precharge and write-enable drivers
 (pre, wden), _ = place(timing_row, -13.05, [
     (inverter_cell(0.5, 1.0, 1, 4), {"A": "clkn", "Y": "PRE_N"}, None),
     (inverter_cell(0.5, 1.0, 3), {"A": "wdenb", "Y": "WDEN"}, [None, None, None, "A", "Y"]),
 ])
 # wlenb stays on Metal1 along its own track through the WLEN driver to the
-# write-enable gate, which keeps the nand's output light
+# write-enable gate, to keep the nand's output light
 m1_bar(max(wlenb.members["Y"]), min(wdenn.members["A"]), wlenb.y("wlenb"))
 m1_bar(max(wdenn.members["Y"]), min(wdenb.members["A"]), wdenn.y("wdenp"))
 m1_bar(max(wdenb.members["Y"]), min(wden.members["A"]), wdenb.y("wdenb"))
 
-# tap logic: the done-latch and kill selects at the right end of the kill
-# row, the sense enable beside the chain under its driver
+# tap selects
 (tapsel, kill), _ = place(kill_row, KILL_X, [
     (aoi22_cell(0.6, 0.6, 0.8), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "setn", "p1": "tapsel_p1"},
      None, 3),
     (aoi22_cell(1.0, 2.0, 1.0, 4), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "KILLN", "n2": "kill_n2",
                                     "p1": "kill_p1"}, None, 2),
 ])
+
+# sense enable
 (saen,), _ = place(saen_row, -14.17, [
     (oai21_wide_cell(1.5, 0.6, 1.0, 0.5), {"A1": "TAP", "A2": "done", "B": "read", "Y": "saen", "n1": "saen_n1"}, None, 2),
 ])
@@ -887,21 +888,21 @@ for cell, net in ((pair_odd, "odd"), (pair_even, "even")):
     cell.tap(net, x)
     wire(METAL2, x, Y_ZONE[2], x, cell.y(net), net)
 
-# PRE_N up from the precharge driver, over to x = -8.5 under the select
-# rows, and up to its line; WDEN straight up on Metal3 into its line,
-# with no Via2 there because the select row's Metal2 lies under it
+# PRE_N up, across under the select rows and up to its line
 x = choose_tap(pre, "PRE_N", Y_ZONE[0])
 draw_tap(pre, "PRE_N", x, Y_ZONE[0])
 via(VIA2, x, Y_ZONE[0])
 wire(METAL2, x, Y_ZONE[0], X_PRE_N, Y_ZONE[0], "PRE_N")
 wire(METAL2, X_PRE_N, Y_ZONE[0], X_PRE_N, EDGE["PRE_N"], "PRE_N")
 edge_line("PRE_N", X_PRE_N)
+
+# WDEN rises on Metal3 into its line without a Via2, because the select
+# row's Metal2 lies under the line's end
 x = choose_tap(wden, "WDEN", EDGE["WDEN"])
 draw_tap(wden, "WDEN", x, EDGE["WDEN"])
 edge_line("WDEN", x, drop=False)
 
-# sense enable: TAP from its lane on the input's own track, saen up a
-# shared supply column into the SAE driver
+# sense enable inputs and output
 saen.tap("TAP", CHAIN_LANES["TAP"][1])
 x = saen.free[0]
 assert any(abs(x - other) < 1e-6 for other in sae.free)
@@ -916,8 +917,8 @@ wire(METAL2, x, saen.y("saen"), x, sae.y("saen"), "saen")
 # beside the supply lanes and the trunk must end short of the VSS stack
 X_CLKN = clkn.xs[0] - PITCH
 
-# read reaches the sense enable on a second track, since the first ends
-# at the VDD stack
+# read reaches the sense enable on a second track, because the first
+# cannot pass the VDD stack
 X_READ_UP = -9.0
 draw_tap(clkn, "clkn", X_CLKN, 20.83)
 
