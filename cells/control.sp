@@ -24,7 +24,7 @@ XMP2 Y B n1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends ctl_nor2
 
 .subckt ctl_nand3 A B C Y VDD VSS
-XMN1 Y A n1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1   ; three in series, only the fall is timed; 1.2u gave 93 ps from CLK into the drawn WLEN driver
+XMN1 Y A n1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1   ; three in series, 1.2u took 93 ps from CLK into the drawn WLEN driver
 XMN2 n1 B n2 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
 XMN3 n2 C VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
 XMP1 Y A VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
@@ -46,7 +46,7 @@ XMP4 Y B2 p1 VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 
 * Y = not ((A1 + A2) B)
 .subckt ctl_oai21 A1 A2 B Y VDD VSS
-XMN1 Y A1 n1 VSS sg13_lv_nmos w=6.0u l=0.13u ng=1   ; fast fall from the tap, one stage before the SAE driver; 3.0u took 64 ps
+XMN1 Y A1 n1 VSS sg13_lv_nmos w=6.0u l=0.13u ng=1   ; fast fall from the tap into the SAE driver, 3.0u took 64 ps in the macro
 XMN2 Y A2 n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; done only holds the output low after the tap falls
 XMN3 n1 B VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=1
 XMP1 p1 A1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1   ; two in series, the rise follows CLK and is not timed
@@ -122,14 +122,14 @@ xhold done CLK holdn VDD VSS ctl_nand2 wn=0.6u wp=0.6u   ; drives the WLEN gate
 * The selected tap also ends WLEN directly through setn, so the predecoder has
 * closed the row, five stages after setn, well before the kill is released.
 xwlenb CLK holdn setn wlenb VDD VSS ctl_nand3
-xwlen wlenb WLEN VDD VSS ctl_inv wn=2.4u wp=7.2u   ; 42 fF of wire and 9 gates, only the rise is timed; 1.2u/2.4u took 116 ps at tt
+xwlen wlenb WLEN VDD VSS ctl_inv wn=2.4u wp=7.2u   ; 42 fF of wire and 9 gates, only the rise is timed (1.2u/2.4u took 116 ps)
 
 * Wordline kill. The selected tap turns off the top device of every row
 * gate's stack and pulls the gate high, three stages from the tap to the
 * wordline, because the WLEN path through the predecoder takes seven. The
 * replica is not killed and closes through WLEN, which also holds the row off
 * once the tap falls.
-xkill TAPW write TAP read KILLN VDD VSS ctl_aoi22 wn=8.0u wn1=1.0u wp=1.0u   ; about 50 fF, must fall with SAE now that SAE is faster; 4.0u fell 27 ps after it
+xkill TAPW write TAP read KILLN VDD VSS ctl_aoi22 wn=8.0u wn1=1.0u wp=1.0u   ; about 50 fF, 4.0u fell 27 ps after the faster SAE
 
 * write enable, 8 write drivers and wire
 xwdenn wlenb read wdenp VDD VSS ctl_nor2 wn=0.4u wp=1.6u   ; WDEN may trail WLEN
@@ -141,7 +141,7 @@ xwden wdenb WDEN VDD VSS ctl_inv wn=1.5u wp=3.0u   ; about 34 fF
 * because this delay adds to both read windows and sets the margin ratio.
 * done holds SAE once the tap falls.
 xsaen TAP done read saen VDD VSS ctl_oai21
-xsae saen SAE VDD VSS ctl_inv wn=3.0u wp=19.2u   ; about 125 fF, only the rise is timed, so the NMOS is narrow to keep saen light
+xsae saen SAE VDD VSS ctl_inv wn=6.0u wp=19.2u   ; about 125 fF, PMOS widened for the timed rise, NMOS kept for a quick fall (doc/failures/sense-amp-reset-slow-sae.md)
 
 * Column selects, 8 mux gates and wire each, about 26 fF. They follow the
 * A0 latch and move only when A0 changes, always while CLK is low, when every

@@ -751,7 +751,7 @@ m1_bar(max(wdenb.members["Y"]), min(wden.members["A"]), wdenb.y("wdenb"))
 (saen,), _ = place(saen_row, -14.17, [
     (oai21_wide_cell(1.5, 0.6, 1.0, 0.5), {"A1": "TAP", "A2": "done", "B": "read", "Y": "saen", "n1": "saen_n1"}, None, 2),
 ])
-(sae,), _ = place(sense_row, -13.6, [(inverter_cell(0.6, 2.4, 5, 8), {"A": "saen", "Y": "SAE"}, None)])
+(sae,), _ = place(sense_row, -13.6, [(inverter_cell(0.6, 2.4, 10, 8), {"A": "saen", "Y": "SAE"}, None)])
 (pair_odd,), _ = place(odd_row, -13.73, [(pair_cell(0.5, 1.0), {"A": "odd", "Y1": "SEL0", "Y2": "SEL1_N"}, None)])
 (pair_even,), _ = place(even_row, -11.45, [(pair_cell(0.5, 1.0), {"A": "even", "Y1": "SEL0_N", "Y2": "SEL1"}, None)])
 
