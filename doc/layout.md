@@ -296,7 +296,7 @@ Adjacent lower-edge pins are at least 0.6 um apart. The decoder names the addres
 
 ### Wiring
 
-The extracted control carries 462.3 fF of wiring (figure control.wiring_fF), of which 178 fF is on the supplies. cells/control.sp had no wire estimates to remove. The largest signal nets are CLK (50.5 fF, most of it the latch tracks in three rows), wlrd (35.4 fF, the same tracks), read (26.4 fF), TAPW (24.6 fF), TAP (20.3 fF), write (19.5 fF) and KILLN (19.4 fF). The timed nets inside the sense path are now short: saen has 7.7 fF (19.0 fF before the sense enable moved next to its driver) and wlenb 9.2 fF. WLEN has 15.2 fF in control, on top of the 26.8 fF it has inside the drawn decoder. TAP, TAPW and KILLN still run their full lanes and part of the zone, so they kept most of their wire (doc/failures/control-tap-wire.md).
+The extracted control carries 463.1 fF of wiring (figure control.wiring_fF), of which 179 fF is on the supplies. cells/control.sp had no wire estimates to remove. The largest signal nets are CLK (50.5 fF, most of it the latch tracks in three rows), wlrd (35.4 fF, the same tracks), read (27.0 fF), TAPW (24.6 fF), TAP (20.3 fF), write (19.5 fF) and KILLN (19.4 fF). The timed nets inside the sense path are now short: saen has 8.4 fF (19.0 fF before the sense enable moved next to its driver) and wlenb 9.2 fF. WLEN has 15.2 fF in control, on top of the 26.8 fF it has inside the drawn decoder. TAP, TAPW and KILLN still run their full lanes and part of the zone, so they kept most of their wire (doc/failures/control-tap-wire.md).
 
 ### Timing
 
@@ -305,22 +305,24 @@ The row of signoff/control.toml is CLK at 50% to WLEN at 50% in the read cycle o
 | figure of benches/control.sp | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
 | CLK to WLEN | 120 ps | 190 ps | 90 ps |
-| TAP to SAE | 91 ps | 163 ps | 56 ps |
-| TAP to KILLN | 87 ps | 149 ps | 58 ps |
+| TAP to SAE | 98 ps | 172 ps | 62 ps |
+| TAP to KILLN | 87 ps | 148 ps | 57 ps |
 | CLK to PRE_N | 152 ps | 231 ps | 111 ps |
+| CLK fall to SAE fall | 841 ps | 1409 ps | 577 ps |
 
-These come from `signoff run signoff/control.toml -j 2` at commit 83c90f3. The first cut of the drawn control gave 195, 308 and 148 ps from CLK to WLEN.
+These come from `signoff run signoff/control.toml -j 2` at commit 40a649f. The first cut of the drawn control gave 195, 308 and 148 ps from CLK to WLEN, and at tt 139 ps from TAP to SAE and 772 ps from CLK fall to SAE fall.
 
-In the macro the same paths are shorter, since the bench's loads are estimates. The read bench at tt (`signoff sim signoff/sram32x8.toml read --corner tt`, with decoder, chain and control drawn) now gives the figures below, and a probe of its deck at the 35 ns read gives 118 ps from CLK to WLEN, 73 ps from TAP to SAE (37 ps to saen, 37 ps on to SAE) and 64 ps from TAP to KILLN.
+In the macro TAP to SAE is shorter than in this bench, whose SAE load is an estimate. The read bench (`signoff sim signoff/sram32x8.toml read --corner C`, with decoder, chain and control drawn) gives the figures below. A probe of its tt deck at the 35 ns read gives 118 ps from CLK to WLEN, 78 ps from TAP to SAE (42 ps to saen, 37 ps on to SAE) and 63 ps from TAP to KILLN.
 
-| read at tt | first cut | now |
-| --- | --- | --- |
-| access | 1.991 to 2.093 ns | 1.819 to 1.928 ns |
-| dv_normal | 190.2 to 191.4 mV | 172.0 to 172.9 mV |
-| margin ratio | 56.2 to 56.3 % | 51.94 to 51.96 % |
-| wordline open after SAE | 0.078 to 0.086 ns | 0.086 to 0.093 ns |
+| read | tt, first cut | tt | ss_cold, first cut | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| access | 1.991 to 2.093 ns | 1.826 to 1.934 ns | 3.080 to 3.258 ns | 2.824 to 2.999 ns | 1.434 to 1.511 ns |
+| dv_normal | 190.2 to 191.4 mV | 173.9 to 174.8 mV | 210.4 to 210.5 mV | 196.1 to 197.3 mV | 144.6 to 145.4 mV |
+| margin ratio | 56.2 to 56.3 % | 52.7 to 52.9 % | 59.9 to 60.4 % | 56.9 to 57.0 % | 48.1 to 48.4 % |
+| wordline open after SAE | 0.078 to 0.086 ns | 0.079 to 0.085 ns | 0.140 to 0.147 ns | 0.129 to 0.146 ns | 0.058 to 0.060 ns |
+| read energy | 3.055 pJ | 3.177 pJ | 2.418 pJ | 2.509 pJ | 4.195 pJ |
 
-Note that PRE_N now rises after WLEN (32 ps at tt, 42 ps at ss_cold in the control bench), where it used to lead by 43 to 76 ps. It still leads the replica wordline by 0.45 ns at tt in the macro, and WDEN still trails WLEN by two stages. Only the read at tt has been run on the macro with this control.
+Note that the margin ratio at ss_cold is still above its 55% ceiling, though lower than with the first cut, and the wordline closes only 4 ps inside its 0.15 ns after SAE there. PRE_N now rises after WLEN (32 ps at tt, 42 ps at ss_cold in the control bench), where it used to lead by 43 to 76 ps. It still leads the replica wordline by 0.45 ns at tt in the macro, and WDEN still trails WLEN by two stages.
 
 ## Assembled macro
 
