@@ -319,10 +319,11 @@ def nor2_cell(n_width, p_width):
     return columns, gates, ["A", "B", "Y", "n1"]
 
 
-def nand3_cell(n_width, p_width):
-    """Each device in two fingers: NMOS Y A n1 B n2 C VSS C n2 B n1 A Y, PMOS VDD A Y B VDD C Y C VDD B Y A VDD."""
-    columns = [("Y", "VDD"), ("n1", "Y"), ("n2", "VDD"), ("VSS", "Y"), ("n2", "VDD"), ("n1", "Y"), ("Y", "VDD")]
-    gates = [(s, n_width, s, p_width) for s in "ABCCBA"]
+def nand3_cell(n_width, p_width, groups=1):
+    """Each device in two fingers a group: NMOS Y A n1 B n2 C VSS C n2 B n1 A Y, PMOS VDD A Y B VDD C Y C VDD B Y A VDD."""
+    group = [("n1", "Y"), ("n2", "VDD"), ("VSS", "Y"), ("n2", "VDD"), ("n1", "Y"), ("Y", "VDD")]
+    columns = [("Y", "VDD")] + group * groups
+    gates = [(s, n_width, s, p_width) for s in "ABCCBA" * groups]
     return columns, gates, ["A", "B", "C", "n1", "n2", "Y"]
 
 
@@ -348,6 +349,16 @@ def oai21_cell(a1_width, a2_width, b_width, p_a_width, p_b_width):
     columns = [("VSS", "VDD"), ("n1", "Y"), ("Y", "p1"), ("n1", "VDD"), ("VSS", None), ("n1", None), ("Y", None), ("n1", None)]
     gates = [("B", b_width, "B", p_b_width), ("A2", a2_width, "A2", p_a_width), ("A1", a1_width, "A1", p_a_width),
              ("B", b_width, None, 0), ("B", b_width, None, 0), ("A1", a1_width, None, 0), ("A1", a1_width, None, 0)]
+    return columns, gates, ["A1", "A2", "B", "n1", "Y"]
+
+
+def oai21_wide_cell(n_width, a2_width, p_a_width, p_b_width):
+    """A1 and B in four fingers each: NMOS n1 A1 Y A1 n1 B VSS B n1 A1 Y A1 n1 B VSS B n1 A2 Y, PMOS VDD A1 p1 A2 Y B VDD."""
+    columns = [("n1", "VDD"), ("Y", "p1"), ("n1", "Y"), ("VSS", "VDD"), ("n1", None), ("Y", None), ("n1", None),
+               ("VSS", None), ("n1", None), ("Y", None)]
+    gates = [("A1", n_width, "A1", p_a_width), ("A1", n_width, "A2", p_a_width), ("B", n_width, "B", p_b_width),
+             ("B", n_width, None, 0), ("A1", n_width, None, 0), ("A1", n_width, None, 0), ("B", n_width, None, 0),
+             ("B", n_width, None, 0), ("A2", a2_width, None, 0)]
     return columns, gates, ["A1", "A2", "B", "n1", "Y"]
 
 
@@ -498,6 +509,11 @@ def candidates(cell):
     return list(cell.free) + [cell.xs[0] - d for d in reach] + [cell.xs[-1] + d for d in reach]
 
 
+# TAP and TAPW take the rightmost clear column of each gate, because they
+# arrive from the right and their trunks then end sooner
+FROM_RIGHT = {"TAP", "TAPW"}
+
+
 def choose_tap(cell, net, y_to):
     """A free column of the cell whose Metal2 pad and Metal3 drop to y_to are clear."""
     y = cell.y(net)
@@ -506,7 +522,8 @@ def choose_tap(cell, net, y_to):
         for x in cell.stubs.get(cell.local[net], []):
             if vertical_clear(x, y, y_to, net):
                 return x
-    for x in candidates(cell):
+    order = sorted(candidates(cell), reverse=True) if net in FROM_RIGHT else candidates(cell)
+    for x in order:
         if vertical_clear(x, y, y_via, net, METAL2) and vertical_clear(x, y_via, y_to, net):
             return x
     return None
@@ -545,14 +562,24 @@ def route(net, terminals, y_trunk):
     if under_chain(y_trunk, min(xs), max(xs)) or not horizontal_clear(y_trunk, min(xs), max(xs), net):
         problems.append(f"{net} on {y_trunk}: trunk {min(xs):.2f}..{max(xs):.2f} is blocked")
         return
+    landed = []
     for cell, x, y in plan:
         if cell is None:
             via(VIA2, x, y)
             wire(METAL3, x, y, x, y_trunk, net)
         else:
             draw_tap(cell, net, x, y_trunk)
-        via(VIA2, x, y_trunk)
+        if all(abs(x - other) >= 0.2 + SPACE for other in landed):
+            via(VIA2, x, y_trunk)
+            landed.append(x)
     wire(METAL2, min(xs), y_trunk, max(xs), y_trunk, net)
+
+    # Two drops closer than the Metal3 space are filled across and share one
+    # Via2, because a notch or a via pair there would break the space rules.
+    xs = sorted(xs)
+    for x1, x2 in zip(xs, xs[1:]):
+        if x2 - x1 < 0.2 + SPACE:
+            box(METAL3, x1 - 0.1, y_trunk - VIA_REACH, x2 + 0.1, y_trunk + VIA_REACH)
 
 
 def pin(name, x):
@@ -653,12 +680,13 @@ lower, upper, band_outputs = band()
 
 # rows above the band: the address latches and the latch gate under the
 # chain, the timing gates above them, and the right-edge drivers beside the chain
+KILL_X = -34.97
 address_row = Row(13.35, -39.76, -0.86)
 address_row.reach = 0
 timing_row = Row(21.3, -39.76, -6.9)
-kill_row = Row(28.8, -39.76, -22.45, n_max=1.0, p_max=1.5, track_count=7)
-drive_row = Row(29.0, -14.6, -6.9)
-sense_row = Row(35.66, -14.6, -6.9)
+kill_row = Row(28.8, -39.76, -22.45, n_max=2.0, p_max=1.5, track_count=7)
+saen_row = Row(29.0, -14.6, -6.9, n_max=1.5, p_max=1.2, track_count=5)
+sense_row = Row(36.06, -14.6, -6.9, n_max=0.6, p_max=2.6, track_count=2)
 odd_row = Row(42.32, -14.6, -6.9)
 even_row = Row(48.98, -14.6, -6.9)
 
@@ -690,28 +718,40 @@ for index, x_end in line_end.items():
 m1_bar(wlrd.xs[0], wlrn.xs[-1], address_row.tracks[4])
 
 # timing gates
-(hold, done, tapsel, wlenb, wlen, wdenn, wdenb), _ = place(timing_row, -38.7, [
+(hold, done, wlenb, wlen, wdenn, wdenb), _ = place(timing_row, -38.7, [
     (nand2_cell(0.6, 0.6), {"A": "done", "B": "CLK", "Y": "holdn"}, None),
-    (nand2_cell(0.6, 0.6), {"A": "setn", "B": "holdn", "Y": "done"}, None),
-    (aoi22_cell(0.6, 0.6, 0.8), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "setn", "p1": "tapsel_p1"},
+    (nand2_cell(0.6, 0.6), {"A": "setn", "B": "holdn", "Y": "done"}, None, 2),
+    (nand3_cell(0.6, 0.2, 2), {"A": "CLK", "B": "holdn", "C": "setn", "Y": "wlenb", "n1": "wlenb_n1", "n2": "wlenb_n2"},
      None, 2),
-    (nand3_cell(0.6, 0.4), {"A": "CLK", "B": "holdn", "C": "setn", "Y": "wlenb", "n1": "wlenb_n1", "n2": "wlenb_n2"},
-     None, 2),
-    (inverter_cell(0.6, 1.2, 2), {"A": "wlenb", "Y": "WLEN"}, None),
-    (nor2_cell(0.2, 0.8), {"A": "wlenb", "B": "read", "Y": "wdenp", "n1": "wdenn_n1"}, None),
-    (inverter_cell(0.5, 1.0), {"A": "wdenp", "Y": "wdenb"}, [None, None, "A", "Y"]),
+    (inverter_cell(0.6, 1.2, 4, 6), {"A": "wlenb", "Y": "WLEN"}, [None, None, None, None, "Y", "A"], 0),
+    (nor2_cell(0.2, 0.8), {"A": "wlenb", "B": "read", "Y": "wdenp", "n1": "wdenn_n1"}, ["B", None, "Y", "n1", None, "A"], 0),
+    (inverter_cell(0.5, 1.0), {"A": "wdenp", "Y": "wdenb"}, [None, None, "A", "Y"], 0),
 ])
-m1_bar(max(wdenn.members["Y"]), min(wdenb.members["A"]), wdenn.y("wdenp"))
-(wden, pre), _ = place(drive_row, -14.2, [
-    (inverter_cell(0.5, 1.0, 3), {"A": "wdenb", "Y": "WDEN"}, None),
+
+# precharge and write-enable drivers
+(pre, wden), _ = place(timing_row, -13.05, [
     (inverter_cell(0.5, 1.0, 1, 4), {"A": "clkn", "Y": "PRE_N"}, None),
+    (inverter_cell(0.5, 1.0, 3), {"A": "wdenb", "Y": "WDEN"}, [None, None, None, "A", "Y"]),
 ])
-(kill, saen), _ = place(kill_row, -38.7, [
-    (aoi22_cell(1.0, 1.0, 1.0, 4), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "KILLN", "n2": "kill_n2",
+# wlenb stays on Metal1 along its own track through the WLEN driver to the
+# write-enable gate, to keep the nand's output light
+m1_bar(max(wlenb.members["Y"]), min(wdenn.members["A"]), wlenb.y("wlenb"))
+m1_bar(max(wdenn.members["Y"]), min(wdenb.members["A"]), wdenn.y("wdenp"))
+m1_bar(max(wdenb.members["Y"]), min(wden.members["A"]), wdenb.y("wdenb"))
+
+# tap selects
+(tapsel, kill), _ = place(kill_row, KILL_X, [
+    (aoi22_cell(0.6, 0.6, 0.8), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "setn", "p1": "tapsel_p1"},
+     None, 3),
+    (aoi22_cell(1.0, 2.0, 1.0, 4), {"A1": "TAPW", "B1": "write", "A2": "TAP", "B2": "read", "Y": "KILLN", "n2": "kill_n2",
                                     "p1": "kill_p1"}, None, 2),
-    (oai21_cell(1.0, 0.6, 1.0, 1.0, 0.5), {"A1": "TAP", "A2": "done", "B": "read", "Y": "saen", "n1": "saen_n1"}, None, 2),
 ])
-(sae,), _ = place(sense_row, -13.6, [(inverter_cell(0.6, 1.2, 10), {"A": "saen", "Y": "SAE"}, None)])
+
+# sense enable
+(saen,), _ = place(saen_row, -14.17, [
+    (oai21_wide_cell(1.5, 0.6, 1.0, 0.5), {"A1": "TAP", "A2": "done", "B": "read", "Y": "saen", "n1": "saen_n1"}, None, 2),
+])
+(sae,), _ = place(sense_row, -13.6, [(inverter_cell(0.6, 2.4, 10, 8), {"A": "saen", "Y": "SAE"}, None)])
 (pair_odd,), _ = place(odd_row, -13.73, [(pair_cell(0.5, 1.0), {"A": "odd", "Y1": "SEL0", "Y2": "SEL1_N"}, None)])
 (pair_even,), _ = place(even_row, -11.45, [(pair_cell(0.5, 1.0), {"A": "even", "Y1": "SEL0_N", "Y2": "SEL1"}, None)])
 
@@ -766,9 +806,9 @@ for name, y in (("VSS", 40.775), ("VDD", 39.995), ("VDD", 55.635)):
     label(METAL3, name, -0.1, y)
 wire(METAL2, X_VSS_LANE, Y_LANE, X_VSS_LANE, odd_row.vss, "VSS")
 wire(METAL2, X_VDD_LANE, Y_LANE, X_VDD_LANE, 55.635, "VDD")
-for row in (drive_row, sense_row, odd_row):
+for row in (saen_row, sense_row, odd_row):
     via(VIA1, X_VSS_LANE, row.vss)
-for row in (drive_row, sense_row, odd_row, even_row):
+for row in (saen_row, sense_row, odd_row, even_row):
     via(VIA1, X_VDD_LANE, row.vdd)
 via(VIA1, X_VSS_LANE, even_row.vss)
 wire(METAL2, X_VSS_LANE, odd_row.vss, X_VSS_LANE, even_row.vss, "VSS")
@@ -823,11 +863,13 @@ for net, (y, x) in CHAIN_LANES.items():
 # right-edge drivers: each output down or up its own column to the slice's height
 EDGE = {"SAE": 36.125, "WDEN": 43.555, "SEL1": 44.325, "SEL0": 44.875, "SEL1_N": 46.385, "SEL0_N": 46.935,
         "PRE_N": 52.975}
+X_PRE_N = -8.5
 
 
-def edge_line(net, x):
+def edge_line(net, x, drop=True):
     y = EDGE[net]
-    via(VIA2, x, y)
+    if drop:
+        via(VIA2, x, y)
     keep(METAL3, x - VIA_REACH, y - LINE_HALF, 0.0, y + LINE_HALF, net)
     label(METAL3, net, -0.1, y)
 
@@ -846,42 +888,57 @@ for cell, net in ((pair_odd, "odd"), (pair_even, "even")):
     cell.tap(net, x)
     wire(METAL2, x, Y_ZONE[2], x, cell.y(net), net)
 
-# PRE_N straight up from the precharge driver; WDEN up and across the zone
-# under the select row to a free column
-x = pre.free[-1]
-draw_tap(pre, "PRE_N", x, Y_ZONE[1])
-via(VIA2, x, Y_ZONE[1])
-wire(METAL2, x, Y_ZONE[1], x, EDGE["PRE_N"], "PRE_N")
-edge_line("PRE_N", x)
-x_wden, X_WDEN_DROP = choose_tap(wden, "WDEN", Y_ZONE[0]), -9.12
-draw_tap(wden, "WDEN", x_wden, Y_ZONE[0])
-via(VIA2, x_wden, Y_ZONE[0])
-wire(METAL2, x_wden, Y_ZONE[0], X_WDEN_DROP, Y_ZONE[0], "WDEN")
-wire(METAL2, X_WDEN_DROP, Y_ZONE[0], X_WDEN_DROP, EDGE["WDEN"], "WDEN")
-edge_line("WDEN", X_WDEN_DROP)
+# PRE_N up, across under the select rows and up to its line
+x = choose_tap(pre, "PRE_N", Y_ZONE[0])
+draw_tap(pre, "PRE_N", x, Y_ZONE[0])
+via(VIA2, x, Y_ZONE[0])
+wire(METAL2, x, Y_ZONE[0], X_PRE_N, Y_ZONE[0], "PRE_N")
+wire(METAL2, X_PRE_N, Y_ZONE[0], X_PRE_N, EDGE["PRE_N"], "PRE_N")
+edge_line("PRE_N", X_PRE_N)
+
+# WDEN rises on Metal3 into its line without a Via2, because the select
+# row's Metal2 lies under the line's end
+x = choose_tap(wden, "WDEN", EDGE["WDEN"])
+draw_tap(wden, "WDEN", x, EDGE["WDEN"])
+edge_line("WDEN", x, drop=False)
+
+# sense enable inputs and output
+saen.tap("TAP", CHAIN_LANES["TAP"][1])
+x = saen.free[0]
+assert any(abs(x - other) < 1e-6 for other in sae.free)
+saen.tap("saen", x)
+sae.tap("saen", x)
+wire(METAL2, x, saen.y("saen"), x, sae.y("saen"), "saen")
 
 # nets between the rows, each on its own Metal2 track: between the address
 # and timing rows (19.15 to 21.25) and between the timing and kill rows
 # (27.2 to 28.46); nets that never overlap share a track
+# clkn leaves the clock inverter on its left, because its own columns sit
+# beside the supply lanes and the trunk must end short of the VSS stack
+X_CLKN = clkn.xs[0] - PITCH
+
+# read reaches the sense enable on a second track, because the first
+# cannot pass the VDD stack
+X_READ_UP = -9.0
+draw_tap(clkn, "clkn", X_CLKN, 20.83)
+
 lane = {net: (x, Y_LANE) for net, x in PIN_X.items()}
 lane.update({net: (x, Y_LANE) for net, (_, x) in CHAIN_LANES.items()})
 NETS = [
-    ("read", [(X_READ, RISER_TOP), tapsel, wdenn, kill, saen], 19.15),
-    ("write", [(X_WRITE, RISER_TOP), tapsel, kill], 19.57),
-    ("TAP", [lane["TAP"], tapsel, kill, saen], 27.2),
+    ("TAP", [lane["TAP"], tapsel, kill], 27.2),
     ("TAPW", [lane["TAPW"], tapsel, kill], 27.62),
+    ("done", [done, hold, saen], 20.41),
+    ("setn", [tapsel, done, wlenb], 28.46),
+    ("clkn", [(X_CLKN, 20.83), pre], 20.83),
+    ("read", [(X_READ, RISER_TOP), wdenn, tapsel, kill, (X_READ_UP, 19.15)], 19.15),
+    ("read", [(X_READ_UP, 19.15), saen], 21.25),
+    ("write", [(X_WRITE, RISER_TOP), tapsel, kill], 19.57),
     ("KILLN", [kill, lane["KILLN"]], 28.04),
     ("WLEN", [wlen, lane["WLEN"]], 28.46),
     ("CLK", [gate_nor, hold, wlenb], 19.99),
-    ("saen", [saen, sae], 20.41),
     ("TML", [(X_TML, RISER_TOP), lane["TML"]], 20.83),
     ("WLR", [wlrn, lane["WLR"]], 20.41),
-    ("clkn", [clkn, pre], 20.83),
-    ("wdenb", [wdenb, wden], 19.57),
-    ("wlenb", [wlenb, wlen, wdenn], 21.25),
-    ("done", [done, hold, saen], 20.41),
     ("holdn", [hold, done, wlenb], 20.83),
-    ("setn", [tapsel, done, wlenb], 28.46),
 ]
 for net, terminals, y_trunk in NETS:
     route(net, terminals, y_trunk)
