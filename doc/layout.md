@@ -347,7 +347,7 @@ The whole macro is put together by layout/sram32x8.py from the drawn blocks in b
 
 ![sram32x8](sram32x8.png)
 
-The outlines below are the blocks' bounding boxes in the macro's frame, printed by `$PYTHON_EXE layout/sram32x8.py` (which `make layout` runs). The macro's outline is the bounding box of the drawn blocks, with the 0.8 um band under the lower edge that holds the write-data via stacks and the pins. The picture and the macro's figures below the table are still without control.
+The outlines below are the blocks' bounding boxes in the macro's frame, printed by `$PYTHON_EXE layout/sram32x8.py` (which `make layout` runs). The macro's outline is the bounding box of the drawn blocks, with the 0.8 um band under the lower edge that holds the write-data via stacks and the pins.
 
 | block | x (um) | y (um) | size (um) | area (um2) |
 | --- | --- | --- | --- | --- |
@@ -381,6 +381,22 @@ The macro's pins are labelled on metal in the top cell. The LEF gives the same r
 | VSS | Metal4 | the straps at x = 5.6 b + 1.4 um (y = 40.63 um to 58.365 um) and x = -20.6 um |
 
 signoff/sram32x8_assembled.toml checks the assembled macro: DRC, LVS of the flat layout against cells/sram32x8.sp and every leaf cell's schematic, the LEF, and three rows on the extracted macro: access within 3.5 ns (the specification's limit at every corner) and 2.0 ns (its limit at typical), and no wrong DOUT bit. The read bench (benches/read_assembled.sp) starts from the checkerboard and reads row 15 three times, as 0x00, 0xFF and 0x00, so every DOUT bit rises and then falls. Access is taken from CLK at 50% to DOUT at 50% into 10 fF on the last two reads. The 2.0 ns row is judged at tt, the others at all three corners of the configuration. The deck simulates only 36 ns, which took about 36 s of CPU at tt with control still a schematic.
+
+### Wire against the old estimates
+
+Before the blocks were drawn, the macro's benches carried hand estimates of the wire in the decoder, the top and the array. Those in the decoder left its schematic when it was drawn, because LVS compares against it, and the extracted blocks now bring their own. The array stays a schematic in signoff/sram32x8.toml, so its estimates and those of the assembly's straps stay in the benches' includes, now taken from the extracted assembled macro (`signoff extract signoff/sram32x8_assembled.toml sram32x8`, every capacitor on the net counted, coupling included).
+
+| net | old estimate | extracted |
+| --- | --- | --- |
+| decoder, 12 nets (predecode lines, rep, WLR, WLEN, KILLN) | 72.8 fF in all | 333.5 fF of wire in the whole decoder (row_decoder.wiring_fF), 30.3 fF on WLEN and 36.0 fF on KILLN |
+| SAE chain | none | 28.5 fF (sae_chain.wiring_fF), 6.9 fF on TAP |
+| control | none | 463 fF (control.wiring_fF), 173 fF of it on the supplies; CLK 47.8 fF, TAP 20.3 fF, TAPW 24.6 fF, KILLN 19.4 fF, WLEN 15.2 fF |
+| TAP and TAPW between chain and control (top) | 1 fF each | 30.2 and 30.7 fF in the assembly, inside the two blocks |
+| WD0 to WD7, control to the slices (top) | 2 to 9 fF | 13.2 to 24.4 fF in the assembly; the straps' part, 4.9 to 15.6 fF, is now in benches/top_wire.inc |
+| a bitline in the array | 8.96 fF | 11.5 fF (BL5) and 10.9 fF (BLB5) outside the slice, 11.04 fF in benches/array_wire.inc |
+| a wordline | 8.96 fF | 15.2 to 16.3 fF, 15.23 fF in benches/array_wire.inc |
+
+The bitlines at the array's two edges carry about 2.2 fF less (BL0 12.7 fF and BLB15 12.1 fF in all), since nothing runs beside them.
 
 ## Checks
 
