@@ -233,6 +233,10 @@ input undivided (a preamplifier or a double-tail latch) or a trimmed offset.
 Each is another circuit than the specification's, so the row stays unmet and
 printed.
 
+## With the drawn periphery
+
+With the decoder, chain and control drawn and extracted beside the slices, the read bench at tt gives 3.22 pJ (`signoff sim signoff/sram32x8.toml read --corner tt` on commit 209fb58), against 2.50 pJ with the extracted slices alone and the rest as schematics (commit 4f9e60b). The extra 0.7 pJ is the drawn wire that the estimates left out: 463 fF in control (48 fF of it on CLK, 35 fF on the latch gate's WLR copy), 334 fF in the decoder (30 fF on WLEN, 36 fF on KILLN, 18.5 fF on each predecode line), and the heavier bitlines and wordlines of the assembled array. The wider drivers that the access time needed with that wire (the WLEN and SAE drivers, the decoder's predrivers and row gates) add their own share. The split above was made on the schematic periphery and was not redone.
+
 ## What is left
 
 Fifteen attempts leave the figure at 2.12 pJ on the schematic (attempt 13) and
