@@ -37,7 +37,11 @@ cl7 dout7 0 10f
 * Trapezoidal steps with a 1 ns ceiling and KLU took 25% fewer iterations
 * than gear with 200 ps on this deck (doc/cpu.md). The bench only judges
 * logic levels, so it needs no finer step between the clock edges.
-.options method=trap reltol=1e-3 klu
+* With the extracted control, plain trapezoidal steps rang on an input latch's
+* storage node at ff_hot 0.25 ns after the start and stopped the run (timestep
+* too small); xmu=0.45 damps the trapezoidal rule slightly, and the same run
+* then read all 384 bits in about as many points.
+.options method=trap reltol=1e-3 klu xmu=0.45
 .tran 50p 966n 0 1n uic
 .include pattern_checks.inc
 .end

@@ -392,8 +392,12 @@ revision, and R42 is the CPU budget of the drawn macro.
      - The crossings and setup and hold were not rerun after the taps and
        resets moved, and the slowest crossing read in 3.19 ns.
      - serious
-     - `make crossings` and `make setup-hold` rerun on commit 3954dd3.
-     - doc/crossings.md and doc/setup_hold.md with their commit.
+     - `make crossings` rerun on commit 3954dd3 and `make setup-hold` on
+       commit 105fe3a (the same circuits). The macro's read at ss 1.08 V
+       105 C was rerun once the decoder, chain and control were drawn and
+       extracted: 3.007 to 3.175 ns, no read error (commit 08f682c).
+     - doc/crossings.md and doc/setup_hold.md with their commits. The case
+       stays a recorded crossing, 0.33 ns inside the limit.
    * - R35
      - The planted fault on the early NAND's width was caught by 0.4 points.
      - moderate

@@ -54,7 +54,7 @@ def main(corner="tt"):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("V")
     axes[1].legend(fontsize=8, loc="center right")
-    fig.suptitle(f"read bench, {corner}, extracted slice", fontsize=10)
+    fig.suptitle(f"read bench, {corner}, extracted slices, decoder, chain and control", fontsize=10)
     fig.tight_layout()
     out = ROOT / f"doc/read_{corner}.png"
     fig.savefig(out, dpi=90)

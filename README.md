@@ -28,55 +28,59 @@ Its mark is a production margin-test mode. With TM = 1 the sense amplifiers fire
 
 ## Results
 
-The column slice and the bitcell are drawn. In every macro run the extracted
-slice (capacitance only) stands in all 8 columns, while the array, decoder,
-control and chain are transistor schematics with wire loads taken from the
-drawn bitcell. Simulated in ngspice 45 with the kit's models (signoff 1.6c).
-Unless the source says otherwise, each figure is from `signoff sim
-signoff/sram32x8.toml BENCH` on commit 4f9e60b; the screen and the sf_hot
-model run are on commit 531bf18, which changed only those benches. CI runs
-every row below at its corners on every landing, and the CI run of commit
-d8ce578 (doc/cpu.md) gave the same figures. The model, the self-test
-controller and its flow are described in doc/model.md, doc/bist.md and
-doc/flow.md.
+Every block of the core is drawn: the bitcell, the column slice, the row
+decoder with its replica row, the SAE chain and control, and an assembly
+script places them into the whole macro with its abstract for placement. In
+every macro run the extracted slice stands in all 8 columns and the extracted
+decoder, chain and control (capacitance only) stand in their places, while the
+array stays a transistor schematic, as the specification describes it, with
+its bitline and wordline wire taken from the extracted assembled macro. The
+assembled macro's own configuration simulates the whole extracted macro, drawn
+array included. Simulated in ngspice 45 with the kit's models. Unless the
+source says otherwise, each figure is from the CI run of commit 08f682c
+(`bash .ci/run` on a clean clone, doc/cpu.md), which runs every row below at
+its corners. The model, the self-test controller and its flow are described in
+doc/model.md, doc/bist.md and doc/flow.md.
 
 | figure | limit | result | bench, corner | source |
 | --- | --- | --- | --- | --- |
-| read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.885 ns | read, tt | extracted slice |
-| read access, every corner | at most 3.5 ns | 2.956 ns | read, ss_cold (worst) | extracted slice |
-| checkerboard and inverse, 100 MHz | 0 bit errors, 384 bits | 0 errors, 384 bits (commit 531bf18) | pattern, all five corners | extracted slice |
-| bitline differential at SAE, normal mode | at least 90 mV | 134 mV | read, sf_hot (worst) | extracted slice |
-| the same, designed window at tt (own row) | 150 to 250 mV | 164 to 165 mV | read, tt | extracted slice |
-| margin-mode differential over normal | 35% to 55% | 40.9% to 48.0% (44.7% to 44.9% at tt) | read, all five corners | extracted slice |
-| data lines and bitlines above VDD in a read cycle (own row) | at most 50 mV | 43.0 mV | read, ff_hot (worst) | extracted slice |
+| read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.877 ns | read, tt | extracted slices, decoder, chain and control |
+| the same, whole extracted macro with the drawn array | at most 2.0 ns at tt | 1.887 ns | read_assembled, tt (signoff/sram32x8_assembled.toml) | whole extracted macro |
+| read access, every corner | at most 3.5 ns | 2.943 ns | read, ss_cold (worst) | extracted slices, decoder, chain and control |
+| checkerboard and inverse, 100 MHz | 0 bit errors, 384 bits | 0 errors, 384 bits at tt, ss_cold, sf_hot and fs_cold; at ff_hot the run stopped on trapezoidal ringing and read 384 bits with 0 errors once damped (doc/failures/pattern-latch-ringing.md) | pattern, all five corners | extracted slices, decoder, chain and control |
+| bitline differential at SAE, normal mode | at least 90 mV | 144 mV | read, sf_hot (worst) | extracted slices, decoder, chain and control |
+| the same, designed window at tt (own row) | 150 to 250 mV | 186 to 188 mV | read, tt | extracted slices, decoder, chain and control |
+| margin-mode differential over normal | 35% to 55% | 42.3% to 53.1% (47.0% to 47.1% at tt) | read, all five corners | extracted slices, decoder, chain and control |
+| wordline open after SAE (own row) | at most 0.15 ns | 0.145 ns | read, ss_cold (worst) | extracted slices, decoder, chain and control |
+| data lines and bitlines above VDD in a read cycle (own row) | at most 50 mV | 40.1 mV | read, fs_cold (worst) | extracted slices, decoder, chain and control |
 | sense offset sigma, 40 samples | at most 6 mV | 4.90 mV | offset, tt | extracted slice |
-| read energy, one 10 ns cycle | at most 1.2 pJ | 2.50 pJ, not met; out of reach with this sense amplifier (doc/energy.md) | read, tt | extracted slice |
+| read energy, one 10 ns cycle | at most 1.2 pJ | 3.22 pJ, not met; out of reach with this sense amplifier, recorded as such (doc/energy.md) | read, tt | extracted slices, decoder, chain and control |
 | array standby leakage (stretch) | at most 1 uA | 3.11 uA, not met | leakage, ff_hot | schematic array |
 | offset sigma (stretch) | at most 4 mV | 4.90 mV, not met | offset, tt | extracted slice |
-| model against transistors, access | within 10% | 0.21% to 3.80% | model, all five corners | model and extracted slice |
-| model against transistors, margin-mode differential (own row) | within 10% | 2.08% to 5.04% | model, all five corners | model and extracted slice |
+| model against transistors, access | within 10% | 1.37% to 2.21% | model, all five corners | model and extracted blocks |
+| model against transistors, margin-mode differential (own row) | within 10% | 1.74% to 6.05% | model, all five corners | model and extracted blocks |
 | offset sigma predicted against measured (own row) | 4.15 to 6.51 mV | 5.82 mV | model, tt | model (A_VT fit and simulated weights) |
 | systematic offset of the nominal extracted slice (own row) | within 1 mV of zero | -0.08 mV | model, tt | extracted slice |
-| margin ratio on the model, designed window (own row) | 40% to 50% | 45.5% to 45.7% | model, tt | model |
-| margin screen: weakest cell read in normal mode fails in margin mode, 15 mV of offset (own rows) | threshold ratio at most 0.948, 0 nominal bits | 0.69, 0 bits | screen, tt | extracted slice |
-| March C- self-test around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | bist (`make bist`, commit 55a019f) | model, Icarus |
-| self-test controller, stock flow at 100 MHz, 5% derate | 0 violations, slack at least 0 | 0; setup 5.38 / 6.39 ns, hold 0.31 / 0.09 ns (slow / fast) | flow (CI run of commit 9b16c27) | OpenROAD |
+| margin ratio on the model, designed window (own row) | 40% to 50% | 48.2% to 48.3% | model, tt | model |
+| margin screen: weakest cell read in normal mode fails in margin mode, 15 mV of offset (own rows) | threshold ratio at most 0.948, 0 nominal bits | 0.73, 0 bits | screen, tt | extracted slices, decoder, chain and control |
+| March C- self-test around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | bist | model, Icarus |
+| self-test controller, stock flow at 100 MHz, 5% derate | 0 violations, slack at least 0 | 0; setup 5.38 / 6.39 ns, hold 0.31 / 0.09 ns (slow / fast) | flow | OpenROAD |
 
-The drawn cells pass the kit's DRC and LVS in `signoff run signoff/bitcell.toml`
-and `signoff run signoff/column_slice.toml` (both SIGNOFF PASS), the kit's own
-KLayout LVS (`make kit-lvs`, run once outside CI) and our own check of LU.b and the wide-metal
-spacing rules (layout/own_rules.py).
+Every drawn block passes the kit's DRC and LVS in its own configuration, with one row on the block alone at tt, ss_cold and ff_hot (`signoff run signoff/bitcell.toml`, column_slice, row_decoder, sae_chain and control, each SIGNOFF PASS), and so does the assembled macro (`signoff run signoff/sram32x8_assembled.toml`: DRC, LVS of the whole, its LEF, and the read on the whole extracted macro at tt, ss_cold and ff_hot). Our own check of LU.b and the wide-metal spacing rules (layout/own_rules.py) passes on every cell and on the assembly.
 
 | area | figure | source |
 | --- | --- | --- |
 | bitcell | 2.80 x 3.965 um, 11.10 um2 | signoff, bitcell.area_um2 |
+| array, 16 x 16 bitcells | 44.8 x 63.44 um, 2,842.1 um2 | layout/sram32x8.py |
 | column slice (one bit, two columns) | 5.60 x 56.235 um, 314.9 um2 | signoff, column_slice.area_um2 |
-| array and 8 slices | 44.8 x 119.7 um, 5,360 um2 | from the drawn pitches |
-| macro, estimate | about 7,400 um2 | the above, plus about 2,000 um2 for the 515 transistors of decoder, control and chain at the slice's density (3.9 um2 a transistor); those blocks are not drawn |
+| row decoder with replica row | 21.9 x 63.365 um, 1,387.7 um2 | signoff, row_decoder.area_um2 |
+| SAE chain | 6.0 x 27.335 um, 164.0 um2 | signoff, sae_chain.area_um2 |
+| control | 40.0 x 56.235 um, 2,249.4 um2 | signoff, control.area_um2 |
+| macro | 84.8 x 120.475 um, 10,216 um2 | signoff, sram32x8.area_um2 (sram32x8_assembled) |
 
-Setup is 0.22 ns and hold -0.04 ns at worst over every input, at ss_cold and
-fs_cold (`make setup-hold` on commit 9b16c27, doc/setup_hold.md; not rerun
-since the taps and the sense amplifier's resets changed).
+`make layout` writes the macro's GDS and its abstract for placement (build/layout/sram32x8.gds and sram32x8.lef); neither is committed. doc/layout.md describes the assembly and its pins.
+
+Setup and hold on the drawn periphery are not settled: `make setup-hold` on commit 08f682c found no passing setup for the row address at ss_cold within 0.78 ns (doc/setup_hold.md, signoff/pending). With the periphery as schematics, setup was 0.22 ns and hold -0.04 ns at worst (commit 105fe3a).
 
 doc/datasheet.md has the figures at every corner, doc/energy.md the energy
 split, doc/sense_amp.md the sense amplifier's sizing, doc/layout.md the drawn
@@ -103,13 +107,13 @@ make test PYTHON=.venv/bin/python    # the tests: generated files, pytest, layou
 | --- | --- |
 | cells/ | one hand-written SPICE subcircuit a block, devices and instances only; cells/array.sp is typed out by cells/gen_array.py |
 | benches/ | ngspice decks; the stimulus, .ic and check includes are typed out by benches/gen_stimulus.py, the array's wire estimates (array_wire.inc, leakage_wire.inc) by cells/gen_array.py, and top_wire.inc holds those of the top's own nets; benches/search/ holds the setup and hold search and the margin-mode screen |
-| layout/ | one klayout.db script a drawn cell (bitcell, column slice), our own rule check and the kit-LVS wrapper |
+| layout/ | one klayout.db script a drawn cell (bitcell, column slice, row decoder, SAE chain, control), the assembly of the macro with its LEF (sram32x8.py), our own rule check and the kit-LVS wrapper |
 | model/ | the real-number SystemVerilog model of the macro and its bench, which simulates the blocks at a corner and compares the model with a transistor read |
 | rtl/ | the March C- self-test controller |
 | tb/ | the controller's Icarus testbenches around the model and their runner |
 | flow/ | the stock OpenROAD flow for the controller, its constraints and timing script |
 | sizing/ | pair mismatch benches, the A_VT fit that sized the sense amplifier's input pair, and the inversion-level sweep |
-| signoff/ | the sign-off configurations (the macro, the drawn slice, the drawn bitcell), the locked limits and the pending list; signoff/parts/ holds the macro's model, self-test and screen benches, which signoff/sram32x8.toml includes; signoff/crossings/ holds a configuration that only `make slice-passives` uses |
+| signoff/ | the sign-off configurations (the macro, the assembled macro, and each drawn cell: bitcell, column slice, row decoder, SAE chain, control), the locked limits and the pending list; signoff/parts/ holds the macro's model, self-test and screen benches, which signoff/sram32x8.toml includes; signoff/crossings/ holds a configuration that only `make slice-passives` uses |
 | tests/ | pytest tests; tests/cases/ holds inputs written for them, tests/faults/ the planted faults |
 | doc/ | datasheet, design review, A_VT fit, sense amplifier, energy, layout, crossings, model, self-test, flow, setup and hold, margin screen, CPU time and one note for each design failure |
 

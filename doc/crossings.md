@@ -15,7 +15,7 @@ shortest testbench was run once, outside CI, at three more conditions:
 `--corner ss_cold --at vdd=1.32`), with the logs in build/crossings/. The
 figures below are from one such run on commit 3954dd3, with the normal tap on
 stage 8, the early tap on stage 2, the 0.15 um resets in the sense amplifier
-and the 0.5 um PRE_N driver NMOS. The blocks are the schematic ones.
+and the 0.5 um PRE_N driver NMOS. The blocks are the schematic ones, before the decoder, chain and control were drawn and resized; the block runs were not repeated on the drawn blocks, whose own configurations judge one row each at tt, ss_cold and ff_hot (doc/layout.md).
 
 ## Block testbenches
 
@@ -55,10 +55,9 @@ ss at 1.08 V and 105 C, where the cell gives 9.4 uA against 12.9 uA at ss_cold.
 
 ## Macro read at ss 1.08 V 105 C
 
-`signoff sim signoff/sram32x8.toml read --corner ss_cold --at temp=105`, with
-the extracted slice in every column: access 2.98 ns, the least normal
-differential 127 mV, margin ratio 41.8% to 42.3%, no read error, one wordline
-pulse and one SAE rise a read. Every binding row of the read bench holds there.
+`signoff sim signoff/sram32x8.toml read --corner ss_cold --at temp=105` on commit 08f682c, with the decoder, chain and control drawn and extracted and the extracted slice in every column: access 3.007 to 3.175 ns, the least normal differential 169 mV, margin ratio 44.7% to 48.5%, the wordline closed 0.118 to 0.139 ns after SAE, no read error, one wordline pulse and one SAE rise a read. Every binding row of the read bench holds there; the run prints access_tt and read_energy as missed only because those rows are set for tt. On commit 9b16c27, with the periphery as schematics, the same read took 2.98 ns.
+
+The read is slowest here of all the conditions we ran, 0.23 ns slower than at ss_cold (2.943 ns, read bench on commit 209fb58, the same circuits), and keeps 0.33 ns to the 3.5 ns limit.
 
 ## Passives against transistors
 

@@ -2,7 +2,7 @@
 
 sram32x8 is a 32 x 8 single-port 6T SRAM on IHP SG13G2 (sg13_lv devices only), 1.08 V to 1.32 V, -40 C to 105 C. An access starts at the rising edge of CLK and the array precharges while CLK is low. TM = 1 selects the early sense-enable tap for margin testing.
 
-The column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer) and the bitcell are drawn. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the array, decoder, control and chain as transistor schematics, whose wire loads come from the drawn bitcell. Each figure says whether it comes from the model, the schematic or the extracted slice. Unless a row says otherwise, the transistor figures are from `signoff sim signoff/sram32x8.toml BENCH` runs on commit 4f9e60b (signoff 1.6c, ngspice 45): the read bench at the five corners, the offset bench with 40 samples at tt, and the model bench and screen bench as each section says. The model's figures come from the model bench of the same configuration (doc/model.md). The CI run of commit d8ce578 (`bash .ci/run` on a clean clone, SIGNOFF OPEN with the rows on signoff/pending) gave the same figures.
+Every block is drawn: the bitcell, the column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer), the row decoder with its replica row, the SAE chain and control. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the extracted decoder, chain and control, with the array as a transistor schematic whose bitline and wordline wire comes from the extracted assembled macro. The whole extracted macro, drawn array included, is simulated once more for its access (signoff/sram32x8_assembled.toml). Each figure says whether it comes from the model, the schematic or the extracted layout. Unless a row says otherwise, the transistor figures are from the CI run of commit 08f682c (`bash .ci/run` on a clean clone, SIGNOFF OPEN with the rows on signoff/pending), which runs the read bench at the five corners, the offset bench with 40 samples at tt, and the model bench and screen bench as each section says. The model's figures come from the model bench of the same run (doc/model.md).
 
 ## Ports
 
@@ -29,7 +29,7 @@ The column slice (precharges, mux, write driver, sense amplifier, SR latch and o
 CLK    ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________
 PRE_N  _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
 WLEN   _____/‾‾‾‾‾‾‾‾‾‾‾‾\______________________
-WL     _______/‾‾‾‾‾‾‾‾\_________________________   falls at the kill, 0.04 to 0.11 ns after SAE
+WL     _______/‾‾‾‾‾‾‾‾\_________________________   falls at the kill, 0.06 to 0.15 ns after SAE
 SAE    ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________   held by the done latch until CLK falls
 DOUT   XXXXXXXXXXXXXXXXXXXX< new data >>>>>>>>>>>   held to the next read
 ```
@@ -43,30 +43,32 @@ Inputs are captured by latches that close at the rising edge and stay closed whi
 | WE | 0.22 ns | 0.12 ns | -0.16 ns | -0.06 ns |
 | TM | 0.18 ns | 0.10 ns | -0.12 ns | -0.04 ns |
 
-These were measured on commit 9b16c27 and not rerun after the taps and the sense amplifier's resets changed. So every input needs 0.22 ns of setup, and any driver with a positive clock-to-output delay meets hold. The self-test controller's flow uses 0.22 ns and -0.04 ns as its output constraints.
+These were measured with the periphery as schematics (commit 105fe3a gave the same figures as 9b16c27). On the drawn periphery (`make setup-hold` on commit 08f682c) data, write enable and test mode need at most 0.42 ns of setup, but the row address A1 to A4 found no passing setup on a read at ss_cold within 0.78 ns and needs 0.46 ns at fs_cold, so the address setup of the drawn macro is not known yet and is listed on signoff/pending (doc/setup_hold.md). Hold is met with any positive clock-to-output delay at both corners. The self-test controller's flow still uses 0.22 ns and -0.04 ns as its output constraints.
 
 ## Read
 
-Access is taken from CLK at 50% to every DOUT bit at 50% into 10 fF and a register input, for both edges. The bitline differential is read at the sense-amplifier inputs (DL, DLB) when SAE crosses 50%, on all 8 bits and both polarities, and the margin ratio bit by bit. All figures in this table are from the read bench with the extracted slice.
+Access is taken from CLK at 50% to every DOUT bit at 50% into 10 fF and a register input, for both edges. The bitline differential is read at the sense-amplifier inputs (DL, DLB) when SAE crosses 50%, on all 8 bits and both polarities, and the margin ratio bit by bit. All figures in this table are from the read bench with the slices, decoder, chain and control extracted.
 
 | corner | access (ns) | normal differential (mV) | margin over normal | wordline open after SAE (ns) | read energy (pJ) |
 | --- | --- | --- | --- | --- | --- |
-| tt, 1.20 V, 27 C | 1.777 to 1.885 | 164 to 165 | 44.7% to 44.9% | 0.067 to 0.070 | 2.50 |
-| ss_cold, 1.08 V, -40 C | 2.784 to 2.956 | 201 to 202 | 47.9% to 48.0% | 0.109 to 0.112 | 1.95 |
-| ff_hot, 1.32 V, 105 C | 1.419 to 1.496 | 138 to 140 | 40.9% | 0.045 to 0.048 | 3.44 |
-| sf_hot, 1.08 V, 105 C | 2.435 to 2.568 | 134 to 137 | 43.0% | 0.084 to 0.086 | 2.03 |
-| fs_cold, 1.32 V, -40 C | 1.360 to 1.439 | 193 to 200 | 46.5% to 47.7% | 0.054 to 0.056 | 3.09 |
+| tt, 1.20 V, 27 C | 1.767 to 1.877 | 186 to 188 | 47.0% to 47.1% | 0.080 to 0.088 | 3.22 |
+| ss_cold, 1.08 V, -40 C | 2.768 to 2.943 | 222 to 224 | 52.9% to 53.1% | 0.128 to 0.145 | 2.55 |
+| ff_hot, 1.32 V, 105 C | 1.401 to 1.486 | 163 to 164 | 42.3% to 42.4% | 0.058 to 0.063 | 4.24 |
+| sf_hot, 1.08 V, 105 C | 2.366 to 2.506 | 144 to 145 | 46.5% to 46.9% | 0.094 to 0.120 | 2.57 |
+| fs_cold, 1.32 V, -40 C | 1.373 to 1.461 | 233 to 235 | 46.9% to 50.0% | 0.062 to 0.070 | 3.98 |
 | limit | 2.0 at tt, 3.5 everywhere | at least 90 | 35% to 55% | own row, at most 0.15 | at most 1.2 at tt |
 
-The accessed cells' high nodes dip by at most 4.5% of VDD and their low nodes rise by at most 4.4% during a read, and the high data line dips by at most 31% (own rows, every corner). No data line or bitline goes more than 43 mV above VDD in a read cycle (own row read_line_over_vdd, at most 50 mV; 37 mV at tt, 43 mV at ff_hot). At ss, 1.08 V and 105 C, a crossing outside the sign-off corners, the read gave 2.98 ns of access, 127 mV and a ratio of 41.8% to 42.3% on an earlier revision, before the taps moved (doc/crossings.md); it was not rerun.
+The whole extracted macro, drawn array included (signoff/sram32x8_assembled.toml, three reads of row 15), gives 1.773 to 1.887 ns at tt, 2.781 to 2.949 ns at ss_cold and 1.392 to 1.461 ns at ff_hot, with no wrong bit, within a few picoseconds of the table.
 
-The normal differential at tt lies in its designed window of 150 to 250 mV (own row dv_normal_window_tt). The normal tap was placed for 164 mV and not more: a tap that gave 188 mV took the access at tt to 1.954 ns against its 2.0 ns limit (doc/sense_amp.md, Reset).
+The accessed cells' high nodes dip by at most 4.4% of VDD and their low nodes rise by at most 4.4% during a read, and the high data line dips by at most 30% (own rows, every corner). No data line or bitline goes more than 41 mV above VDD in a read cycle (own row read_line_over_vdd, at most 50 mV; 36 mV at tt, 40 mV at fs_cold). At ss, 1.08 V and 105 C, a crossing outside the sign-off corners, the read gave 3.007 to 3.175 ns of access, 169 mV and a ratio of 44.7% to 48.5% (doc/crossings.md), the slowest condition we ran.
 
-The read energy is integrated over one whole 10 ns read cycle, precharge included, and misses the limit, which is out of reach with the specification's untrimmed StrongARM at its offset: the blocks' floors add to about 1.9 pJ. The split by block, the fifteen attempts and the floor are in doc/energy.md. The sense amplifiers take about 1.22 pJ of it.
+The normal differential at tt lies in its designed window of 150 to 250 mV (own row dv_normal_window_tt). The normal tap sits on stage 8 behind a 0.3u NAND. With the drawn periphery's wire the time from the tap to SAE grew, which raised the margin ratio, so the later normal tap that gives 186 mV at tt was kept to hold the ratio at ss_cold under 55%; the access at tt still keeps 0.12 ns to its limit (doc/failures/access-drawn-decoder-chain.md, doc/failures/control-tap-wire.md).
+
+The read energy is integrated over one whole 10 ns read cycle, precharge included, and misses the limit, which is out of reach with the specification's untrimmed StrongARM at its offset. The drawn periphery's wire added about 0.7 pJ to the 2.50 pJ that the extracted slices gave with the other blocks as schematics. The split by block, the fifteen attempts and the floor are in doc/energy.md.
 
 ![A normal and a margin-mode read at tt](read_tt.png)
 
-The plot (doc/plot_read.py, from the read deck at tt of the read bench run on commit 4f9e60b) shows a read of 0x00 in each mode. The wordline falls shortly after SAE. Both data lines keep falling for about a nanosecond after SAE, by about 0.3 V in the plotted reads, while the StrongARM regenerates and the mux is still open.
+The plot (doc/plot_read.py, from the read deck at tt of the read bench run on commit 209fb58, the circuits of 08f682c) shows a read of 0x00 in each mode. The wordline falls shortly after SAE. Both data lines keep falling for about a nanosecond after SAE, by about 0.3 V in the plotted reads, while the StrongARM regenerates and the mux is still open.
 
 ![Normal differential and margin ratio at each corner](differential_corners.png)
 
@@ -78,31 +80,31 @@ The energy plot shows the split of attempt 15 from doc/energy.md (schematic slic
 
 ## Model
 
-The real-number model (model/sram32x8_model.sv) adds the clock-to-wordline delay, the selected tap's time after the replica wordline, the tap-to-SAE delay, the sense amplifier's delay at the differential it sees and the output stage. The differential grows as I_cell (t - t0) / C_BL. Every parameter comes from block simulations at the corner in the same run, and the model bench compares the model with a short transistor read of the whole macro (extracted slice) at that corner. From `signoff sim signoff/sram32x8.toml model` at each corner on commit 4f9e60b, sf_hot with the weights deck of commit 531bf18 (doc/model.md):
+The real-number model (model/sram32x8_model.sv) adds the clock-to-wordline delay, the selected tap's time after the replica wordline, the tap-to-SAE delay, the sense amplifier's delay at the differential it sees and the output stage. The differential grows as I_cell (t - t0) / C_BL. Every parameter comes from block simulations at the corner in the same run, on the extracted decoder, chain, control and slice, and the model bench compares the model with a short transistor read of the whole macro at that corner. From the model bench at each corner in the CI run of commit 08f682c (doc/model.md):
 
 | corner | access, model | access, transistors | error (limit 10%) | margin ratio, model | margin ratio, transistors | margin differential error | cell current | C_BL |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.916 ns | 1.887 ns | 1.54% | 45.5% to 45.7% | 44.9% to 46.2% | 4.45% | 18.31 uA | 51.1 fF |
-| ss_cold | 2.902 ns | 2.920 ns | 0.61% | 50.3% to 50.4% | 48.6% to 49.4% | 2.08% | 12.90 uA | 52.7 fF |
-| ff_hot | 1.544 ns | 1.487 ns | 3.80% | 41.6% to 41.8% | 39.8% to 43.4% | 2.38% | 21.22 uA | 50.6 fF |
-| sf_hot | 2.577 ns | 2.571 ns | 0.21% | 45.5% to 45.7% | 41.7% to 42.0% | 5.04% | 10.59 uA | 50.8 fF |
-| fs_cold | 1.465 ns | 1.435 ns | 2.08% | 46.0% to 46.2% | 46.5% to 47.0% | 3.76% | 29.15 uA | 51.5 fF |
+| tt | 1.911 ns | 1.885 ns | 1.37% | 48.2% to 48.3% | 46.8% to 47.1% | 5.12% | 18.31 uA | 53.5 fF |
+| ss_cold | 2.930 ns | 2.984 ns | 1.81% | 52.5% to 52.6% | 52.2% to 52.9% | 1.74% | 12.90 uA | 55.7 fF |
+| ff_hot | 1.515 ns | 1.482 ns | 2.21% | 43.3% to 43.4% | 41.8% to 41.9% | 3.02% | 21.22 uA | 52.8 fF |
+| sf_hot | 2.554 ns | 2.505 ns | 1.94% | 47.5% to 47.6% | 46.1% to 46.8% | 6.05% | 10.59 uA | 53.0 fF |
+| fs_cold | 1.470 ns | 1.442 ns | 1.96% | 48.8% to 48.9% | 48.4% to 48.6% | 5.63% | 29.15 uA | 54.0 fF |
 
-The model bench's own transistor read (four reads of row 15 at a 7 ns period) differs from the read bench's reads, so its access and ratios differ a little from the read table above. The model's margin ratio at tt is also held to the early tap's designed 40% to 50% (own row model_margin_window_tt), which catches a chain slip that moves the model and the transistors together.
+The model bench's own transistor read (four reads of row 15 at a 7 ns period) differs from the read bench's reads, so its access and ratios differ a little from the read table above. The model's margin ratio at tt is also held to the early tap's designed 40% to 50% (own row model_margin_window_tt, 48.3% here), which catches a chain slip that moves the model and the transistors together.
 
 
 
 ## Margin mode on a tester
 
-Read the array once with TM = 0 and once with TM = 1. In margin mode the sense amplifier fires with 40.9% to 48.0% of the normal differential at the five corners (44.7% to 44.9% at tt), so a column whose cell current or sense-amplifier offset leaves less than about half the normal window reads wrong only in margin mode. A column that fails in margin mode and passes in normal mode has a weak cell or a poor sense amplifier. The self-test controller below runs March C- with TM = 1 and reports the first failing address, and a read of that word with TM = 0 tells a weak column from a hard fault.
+Read the array once with TM = 0 and once with TM = 1. In margin mode the sense amplifier fires with 42.3% to 53.1% of the normal differential at the five corners (47.0% to 47.1% at tt), so a column whose cell current or sense-amplifier offset leaves less than about half the normal window reads wrong only in margin mode. A column that fails in margin mode and passes in normal mode has a weak cell or a poor sense amplifier. The self-test controller below runs March C- with TM = 1 and reports the first failing address, and a read of that word with TM = 0 tells a weak column from a hard fault.
 
-The screen testbench shows this on transistors (extracted slice). It weakens the cells of the far row by a resistance in their pull-down path and raises it until each mode fails, with every sense amplifier at three sigmas of offset (15 mV) against the weak read (doc/margin_screen.md). Commit 531bf18:
+The screen testbench shows this on transistors. It weakens the cells of the far row by a resistance in their pull-down path and raises it until each mode fails, with every sense amplifier at three sigmas of offset (15 mV) against the weak read (doc/margin_screen.md). The tt row is from the CI run of commit 08f682c, with the drawn periphery; the other two are from `make screen-corners` on commit 531bf18, with the periphery as schematics, and were not rerun.
 
 | corner | normal mode fails above | margin mode fails above | ratio | nominal bits failed | source |
 | --- | --- | --- | --- | --- | --- |
-| tt | 4.72 MOhm (0.323 uA, 1.76% of nominal) | 3.27 MOhm (0.370 uA) | 0.69 | 0 | screen bench, the CI rows |
-| ss_cold | 4.03 MOhm (0.230 uA) | 2.94 MOhm (0.264 uA) | 0.73 | 0 | `make screen-corners` |
-| ff_hot | 5.53 MOhm (0.432 uA) | 3.10 MOhm (0.522 uA) | 0.56 | 0 | `make screen-corners` |
+| tt | 4.98 MOhm (0.317 uA, 1.73% of nominal) | 3.63 MOhm (0.355 uA) | 0.73 | 0 | screen bench, the CI rows |
+| ss_cold | 4.03 MOhm (0.230 uA) | 2.94 MOhm (0.264 uA) | 0.73 | 0 | `make screen-corners`, commit 531bf18 |
+| ff_hot | 5.53 MOhm (0.432 uA) | 3.10 MOhm (0.522 uA) | 0.56 | 0 | `make screen-corners`, commit 531bf18 |
 
 At every corner the weakest cell that reads in normal mode fails in margin mode, and no nominal cell fails either mode. The thresholds lie where the weak cell gives about 2% of its nominal current, because below about 3 uA the differential at SAE no longer scales with the cell's averaged current: its own nodes' charge keeps about 15 mV on the lines in normal mode down to about 0.3 uA. A column with less offset fails at a weaker cell still.
 
@@ -146,14 +148,24 @@ Array leakage with the clock stopped low, bitlines precharged and every wordline
 
 ## Area
 
+The macro is 84.8 um x 120.475 um, 10,216 um2 (signoff/sram32x8_assembled.toml, figure sram32x8.area_um2), including a 0.8 um band under the lower edge for the write-data straps and the pins. Each block's area is its bounding box in the assembly (printed by layout/sram32x8.py), and each drawn cell's own configuration gives the same figure.
+
 | part | size | area |
 | --- | --- | --- |
-| bitcell, drawn | 2.80 x 3.965 um | 11.10 um2 |
-| column slice, drawn | 5.60 x 56.235 um | 314.9 um2 |
-| array and 8 slices, from the drawn pitches | 44.8 x 119.7 um | 5,360 um2 |
-| macro, estimate | | about 7,400 um2 |
+| bitcell | 2.80 x 3.965 um | 11.10 um2 |
+| array, 16 x 16 bitcells | 44.8 x 63.44 um | 2,842.1 um2 |
+| column slice (one bit, two columns) | 5.60 x 56.235 um | 314.9 um2 |
+| 8 column slices | 44.8 x 56.235 um | 2,519.3 um2 |
+| row decoder with replica row | 21.9 x 63.365 um | 1,387.7 um2 |
+| SAE chain | 6.0 x 27.335 um | 164.0 um2 |
+| control, an L around the chain | 40.0 x 56.235 um | 2,249.4 um2 |
+| macro | 84.8 x 120.475 um | 10,216.3 um2 |
 
-The macro estimate adds about 2,000 um2 for the 515 transistors of the decoder, control and chain, at the drawn slice's density of 3.9 um2 a transistor. Those blocks are not drawn. The self-test controller, through the stock flow, is 3,242 um2 of standard cells on a 15,851 um2 die of its own (doc/flow.md).
+The estimate before the periphery was drawn was about 7,400 um2. Control came out at almost twice its 16 um x 56 um corner, because fifteen input latches take their inputs from the lower edge at a 0.6 um pin pitch and its tap logic needed room near the chain. The self-test controller, through the stock flow, is 3,242 um2 of standard cells on a 15,851 um2 die of its own (doc/flow.md).
+
+The abstract for placement, build/layout/sram32x8.lef, is written by the same script as the GDS: the outline, every pin on its metal (the inputs and DOUT on Metal2 at the lower edge, VDD and VSS on Metal4 straps), and obstructions on Metal1 to Metal5. Neither file is committed; `make layout` writes both.
+
+![The assembled macro](sram32x8.png)
 
 ![The drawn bitcell](bitcell.png)
 

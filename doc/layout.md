@@ -409,10 +409,10 @@ The bitlines at the array's two edges carry about 2.2 fF less (BL0 12.7 fF and B
 | DRC, LVS, extraction and the row | `signoff run signoff/control.toml -j 2` | pass |
 | LU.b and the wide-metal spacing rules | `make layout` (layout/own_rules.py) | no violation in any cell |
 | the kit's KLayout LVS, deep mode | `make kit-lvs` (layout/kit_lvs.sh) | both cells match (cells/sense_amp.sp lists the two pair dummies) |
-| the macro on the extracted slice | the read bench in `signoff run signoff/sram32x8.toml`, every corner | see the README |
+| the macro with the slices, decoder, chain and control extracted | every row of `signoff run signoff/sram32x8.toml`, at its corners | see the README; the simulated netlists of row_decoder, sae_chain and control in the read bench's tt folder (build/signoff/sram32x8/spec/read/tt/cells.spice) are line for line those that `signoff extract` writes for each block (compared on commit 209fb58) |
 | abutment | signoff's DRC (the kit's decks) on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
 | abutment | the kit's run_drc.py (no density) on the row decoder beside 16 x 2 bitcells, odd rows mirrored, once outside CI | clean |
-| DRC, LVS, LEF, extraction and the read row of the assembled macro | `signoff run signoff/sram32x8_assembled.toml -j 2` | DRC and LEF passed before control was drawn; not run since |
+| DRC, LVS, LEF, extraction and the read rows of the assembled macro | `signoff run signoff/sram32x8_assembled.toml -j 3` | pass (commit 08f682c, also in its CI run) |
 
 layout/own_rules.py measures two of the kit's rules on its own: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie (LU.b), and the space beside a wide line must be at least 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um.
 
@@ -432,7 +432,7 @@ $PYTHON_EXE layout/snapshot.py build/layout/bitcell.gds doc/bitcell.png 400
 $PYTHON_EXE layout/snapshot.py build/layout/column_slice.gds doc/column_slice.png 220
 $PYTHON_EXE layout/snapshot.py build/layout/control.gds doc/control.png 300
 signoff run signoff/sram32x8_assembled.toml -j 2
-$PYTHON_EXE layout/snapshot.py build/layout/sram32x8.gds doc/sram32x8.png 400
+$PYTHON_EXE layout/snapshot.py build/layout/sram32x8.gds doc/sram32x8.png 700
 ```
 
 The scripts need the klayout Python module ($PYTHON_EXE on our machines). Every device size is a named constant at the top of its script, and each band of the slice is a short block, so a resized device is a local edit.

@@ -6,7 +6,27 @@ Every input of sram32x8 (ADDR, DIN, WE, TM) is captured by a latch in control th
 
 and leaves each corner's log and a table of every test in build/setup_hold/run.
 
-## Results
+## On the drawn periphery
+
+`make setup-hold` on commit 08f682c, with the decoder, chain and control drawn and extracted, did not finish cleanly: at ss_cold the row-address inputs A1 to A4 failed their setup test on a read at every skew of the search, up to 0.78 ns, so the run exits with "no setup skew of addr passed within 0.78 ns" and no worst setup is known there (1321 s of CPU). At fs_cold every test saw a pass and a fail (1319 s). No untested cycle failed at either corner (plain_cycle_errors = 0).
+
+| case | ss_cold setup | fs_cold setup | ss_cold hold | fs_cold hold |
+| --- | --- | --- | --- | --- |
+| ADDR on a read | A0 0.46 ns; A1 to A4 above 0.78 ns (no pass seen) | 0.46 ns | -0.06 ns | -0.06 ns |
+| ADDR on a write | 0.62 ns | 0.30 ns | -0.20 ns | -0.08 ns |
+| DIN | 0.22 ns | 0.10 ns | -0.12 ns | -0.04 ns |
+| WE, read to write | 0.20 ns | 0.08 ns | | |
+| WE, write to read | 0.42 ns | 0.22 ns | | |
+| WE, write then read | | | -0.24 ns | -0.10 ns |
+| WE, read then write | | | -0.18 ns | -0.06 ns |
+| TM to margin mode | 0.14 ns | 0.06 ns | | |
+| TM to normal mode | 0.20 ns | 0.10 ns | | |
+| TM held, margin read | | | -0.18 ns | -0.08 ns |
+| TM held, normal read | | | -0.12 ns | -0.04 ns |
+
+The row-address and write-enable setups grew against the schematic periphery below, while data and test mode stayed where they were. The faster wordline enable of the re-placed control (CLK to WLEN 118 ps at tt against 194 ps) and the faster decoder (WLEN to the wordline 302 ps at tt against 397 ps) leave less time for a late address to pass the latch and the predecoder before the row opens, and the predecoder's address devices are now twice as wide. We have not traced which node fails at ss_cold, and the cause above is not confirmed. The case is open and listed on signoff/pending (doc/failures/setup-hold-drawn-periphery.md). Until it is closed, the figures below are not those of the drawn macro, and the self-test controller's flow still assumes 0.22 ns of setup.
+
+## Results with the schematic periphery
 
 Setup is the time from the input's 50% crossing to the CLK 50% crossing, and hold the time from the CLK 50% crossing to the input's 50% crossing when it changes after the edge. Both are taken at the sources, ahead of the 1 kOhm (inputs) and 200 Ohm (CLK) source resistances, with 50 ps edges and 10 fF on each DOUT. A negative hold means the input may already change that long before the edge. Each figure is the worst over the bits of the input and over the cases listed further down, and is the smallest skew that passed, so the true value lies up to 20 ps below it.
 
