@@ -356,9 +356,12 @@ names.
      - CI would not fit a slower 2-core machine with the whole core
        extracted in every run.
      - serious
-     - Belongs to the drawn core, which is not built yet: the array,
-       decoder, chain and control are still schematic in every macro bench.
-     - Not covered yet. doc/cpu.md holds the last CI run's times.
+     - The decoder, chain and control are drawn and extracted in every
+       macro bench, while the array stays a schematic with its wire taken
+       from the extracted assembly. The whole extracted macro, drawn array
+       included, is read once at tt in its own configuration.
+     - CI run of commit 984b82e: 109.4 min of CPU, about 104 minutes on a
+       2-core machine 1.9 times slower (doc/cpu.md).
 
 Review of the repaired core
 ---------------------------
@@ -387,7 +390,7 @@ revision, and R42 is the CPU budget of the drawn macro.
        energy-current-limited-tail, energy-extracted-slice). The pending
        row's 'tool:' reason is gone.
      - read_energy printed as unmet and recorded as out of reach in the CI
-       run of this revision (doc/cpu.md names it).
+       run of commit 984b82e.
    * - R34
      - The crossings and setup and hold were not rerun after the taps and
        resets moved, and the slowest crossing read in 3.19 ns.
@@ -406,7 +409,9 @@ revision, and R42 is the CPU budget of the drawn macro.
        unchanged.
      - model_margin_window_tt reads 60.16% and 60.24% against its 50%
        maximum on the patched copy (model bench at tt, commit 3954dd3), so
-       it is caught by about 10 points; the fault runs in every CI run.
+       it is caught by about 10 points. The fault runs in every CI run and
+       patches the drawn chain too: 62.58% and 62.65% in the CI run of
+       commit 984b82e, 12.6 points over.
    * - R36
      - The stretch leakage row has no path to being met: 3.11 uA at ff_hot
        against 1 uA, mostly through the 1.0 um access devices.
@@ -447,4 +452,6 @@ revision, and R42 is the CPU budget of the drawn macro.
      - moderate
      - Every new run goes into doc/cpu.md's table with its time, and the
        total stays at or under about 110 core-minutes on this machine.
-     - doc/cpu.md against the CI log of this revision.
+     - CI run of commit 984b82e: 109.4 min of CPU against about 110, each
+       new run in doc/cpu.md's table. The assembled macro is read at tt only,
+       and setup and hold stay a make target.

@@ -37,7 +37,7 @@ array stays a transistor schematic, as the specification describes it, with
 its bitline and wordline wire taken from the extracted assembled macro. The
 assembled macro's own configuration simulates the whole extracted macro, drawn
 array included. Simulated in ngspice 45 with the kit's models. Unless the
-source says otherwise, each figure is from the CI run of commit 08f682c
+source says otherwise, each figure is from the CI run of commit 984b82e
 (`bash .ci/run` on a clean clone, doc/cpu.md), which runs every row below at
 its corners. The model, the self-test controller and its flow are described in
 doc/model.md, doc/bist.md and doc/flow.md.
@@ -47,7 +47,7 @@ doc/model.md, doc/bist.md and doc/flow.md.
 | read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.877 ns | read, tt | extracted slices, decoder, chain and control |
 | the same, whole extracted macro with the drawn array | at most 2.0 ns at tt | 1.887 ns | read_assembled, tt (signoff/sram32x8_assembled.toml) | whole extracted macro |
 | read access, every corner | at most 3.5 ns | 2.943 ns | read, ss_cold (worst) | extracted slices, decoder, chain and control |
-| checkerboard and inverse, 100 MHz | 0 bit errors, 384 bits | 0 errors, 384 bits at tt, ss_cold, sf_hot and fs_cold; at ff_hot the run stopped on trapezoidal ringing and read 384 bits with 0 errors once damped (doc/failures/pattern-latch-ringing.md) | pattern, all five corners | extracted slices, decoder, chain and control |
+| checkerboard and inverse, 100 MHz | 0 bit errors, 384 bits | 0 errors, 384 bits at each corner | pattern, all five corners | extracted slices, decoder, chain and control |
 | bitline differential at SAE, normal mode | at least 90 mV | 144 mV | read, sf_hot (worst) | extracted slices, decoder, chain and control |
 | the same, designed window at tt (own row) | 150 to 250 mV | 186 to 188 mV | read, tt | extracted slices, decoder, chain and control |
 | margin-mode differential over normal | 35% to 55% | 42.3% to 53.1% (47.0% to 47.1% at tt) | read, all five corners | extracted slices, decoder, chain and control |

@@ -27,6 +27,8 @@ three times the longest time measured here.
 | whole deck | first cut | trapezoidal, 1 ns ceiling, KLU | 7,654 | 47,294 | 767 s |
 | whole deck, `signoff sim ... pattern`, five corners side by side | the revision that moved to trapezoidal steps, schematic slice | trapezoidal, 1 ns ceiling, KLU | 7,131 to 7,773 | 43,101 to 50,975 | 722 to 844 s |
 | whole deck, `signoff sim signoff/sram32x8.toml pattern`, five corners side by side | commit 531bf18, extracted slice | trapezoidal, 1 ns ceiling, KLU | 6,804 to 7,430 | 42,548 to 52,603 | 635 to 776 s |
+| whole deck at tt, `signoff sim signoff/sram32x8.toml pattern --corner tt` | commit 8f03270, extracted slice, decoder, chain and control as schematics with estimated wire | trapezoidal, 1 ns ceiling, KLU | 7,066 | 46,990 | 641 s |
+| whole deck, CI run, five corners side by side | commit 984b82e, slices, decoder, chain and control extracted | trapezoidal with xmu 0.45, 1 ns ceiling, KLU | 6,780 to 7,512 (7,374 at tt) | 42,111 to 48,157 (46,177 at tt) | 680 to 788 s (762 s at tt) |
 
 The runs were made while other simulations shared the 8 cores, so the CPU
 seconds of different rows are only roughly comparable. The counts are exact.
@@ -53,37 +55,22 @@ to 776 s of ngspice's analysis time with five runs side by side on 8 cores.
 
 ## CI
 
-One `bash .ci/run` in a clean clone of commit d8ce578, with an empty HOME, on
-8 cores: 18 min 26 s of wall time and 90 min of CPU (user). The three
-configurations ran side by side, the macro's with 6 cores; it ended SIGNOFF
-OPEN with read energy and the two stretch rows on signoff/pending, and the
-drawn cells SIGNOFF PASS. Its figures are those of the runs that the README and
-the datasheet name, to the last digit. The times below are ngspice's own
-analysis times or each command's own CPU count, from the run's folder; the
-rows marked 9b16c27 are from the CI run of that commit and were not read again.
+One `bash .ci/run` in a clean clone of commit 984b82e, with an empty HOME, on 8 cores: 21 min 52 s of wall time and 109.4 min of CPU (6,506 s user and 57 s system, from /usr/bin/time around the run). The seven configurations ran side by side, the macro's with 6 cores. The macro's ended SIGNOFF OPEN with read energy on signoff/pending (recorded as out of reach) and the two stretch rows printed as missed; the bitcell, column slice, row decoder, SAE chain, control and assembled macro each ended SIGNOFF PASS. Nothing else ran on the machine during it.
 
-| bench | runs | CPU a run |
+With the decoder, chain and control extracted, the pattern bench at tt took 4% more accepted points and 2% fewer iterations than with them as schematics, and 19% more CPU time (762 s against 641 s), since every iteration now solves the extracted blocks' wire. The read bench doubled its time (128 to 148 s a corner against 101 to 113 s).
+
+| bench or configuration | runs | CPU a run |
 | --- | --- | --- |
-| pattern | 5 corners | 563 to 715 s (ss_cold the longest) |
-| read | 5 corners | 101 to 113 s |
-| offset | 40 samples at tt | 13 s at most (9b16c27) |
-| bitcell_mismatch | 6 runs | 34 s at most (9b16c27) |
-| model | 5 corners | 118 to 142 s (fs_cold the longest) |
-| screen | tt | 186 s |
-| flow | 1 | 97 s of wall time, with NUM_CORES = 2 (9b16c27) |
-| bist | 1 | 2 s (9b16c27) |
-| row_decoder, leakage | 1 each | under 30 s (9b16c27) |
-| planted faults | wordline_pulldown, bist_last_address, early_tap_stage | 128 s of wall time for the three, run after the rows |
+| pattern | 5 corners | 680 to 788 s (fs_cold the longest) |
+| read | 5 corners | 128 to 148 s |
+| model | 5 corners | 147 to 171 s (tt the longest) |
+| screen | tt | 202 s |
+| read of the assembled macro (signoff/sram32x8_assembled.toml) | tt | 41 s |
+| planted faults of the macro | wordline_pulldown, bist_last_address, early_tap_stage | 150 s of wall time for the three, run after the rows |
+| row decoder, SAE chain, control, bitcell, column slice configurations | DRC, LVS, extraction, one row at three corners, the decoder's and the slice's planted layout faults | each under 3 minutes of wall time beside the macro |
 
-The drawn-cell configurations took under a minute each beside the macro.
+The CI run of commit 3954dd3, with only the slice drawn, took 20 min 29 s of wall time and 100 min of CPU. The first CI run of these circuits (commit 08f682c) stopped the pattern bench at ff_hot on trapezoidal ringing (doc/failures/pattern-latch-ringing.md) and read the whole assembled macro at three corners. It took 106 min of CPU without that pattern run, with other simulations beside it. Its other figures equal those of the run of commit 984b82e, to the last digit.
 
-On a machine 1.9 times slower, the slowest seen for this kind, this CI run
-would take about 171 core-minutes, or about 86 minutes on 2 cores, inside the
-120-minute limit but above the 150 core-minutes aimed at. The pattern bench is
-53 of the 90 core-minutes here, and its ss_cold run (12 minutes) sets the wall
-time on 8 cores. The model bench adds 11 core-minutes and the screen 3.
+On a machine 1.9 times slower, the slowest seen for this kind, this CI run would take about 208 core-minutes, or about 104 minutes on 2 cores, inside the 120-minute limit. The pattern bench is 62 of the 109 core-minutes here. The whole extracted macro is read at tt only for this budget; `make setup-hold` and the screen at ss_cold and ff_hot stay outside CI.
 
-Each bench's `minutes` is at least three times its longest run here: pattern
-45, read 15, model 12, screen 20, flow 20, bist 5, offset and the block
-testbenches 5, leakage and bitcell_mismatch 6. `make setup-hold` is not part of
-CI: it took about 19 minutes of CPU a corner (doc/setup_hold.md).
+Each bench's `minutes` is at least three times its longest run here: pattern 45, read 15, model 12, screen 20, flow 20, bist 5, offset and the block testbenches 5, leakage and bitcell_mismatch 6, the assembled macro's read 10. `make setup-hold` is not part of CI: it took about 22 minutes of CPU a corner on the drawn periphery (doc/setup_hold.md).

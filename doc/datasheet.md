@@ -2,7 +2,7 @@
 
 sram32x8 is a 32 x 8 single-port 6T SRAM on IHP SG13G2 (sg13_lv devices only), 1.08 V to 1.32 V, -40 C to 105 C. An access starts at the rising edge of CLK and the array precharges while CLK is low. TM = 1 selects the early sense-enable tap for margin testing.
 
-Every block is drawn: the bitcell, the column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer), the row decoder with its replica row, the SAE chain and control. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the extracted decoder, chain and control, with the array as a transistor schematic whose bitline and wordline wire comes from the extracted assembled macro. The whole extracted macro, drawn array included, is simulated once more for its access (signoff/sram32x8_assembled.toml). Each figure says whether it comes from the model, the schematic or the extracted layout. Unless a row says otherwise, the transistor figures are from the CI run of commit 08f682c (`bash .ci/run` on a clean clone, SIGNOFF OPEN with the rows on signoff/pending), which runs the read bench at the five corners, the offset bench with 40 samples at tt, and the model bench and screen bench as each section says. The model's figures come from the model bench of the same run (doc/model.md).
+Every block is drawn: the bitcell, the column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer), the row decoder with its replica row, the SAE chain and control. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the extracted decoder, chain and control, with the array as a transistor schematic whose bitline and wordline wire comes from the extracted assembled macro. The whole extracted macro, drawn array included, is simulated once more for its access (signoff/sram32x8_assembled.toml). Each figure says whether it comes from the model, the schematic or the extracted layout. Unless a row says otherwise, the transistor figures are from the CI run of commit 984b82e (`bash .ci/run` on a clean clone, SIGNOFF OPEN with the rows on signoff/pending), which runs the read bench at the five corners, the offset bench with 40 samples at tt, and the model bench and screen bench as each section says. The model's figures come from the model bench of the same run (doc/model.md).
 
 ## Ports
 
@@ -58,7 +58,7 @@ Access is taken from CLK at 50% to every DOUT bit at 50% into 10 fF and a regist
 | fs_cold, 1.32 V, -40 C | 1.373 to 1.461 | 233 to 235 | 46.9% to 50.0% | 0.062 to 0.070 | 3.98 |
 | limit | 2.0 at tt, 3.5 everywhere | at least 90 | 35% to 55% | own row, at most 0.15 | at most 1.2 at tt |
 
-The whole extracted macro, drawn array included (signoff/sram32x8_assembled.toml, three reads of row 15), gives 1.773 to 1.887 ns at tt, 2.781 to 2.949 ns at ss_cold and 1.392 to 1.461 ns at ff_hot, with no wrong bit, within a few picoseconds of the table.
+The whole extracted macro, drawn array included (signoff/sram32x8_assembled.toml, three reads of row 15, run once at three corners on commit 08f682c), gives 1.773 to 1.887 ns at tt, 2.781 to 2.949 ns at ss_cold and 1.392 to 1.461 ns at ff_hot, with no wrong bit, within 10 ps of the table. CI reads it at tt.
 
 The accessed cells' high nodes dip by at most 4.4% of VDD and their low nodes rise by at most 4.4% during a read, and the high data line dips by at most 30% (own rows, every corner). No data line or bitline goes more than 41 mV above VDD in a read cycle (own row read_line_over_vdd, at most 50 mV; 36 mV at tt, 40 mV at fs_cold). At ss, 1.08 V and 105 C, a crossing outside the sign-off corners, the read gave 3.007 to 3.175 ns of access, 169 mV and a ratio of 44.7% to 48.5% (doc/crossings.md), the slowest condition we ran.
 
@@ -80,7 +80,7 @@ The energy plot shows the split of attempt 15 from doc/energy.md (schematic slic
 
 ## Model
 
-The real-number model (model/sram32x8_model.sv) adds the clock-to-wordline delay, the selected tap's time after the replica wordline, the tap-to-SAE delay, the sense amplifier's delay at the differential it sees and the output stage. The differential grows as I_cell (t - t0) / C_BL. Every parameter comes from block simulations at the corner in the same run, on the extracted decoder, chain, control and slice, and the model bench compares the model with a short transistor read of the whole macro at that corner. From the model bench at each corner in the CI run of commit 08f682c (doc/model.md):
+The real-number model (model/sram32x8_model.sv) adds the clock-to-wordline delay, the selected tap's time after the replica wordline, the tap-to-SAE delay, the sense amplifier's delay at the differential it sees and the output stage. The differential grows as I_cell (t - t0) / C_BL. Every parameter comes from block simulations at the corner in the same run, on the extracted decoder, chain, control and slice, and the model bench compares the model with a short transistor read of the whole macro at that corner. From the model bench at each corner in the CI run of commit 984b82e (doc/model.md):
 
 | corner | access, model | access, transistors | error (limit 10%) | margin ratio, model | margin ratio, transistors | margin differential error | cell current | C_BL |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -98,7 +98,7 @@ The model bench's own transistor read (four reads of row 15 at a 7 ns period) di
 
 Read the array once with TM = 0 and once with TM = 1. In margin mode the sense amplifier fires with 42.3% to 53.1% of the normal differential at the five corners (47.0% to 47.1% at tt), so a column whose cell current or sense-amplifier offset leaves less than about half the normal window reads wrong only in margin mode. A column that fails in margin mode and passes in normal mode has a weak cell or a poor sense amplifier. The self-test controller below runs March C- with TM = 1 and reports the first failing address, and a read of that word with TM = 0 tells a weak column from a hard fault.
 
-The screen testbench shows this on transistors. It weakens the cells of the far row by a resistance in their pull-down path and raises it until each mode fails, with every sense amplifier at three sigmas of offset (15 mV) against the weak read (doc/margin_screen.md). The tt row is from the CI run of commit 08f682c, with the drawn periphery; the other two are from `make screen-corners` on commit 531bf18, with the periphery as schematics, and were not rerun.
+The screen testbench shows this on transistors. It weakens the cells of the far row by a resistance in their pull-down path and raises it until each mode fails, with every sense amplifier at three sigmas of offset (15 mV) against the weak read (doc/margin_screen.md). The tt row is from the CI run of commit 984b82e, with the drawn periphery; the other two are from `make screen-corners` on commit 531bf18, with the periphery as schematics, and were not rerun.
 
 | corner | normal mode fails above | margin mode fails above | ratio | nominal bits failed | source |
 | --- | --- | --- | --- | --- | --- |
@@ -110,7 +110,7 @@ At every corner the weakest cell that reads in normal mode fails in margin mode,
 
 ## Write and function
 
-The pattern bench writes a physical checkerboard (each word 0x00 or 0xFF) to all 32 words at 100 MHz and reads it back, then writes the inverse to the 16 words with A0 = 0 and reads those back, so 384 bits are compared. Every read expects the complement of the read before it, and every cell starts from the complement of the first value written to it. At all five corners it read 384 bits with 0 errors, with the extracted slice.
+The pattern bench writes a physical checkerboard (each word 0x00 or 0xFF) to all 32 words at 100 MHz and reads it back, then writes the inverse to the 16 words with A0 = 0 and reads those back, so 384 bits are compared. Every read expects the complement of the read before it, and every cell starts from the complement of the first value written to it. At all five corners it read 384 bits with 0 errors, with the slices, decoder, chain and control extracted (CI run of commit 984b82e).
 
 ## Sense amplifier offset
 

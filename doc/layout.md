@@ -380,7 +380,7 @@ The macro's pins are labelled on metal in the top cell. The LEF gives the same r
 | VDD | Metal4 | the straps at x = 5.6 b + 4.2 um (y = 55.49 um to 60.345 um) and x = -21.2 um |
 | VSS | Metal4 | the straps at x = 5.6 b + 1.4 um (y = 40.63 um to 58.365 um) and x = -20.6 um |
 
-signoff/sram32x8_assembled.toml checks the assembled macro: DRC, LVS of the flat layout against cells/sram32x8.sp and every leaf cell's schematic, the LEF, and three rows on the extracted macro: access within 3.5 ns (the specification's limit at every corner) and 2.0 ns (its limit at typical), and no wrong DOUT bit. The read bench (benches/read_assembled.sp) starts from the checkerboard and reads row 15 three times, as 0x00, 0xFF and 0x00, so every DOUT bit rises and then falls. Access is taken from CLK at 50% to DOUT at 50% into 10 fF on the last two reads. The 2.0 ns row is judged at tt, the others at all three corners of the configuration. The deck simulates only 36 ns, which took about 36 s of CPU at tt with control still a schematic.
+signoff/sram32x8_assembled.toml checks the assembled macro: DRC, LVS of the flat layout against cells/sram32x8.sp and every leaf cell's schematic, the LEF, and three rows on the extracted macro: access within 3.5 ns (the specification's limit at every corner) and 2.0 ns (its limit at typical), and no wrong DOUT bit. The read bench (benches/read_assembled.sp) starts from the checkerboard and reads row 15 three times, as 0x00, 0xFF and 0x00, so every DOUT bit rises and then falls. Access is taken from CLK at 50% to DOUT at 50% into 10 fF on the last two reads. The rows are judged at tt only, to keep CI within its CPU budget, while the macro's own configuration reads every corner with the extracted blocks. The deck simulates 36 ns; at tt it took 41 s of analysis in the CI run of commit 984b82e. Run once at all three corners on commit 08f682c (`signoff run signoff/sram32x8_assembled.toml -j 3`, before the rows were set to tt), the whole extracted macro read in 1.773 to 1.887 ns at tt, 2.781 to 2.949 ns at ss_cold and 1.392 to 1.461 ns at ff_hot, with no wrong bit.
 
 ### Wire against the old estimates
 
