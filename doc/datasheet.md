@@ -72,7 +72,7 @@ The plot (doc/plot_read.py, from the read deck at tt of the read bench run on co
 
 ![Normal differential and margin ratio at each corner](differential_corners.png)
 
-The second plot (doc/plot_figures.py, from the same read bench run) gives every bit's normal differential and margin ratio at the five corners, with the 90 mV floor, the designed 150 to 250 mV window at tt and the 35% to 55% band.
+The second plot (doc/plot_figures.py, from the read bench in the CI run of commit 984b82e) gives every bit's normal differential and margin ratio at the five corners, with the 90 mV floor, the designed 150 to 250 mV window at tt and the 35% to 55% band.
 
 ![Read energy by block at tt against its budget](energy_split.png)
 
@@ -128,7 +128,7 @@ The prediction passes 6 mV at ff_hot and fs_cold, where the latch NMOS reach the
 
 ![Offset of the 40 samples at tt](offset_tt.png)
 
-The histogram (doc/plot_figures.py) is from the offset bench run of commit 4f9e60b (`signoff sim signoff/sram32x8.toml offset --corner tt --samples 40`).
+The histogram (doc/plot_figures.py) is from the offset bench in the CI run of commit 984b82e, which gave the same 40 samples as the run of commit 4f9e60b (`signoff sim signoff/sram32x8.toml offset --corner tt --samples 40`).
 
 ## Bitcell margins
 
