@@ -255,7 +255,7 @@ The row of signoff/sae_chain.toml is the normal tap's delay from WLR (tap_rise),
 | ff, 1.08 V, 105 C | 477 ps | 420 ps | 175 ps | 525 ps |
 | ss, 1.32 V, -40 C | 473 ps | 406 ps | 173 ps | 526 ps |
 
-The last three rows come from `signoff sim signoff/sae_chain.toml sae_chain --corner ss_cold --at temp=105` and the like at the same commit, and no row judges them. Note that the ss, 1.08 V, 105 C crossing is 4 ps under the limit.
+The last three rows come from `signoff sim signoff/sae_chain.toml sae_chain --corner ss_cold --at temp=105` and the like at the same commit, and no row judges them. Note that the ss, 1.08 V, 105 C crossing is 4 ps under the limit. These figures are those of the first sizes. The chain was then retuned for the drawn decoder and control (stage 1's NMOS 0.6u, stage 2's PMOS 1.8u, the early NAND 0.6u; doc/failures/access-drawn-decoder-chain.md and sae-chain-wide-nand.md), and the CI run of commit 984b82e gives a normal tap of 450 ps at tt, 712 ps at ss_cold and 337 ps at ff_hot. The crossings were not rerun on the retuned chain.
 
 The extracted chain carries 28.2 fF of wiring (sae_chain.wiring_fF), about half of it on the supplies. Each plain stage node has about 0.5 fF, s8 2.4 fF and s2 1.7 fF with their bypasses, and TAP 6.9 fF. cells/sae_chain.sp had no wire estimate to remove. Most of the 13% to 18% slowdown against the schematic is in the stages, whose drain rows and gate pads add about 0.5 fF to nodes that drive about 1.5 fF of gates.
 
