@@ -24,7 +24,7 @@ and leaves each corner's log and a table of every test in build/setup_hold/run.
 | TM held, margin read | | | -0.18 ns | -0.08 ns |
 | TM held, normal read | | | -0.12 ns | -0.04 ns |
 
-The row-address and write-enable setups grew against the schematic periphery below, while data and test mode stayed where they were. The faster wordline enable of the re-placed control (CLK to WLEN 118 ps at tt against 194 ps) and the faster decoder (WLEN to the wordline 302 ps at tt against 397 ps) leave less time for a late address to pass the latch and the predecoder before the row opens, and the predecoder's address devices are now twice as wide. We have not traced which node fails at ss_cold, and the cause above is not confirmed. The case is open and listed on signoff/pending (doc/failures/setup-hold-drawn-periphery.md). Until it is closed, the figures below are not those of the drawn macro, and the self-test controller's flow still assumes 0.22 ns of setup.
+The row-address and write-enable setups grew against the schematic periphery below, while data and test mode stayed where they were. A trace of the ss_cold deck by hand showed why the row address fails: the complement address line (RA2B) is kicked 0.4 V over VDD by its true line rising beside it and is still high when CLK rises, so the latch closes on a wrong level, goes metastable for more than 2 ns and opens four rows at once (doc/failures/setup-hold-drawn-periphery.md). The case is open and listed on signoff/pending. Until it is closed, the figures below are not those of the drawn macro, and the self-test controller's flow still assumes 0.22 ns of setup.
 
 ## Results with the schematic periphery
 
