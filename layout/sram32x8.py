@@ -60,11 +60,10 @@ def label(layer, text, x, y):
 
 
 def load(name):
-    """Copy a block's GDS into the macro as a cell of its own; None if it is not built."""
+    """Copy a block's GDS into the macro as a cell of its own."""
     path = os.path.join(BUILD, f"{name}.gds")
     if not os.path.exists(path):
-        print(f"sram32x8: {path} is missing, so the macro is drawn without it", file=sys.stderr)
-        return None
+        sys.exit(f"sram32x8: {path} is missing; `make layout` draws every block before the macro")
     source = db.Layout()
     source.read(path)
     block = source.top_cell()
@@ -155,8 +154,6 @@ def pin(name, layer, x1, y1, x2, y2, direction, use="SIGNAL"):
 # blocks
 bitcell = load("bitcell")
 column_slice = load("column_slice")
-if bitcell is None or column_slice is None:
-    sys.exit("sram32x8: the bitcell and the column slice are needed")
 blocks = {name: load(name) for name in BLOCKS}
 
 cell_width, cell_height = bitcell.dbbox().width(), bitcell.dbbox().height()
@@ -177,8 +174,7 @@ top.insert(db.CellInstArray(column_slice.cell_index(), db.Trans(), db.Vector(nm(
 
 # row decoder, SAE chain and control are drawn in the macro's frame
 for cell in blocks.values():
-    if cell is not None:
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
 
 # what the straps land on
 x_cell_vss = labels(bitcell, METAL2)["VSS"][0][0]
@@ -224,35 +220,31 @@ for bit in range(BITS):
     pin("VDD", METAL4, x - 0.1, y_slice_vdd - VIA_REACH, x + 0.1, y_array_vdd + VIA_REACH, "INOUT", "POWER")
 
 decoder, chain = blocks["row_decoder"], blocks["sae_chain"]
-if decoder is not None:
-    # The decoder's VSS line goes on across the array in Metal3 and takes
-    # every VSS column on its way, so the decoder reaches VSS through the array.
-    edge = decoder.dbbox().right
-    reaching = [piece for piece in pieces(decoder, METAL3, "VSS").each()
-                if abs(piece.bbox().right * layout.dbu - edge) < 0.3]
-    assert reaching, "the decoder has no VSS line in Metal3 at its right edge"
-    for piece in reaching:
-        x1, y1, x2, y2 = extent(db.Region(piece))
-        box(METAL3, x2 - 0.1, y1, x_cell_vss + (COLUMNS - 1) * cell_width + PAD / 2, y2)
-        for column in range(COLUMNS):
-            via(VIA2, x_cell_vss + column * cell_width, grid((y1 + y2) / 2))
-
-if decoder is not None and chain is not None:
-    # The chain's supply lines are strapped in Metal4 up to the decoder's.
-    for net, x in (("VDD", CHAIN_VDD_X), ("VSS", CHAIN_VSS_X)):
-        heights = crossings(chain, net, x)
-        assert heights, f"no {net} line of the chain under x = {x}"
-        above = crossings(decoder, net, x)
-        assert above, f"no {net} line of the decoder over x = {x}"
-        heights += above
-        for cell in (chain, decoder):
-            assert clear(cell, METAL4, x - 0.1, min(heights), x + 0.1, max(heights))
-        strap(METAL4, x, min(heights), max(heights))
-        for y in heights:
-            via(VIA3, x, y)
-        pin(net, METAL4, x - 0.1, min(heights) - VIA_REACH, x + 0.1, max(heights) + VIA_REACH,
-            "INOUT", "POWER" if net == "VDD" else "GROUND")
-
+# The decoder's VSS line goes on across the array in Metal3 and takes
+# every VSS column on its way, so the decoder reaches VSS through the array.
+edge = decoder.dbbox().right
+reaching = [piece for piece in pieces(decoder, METAL3, "VSS").each()
+            if abs(piece.bbox().right * layout.dbu - edge) < 0.3]
+assert reaching, "the decoder has no VSS line in Metal3 at its right edge"
+for piece in reaching:
+    x1, y1, x2, y2 = extent(db.Region(piece))
+    box(METAL3, x2 - 0.1, y1, x_cell_vss + (COLUMNS - 1) * cell_width + PAD / 2, y2)
+    for column in range(COLUMNS):
+        via(VIA2, x_cell_vss + column * cell_width, grid((y1 + y2) / 2))
+# The chain's supply lines are strapped in Metal4 up to the decoder's.
+for net, x in (("VDD", CHAIN_VDD_X), ("VSS", CHAIN_VSS_X)):
+    heights = crossings(chain, net, x)
+    assert heights, f"no {net} line of the chain under x = {x}"
+    above = crossings(decoder, net, x)
+    assert above, f"no {net} line of the decoder over x = {x}"
+    heights += above
+    for cell in (chain, decoder):
+        assert clear(cell, METAL4, x - 0.1, min(heights), x + 0.1, max(heights))
+    strap(METAL4, x, min(heights), max(heights))
+    for y in heights:
+        via(VIA3, x, y)
+    pin(net, METAL4, x - 0.1, min(heights) - VIA_REACH, x + 0.1, max(heights) + VIA_REACH,
+        "INOUT", "POWER" if net == "VDD" else "GROUND")
 # data outputs, down to the macro's lower edge
 for bit in range(BITS):
     x1, x2 = dout_x1 + bit * slice_width, dout_x2 + bit * slice_width
@@ -261,31 +253,29 @@ for bit in range(BITS):
     pin(f"DOUT{bit}", METAL2, x1, MACRO_BOTTOM, x2, dout_y1 + 0.2, "OUTPUT")
 
 control = blocks["control"]
-if control is not None:
-    # inputs, down to the macro's lower edge
-    for name in INPUTS:
-        x1, y1, x2 = foot(control, name)
-        macro_name = f"DIN{name[1:]}" if name.startswith("D") else name
-        box(METAL2, x1, MACRO_BOTTOM, x2, y1 + 0.2)
-        label(METAL2, macro_name, (x1 + x2) / 2, MACRO_BOTTOM + 0.1)
-        pin(macro_name, METAL2, x1, MACRO_BOTTOM, x2, y1 + 0.2, "INPUT")
+# inputs, down to the macro's lower edge
+for name in INPUTS:
+    x1, y1, x2 = foot(control, name)
+    macro_name = f"DIN{name[1:]}" if name.startswith("D") else name
+    box(METAL2, x1, MACRO_BOTTOM, x2, y1 + 0.2)
+    label(METAL2, macro_name, (x1 + x2) / 2, MACRO_BOTTOM + 0.1)
+    pin(macro_name, METAL2, x1, MACRO_BOTTOM, x2, y1 + 0.2, "INPUT")
 
-    # write data to the slices' D lines
-    for bit in range(BITS):
-        x1, y1, x2 = foot(control, f"WD{bit}")
-        x = (x1 + x2) / 2
-        y_track = TRACK_Y + bit * TRACK_PITCH
-        x_to = x_d + bit * slice_width
-        box(METAL2, x - 0.1, STACK_Y - VIA_REACH, x + 0.1, y1 + 0.2)
-        via(VIA2, x, STACK_Y)
-        box(METAL3, x - PAD / 2, STACK_Y - PAD / 2, x + PAD / 2, STACK_Y + PAD / 2)
-        via(VIA3, x, STACK_Y)
-        assert clear(control, METAL4, x - 0.1, STACK_Y, x + 0.1, y_track)
-        strap(METAL4, x, STACK_Y, y_track)
-        via(VIA4, x, y_track)
-        box(METAL5, x - VIA_REACH, y_track - LINE / 2, x_to + VIA_REACH, y_track + LINE / 2)
-        via(VIA4, x_to, y_track)
-
+# write data to the slices' D lines
+for bit in range(BITS):
+    x1, y1, x2 = foot(control, f"WD{bit}")
+    x = (x1 + x2) / 2
+    y_track = TRACK_Y + bit * TRACK_PITCH
+    x_to = x_d + bit * slice_width
+    box(METAL2, x - 0.1, STACK_Y - VIA_REACH, x + 0.1, y1 + 0.2)
+    via(VIA2, x, STACK_Y)
+    box(METAL3, x - PAD / 2, STACK_Y - PAD / 2, x + PAD / 2, STACK_Y + PAD / 2)
+    via(VIA3, x, STACK_Y)
+    assert clear(control, METAL4, x - 0.1, STACK_Y, x + 0.1, y_track)
+    strap(METAL4, x, STACK_Y, y_track)
+    via(VIA4, x, y_track)
+    box(METAL5, x - VIA_REACH, y_track - LINE / 2, x_to + VIA_REACH, y_track + LINE / 2)
+    via(VIA4, x_to, y_track)
 # supply labels on the first strap of each net
 for net in ("VDD", "VSS"):
     _, x1, y1, x2, y2 = pins[net]["shapes"][0]
@@ -334,7 +324,7 @@ write_lef(os.path.join(BUILD, "sram32x8.lef"))
 # outlines in the macro's frame
 outlines = {"array": db.DBox(0, array_y, COLUMNS * cell_width, array_y + ROWS * cell_height),
             "column slices": db.DBox(0, 0, BITS * slice_width, slice_height)}
-outlines.update({name: cell.dbbox() for name, cell in blocks.items() if cell is not None})
+outlines.update({name: cell.dbbox() for name, cell in blocks.items()})
 outlines["sram32x8"] = top.dbbox()
 for name, outline in outlines.items():
     print(f"{name:14} x {outline.left:8.3f} to {outline.right:7.3f}, y {outline.bottom:8.3f} to {outline.top:8.3f}:"
