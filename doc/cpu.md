@@ -71,6 +71,8 @@ With the decoder, chain and control extracted, the pattern bench at tt took 4% m
 
 The CI run of commit 3954dd3, with only the slice drawn, took 20 min 29 s of wall time and 100 min of CPU. The first CI run of these circuits (commit 08f682c) stopped the pattern bench at ff_hot on trapezoidal ringing (doc/failures/pattern-latch-ringing.md) and read the whole assembled macro at three corners. It took 106 min of CPU without that pattern run, with other simulations beside it. Its other figures equal those of the run of commit 984b82e, to the last digit.
 
+The last CI run, of commit 8b47554 (the same circuits, with the assembly script made to stop on a missing block and documentation changes), took 21 min 14 s and 108.1 min of CPU (6,435 s user and 52 s system) and gave every figure of the macro's and the assembled macro's configurations to the last digit. All seven configurations ended as in the run of 984b82e.
+
 On a machine 1.9 times slower, the slowest seen for this kind, this CI run would take about 208 core-minutes, or about 104 minutes on 2 cores, inside the 120-minute limit. The pattern bench is 62 of the 109 core-minutes here. The whole extracted macro is read at tt only for this budget; `make setup-hold` and the screen at ss_cold and ff_hot stay outside CI.
 
 Each bench's `minutes` is at least three times its longest run here: pattern 45, read 15, model 12, screen 20, flow 20, bist 5, offset and the block testbenches 5, leakage and bitcell_mismatch 6, the assembled macro's read 10. `make setup-hold` is not part of CI: it took about 22 minutes of CPU a corner on the drawn periphery (doc/setup_hold.md).
