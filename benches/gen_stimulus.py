@@ -279,6 +279,30 @@ def access_lines(edge_ns, direction):
     return lines
 
 
+def differential_lines(normal, margin, word, data_line):
+    """DL - DLB at SAE 50% on every bit of a word read once in each mode, and
+    the margin-mode share of it. data_line(bit, "dl") names the probe."""
+    lines = []
+    for mode, k in (("normal", normal), ("margin", margin)):
+        lines += ["let tsae = -1",
+                  f"meas tran tsae when v(xdut.sae)=$&half rise=1 td={edge(k):.4f}n",
+                  f"let t_{mode} = tsae"]
+    for bit in range(8):
+        polarity = (word >> bit) & 1
+        sign = "" if polarity else "-"
+        for mode in ("normal", "margin"):
+            lines += ["let dl = -1", "let dlb = -1",
+                      f"meas tran dl find v({data_line(bit, 'dl')}) at=$&t_{mode}",
+                      f"meas tran dlb find v({data_line(bit, 'dlb')}) at=$&t_{mode}",
+                      f"let dv_{mode} = {sign}(dl - dlb) * 1000"]
+        lines += ["let pct = 100 * dv_margin / dv_normal",
+                  'echo "dv_normal_mv = $&dv_normal"',
+                  'echo "dv_margin_pct = $&pct"',
+                  f'echo "bit {bit} reading {polarity}: normal $&dv_normal mV, '
+                  f'margin $&dv_margin mV"']
+    return lines
+
+
 def read_files():
     cycles = read_cycles()
     expect = simulate_words(cycles, checker)
@@ -312,24 +336,9 @@ def read_files():
         lines += access_lines(edge(index[label]), direction)
 
     # differential at the sense-amplifier inputs at SAE 50%, bit by bit
-    for polarity, normal, margin in ((1, "normal_1", "margin_1"), (0, "normal_0", "margin_0")):
-        for mode, label in (("normal", normal), ("margin", margin)):
-            k = index[label]
-            lines += ["let tsae = -1",
-                      f"meas tran tsae when v(xdut.sae)=$&half rise=1 td={edge(k):.4f}n",
-                      f"let t_{mode} = tsae"]
-        for bit in range(8):
-            sign = "" if polarity else "-"
-            for mode in ("normal", "margin"):
-                lines += ["let dl = -1", "let dlb = -1",
-                          f"meas tran dl find v(xdut.xs{bit}.dl) at=$&t_{mode}",
-                          f"meas tran dlb find v(xdut.xs{bit}.dlb) at=$&t_{mode}",
-                          f"let dv_{mode} = {sign}(dl - dlb) * 1000"]
-            lines += ["let pct = 100 * dv_margin / dv_normal",
-                      f'echo "dv_normal_mv = $&dv_normal"',
-                      f'echo "dv_margin_pct = $&pct"',
-                      f'echo "bit {bit} reading {polarity}: normal $&dv_normal mV, '
-                      f'margin $&dv_margin mV"']
+    for normal, margin in (("normal_1", "margin_1"), ("normal_0", "margin_0")):
+        lines += differential_lines(index[normal], index[margin], expect[index[normal]],
+                                    lambda bit, line: f"xdut.xs{bit}.{line}")
 
     # wordline open time after SAE, each read, from SAE 50% up to the
     # selected wordline's 50% fall
@@ -439,33 +448,71 @@ def leakage_files():
     }
 
 
-# read of the assembled macro
+# reads of the assembled macro
 
-def assembled_read_cycles():
-    """Row 15 read as 0x00, 0xFF and 0x00 again from the checkerboard, so every
-    DOUT bit settles, then rises and falls."""
-    return [Cycle("r", 31, label="settle"), Cycle("r", 30, label="rise"), Cycle("r", 31, label="fall")]
+def assembled_read_cycles(first, second):
+    """A read of the second word to set DOUT, both words in normal mode, then
+    both again in margin mode."""
+    words = (first, second)
+    cycles = [Cycle("r", second, label="prime")]
+    cycles += [Cycle("r", a, label=f"normal_{a}") for a in words]
+    cycles += [Cycle("r", a, tm=1, label=f"margin_{a}") for a in words]
+    return cycles
 
 
-def assembled_read_files():
-    """The extracted macro is one flat netlist, so its cell nodes are named
-    xdut.xarray_xr0c0_q and so on."""
-    cycles = assembled_read_cycles()
-    expect = simulate_words(cycles, checker)
+def solid_rows(row, col):
+    """Row 15 all 0 and every other row all 1, as March C- leaves the array
+    after its r0,w1 pass has reached row 15."""
+    return 0 if row == 15 else 1
+
+
+def assembled_read_files(background, words, suffix):
+    """The extracted macro is one flat netlist, so its nodes are named
+    xdut.xarray_xr0c0_q, xdut.xs0_dl and so on. The two words are read as
+    0x00 and 0xFF, one in each column."""
+    cycles = assembled_read_cycles(*words)
+    expect = simulate_words(cycles, background)
     index = {c.label: k for k, c in enumerate(cycles)}
-    lines = [HEADER, ".save v(clk) v(vdd) " + " ".join(f"v(dout{b})" for b in range(8)),
-             ".control", "set num_threads=1", "run", "rusage everything"]
+    reads = sorted(expect)
+    saves = ["clk", "vdd", "xdut.sae"] + [f"xdut.wl{r}" for r in (14, 15)]
+    saves += [f"dout{b}" for b in range(8)]
+    saves += [f"xdut.xs{b}_{n}" for b in range(8) for n in ("dl", "dlb")]
+    lines = [HEADER] + save_lines(saves)
+    lines += [".control", "set num_threads=1", "run", "rusage everything"]
     lines += supply_probe()
-    for label in ("rise", "fall"):
-        lines += access_lines(edge(index[label]), label)
-    lines += dout_check(sorted(expect), expect, "bits_read", "read_errors")
+
+    # access on every normal read that changes DOUT
+    for a in words:
+        k = index[f"normal_{a}"]
+        before, now = expect[k - 1], expect[k]
+        if before != now:
+            lines += access_lines(edge(k), "rise" if now > before else "fall")
+
+    for a in words:
+        k = index[f"normal_{a}"]
+        lines += differential_lines(k, index[f"margin_{a}"], expect[k],
+                                    lambda bit, line: f"xdut.xs{bit}_{line}")
+
+    for k in reads:
+        row = cycles[k].addr >> 1
+        lines += ["let tsae = -1", "let twl = -1",
+                  f"meas tran tsae when v(xdut.sae)=$&half rise=1 td={edge(k):.4f}n",
+                  f"meas tran twl when v(xdut.wl{row})=$&half fall=1 td={edge(k):.4f}n",
+                  "let open_ns = (twl - tsae) * 1e9",
+                  "if tsae < 0 | twl < 0",
+                  "  let open_ns = 99",
+                  "end",
+                  'echo "wl_open_after_sae_ns = $&open_ns"']
+
+    lines += dout_check(reads, expect, "bits_read", "read_errors")
     lines += ['echo "bits_read = $&bits_read"', 'echo "read_errors = $&read_errors"', ".endc"]
     return {
-        "read_assembled_stimulus.inc": stimulus(cycles),
-        "read_assembled_ic.inc": HEADER + "\n".join(gen_array.ic_lines(checker, ARRAY, "_")) + "\n",
-        "read_assembled_checks.inc": "\n".join(lines) + "\n",
+        f"read_assembled{suffix}_stimulus.inc": stimulus(cycles),
+        f"read_assembled{suffix}_ic.inc":
+            HEADER + "\n".join(gen_array.ic_lines(background, ARRAY, "_")) + "\n",
+        f"read_assembled{suffix}_checks.inc": "\n".join(lines) + "\n",
         "_stop": stop_ns(cycles),
-        "_deck": "read_assembled.sp",
+        "_deck": f"read_assembled{suffix}.sp",
     }
 
 
@@ -481,7 +528,9 @@ def check_stop(deck, stop):
 
 
 def main():
-    for files in (pattern_files(), read_files(), leakage_files(), assembled_read_files()):
+    for files in (pattern_files(), read_files(), leakage_files(),
+                  assembled_read_files(checker, (31, 30), ""),
+                  assembled_read_files(solid_rows, (31, 28), "_solid")):
         for name, text in files.items():
             if not name.startswith("_"):
                 (HERE / name).write_text(text)

@@ -1,4 +1,4 @@
-* sram32x8 read access of the whole extracted macro
+* sram32x8 reads of the whole extracted macro, checkerboard: access, margin ratio
 .include ../cells/bitcell.sp
 .include ../cells/row_decoder.sp
 .include ../cells/precharge.sp
@@ -28,7 +28,9 @@ cl7 dout7 0 10f
 .include read_assembled_stimulus.inc
 .include read_assembled_ic.inc
 
-.options method=gear reltol=1e-3 klu
-.tran 10p 36n 0 200p uic
+* reltol 1e-3 let the chain's stage delays wander by up to 40 ps from one read
+* to the next, which moved the margin ratio by 4 points.
+.options method=gear reltol=1e-4 klu
+.tran 10p 56n 0 200p uic
 .include read_assembled_checks.inc
 .end

@@ -1,0 +1,36 @@
+* sram32x8 reads of the whole extracted macro, solid rows: access, margin ratio
+.include ../cells/bitcell.sp
+.include ../cells/row_decoder.sp
+.include ../cells/precharge.sp
+.include ../cells/colmux.sp
+.include ../cells/write_driver.sp
+.include ../cells/sense_amp.sp
+.include ../cells/sae_chain.sp
+.include ../cells/control.sp
+.include ../cells/array.sp
+.include ../cells/column_slice.sp
+.include ../cells/sram32x8.sp
+
+vsupply vdd 0 {vdd}
+xdut clk a0 a1 a2 a3 a4 din0 din1 din2 din3 din4 din5 din6 din7 we tm
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd 0 sram32x8
+
+* each DOUT loaded by a register input and its wire
+cl0 dout0 0 10f
+cl1 dout1 0 10f
+cl2 dout2 0 10f
+cl3 dout3 0 10f
+cl4 dout4 0 10f
+cl5 dout5 0 10f
+cl6 dout6 0 10f
+cl7 dout7 0 10f
+
+.include read_assembled_solid_stimulus.inc
+.include read_assembled_solid_ic.inc
+
+* reltol 1e-3 let the chain's stage delays wander by up to 40 ps from one read
+* to the next, which moved the margin ratio by 4 points.
+.options method=gear reltol=1e-4 klu
+.tran 10p 56n 0 200p uic
+.include read_assembled_solid_checks.inc
+.end
