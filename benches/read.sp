@@ -34,7 +34,9 @@ cl7 dout7 0 10f
 
 * The largest step is set apart, since by default the .tran step caps it.
 * uic starts from the .ic state and skips a 40 s operating point.
-.options method=gear reltol=1e-3 klu
+* reltol 1e-3 let the chain's stage delays wander by up to 40 ps from one read
+* to the next, enough to move the wordline's close after SAE by 25 ps.
+.options method=gear reltol=1e-4 klu
 .tran 10p 126n 0 200p uic
 .include read_checks.inc
 .end

@@ -2,10 +2,8 @@
 .subckt sae_chain WLR TM TAP TAPW VDD VSS
 
 * input stage
-* Stages 1 and 2 are shared by both taps, so speeding them takes the same time
-* off both windows and lowers the margin ratio. With the drawn chain and decoder
-* and a 0.9u early NAND, 0.15u and 0.6u left 50.4% at tt, 0.6u and 2.4u 44.4%
-* (read bench). 1.8u is the widest PMOS that the chain's column takes.
+* Stages 1 and 2 lead the normal tap only. They are fast, so that the slow
+* stages and the normal NAND set the normal window.
 XN1 s1 WLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1   ; about 1 fF more on the replica wordline
 XP1 s1 WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
@@ -39,24 +37,24 @@ XNT tm_n TM VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPT tm_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * tap mux, TAP = TM ? early : normal
-* Both taps are even stages, with WLR as stage 0. A tap moves by renaming the
-* stage node on the two lines of its NAND input (XNEA and XPEA, XNNA and XPNA),
-* and each NAND's width trims it between stages.
-* The early tap sits on stage 2, so that it tracks the chain as the normal tap
-* does. 0.6u is the widest NAND stack that the chain's column takes. With the
-* faster stages 1 and 2 it gives 46.5% at tt; the same NAND on WLR gave 43.9%.
-XNEA early_n s2 early_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XPEA early_n s2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+* A tap moves by renaming the node on the two lines of its NAND input (XNEA
+* and XPEA, XNNA and XPNA), and each NAND's width trims it.
+* The early NAND sits on WLR itself. On stage 2 the margin ratio reached 55.4%
+* at ss_cold on the drawn macro, because stages 1 and 2 are slow there.
+* 0.6u is the widest NAND stack that the chain's column takes.
+XNEA early_n WLR early_x VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XPEA early_n WLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNEB early_x TM VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XPEB early_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+
 * normal NAND on stage 8
 * The narrow stack delays the falling edge, and with it sets the normal
-* differential and the access time. With decoder, chain and control drawn and
-* extracted, 0.3u gives 185 to 186 mV, 46.1% and 1.901 ns at tt, and 0.6u gave
-* 170 mV and 50.3% (read bench on trial copies).
-XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ps=0.38u ad=0.102p pd=1.28u
+* differential, the margin ratio and the access time. On the drawn macro
+* 0.15u takes the margin ratio about 1.5 points below 0.3u for 21 ps of access
+* at tt.
+XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.01425p ps=0.34u ad=0.1005p pd=1.34u
 XPNA normal_n s8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ps=1.28u ad=0.057p pd=0.38u
+XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ps=1.34u ad=0.01425p pd=0.34u
 XPNB normal_n tm_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * output NAND, rises through 3.6u PMOS into about 25 fF of done, kill and SAE gates

@@ -852,6 +852,13 @@ for net, x in PIN_X.items():
     if net.startswith("RA"):
         via(VIA2, x, Y_LANE)
 
+# KILLN falls just before SAE, and its lane runs beside slice 0's BL0, so a
+# VDD line between them keeps that edge off the bitline.
+X_SHIELD = -0.15
+keep(METAL2, X_SHIELD - 0.1, 39.995 - VIA_REACH, X_SHIELD + 0.1, Y_TOP, "VDD")
+via(VIA2, X_SHIELD, 39.995)
+via(VIA2, X_SHIELD, 55.635)
+
 # chain pins on the left edge of the right region, each down its own lane
 CHAIN_LANES = {"TAP": (54.8, -15.84), "TAPW": (54.2, -15.42), "TML": (53.6, -15.0)}
 for net, (y, x) in CHAIN_LANES.items():

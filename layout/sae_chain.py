@@ -7,7 +7,7 @@ except ImportError:
     import pya as db
 
 # taps, as stage numbers with WLR as stage 0
-EARLY_TAP_STAGE = 2
+EARLY_TAP_STAGE = 0
 NORMAL_TAP_STAGE = 8
 WRITE_TAP_STAGE = 11
 STAGE_COUNT = 11
@@ -19,7 +19,7 @@ FIRST_N_W, FIRST_P_W, SECOND_P_W = 0.6, 0.3, 1.8
 ODD_P_W, EVEN_P_W = 0.3, 0.6
 TM_N_W, TM_P_W = 0.15, 0.3
 EARLY_N_W, EARLY_P_W = 0.6, 0.3
-NORMAL_N_W, NORMAL_P_W = 0.3, 0.3
+NORMAL_N_W, NORMAL_P_W = 0.15, 0.3
 OUTPUT_N_W, OUTPUT_P_W, OUTPUT_P_FINGERS = 0.6, 3.6, 2
 WRITE_N_W, WRITE_P_W = 0.3, 0.6
 
@@ -66,6 +66,9 @@ X_EARLY_BYPASS, X_NORMAL_BYPASS, X_TM, X_TAP, X_TM_N = -19.5, -19.0, -18.55, -18
 X_TAPW_DROP = X_TM
 X_TAPW = -16.35
 Y_WLR_JOG = 55.95
+# WLR crosses above the first pad and drops onto it in the gap, clear of a
+# NAND output's via just below the pad
+WLR_OVER_PAD = 0.2
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -277,10 +280,28 @@ devices += [tm_n, tm_p]
 y_pad = tm_p.bottom - 0.13 - POLY_SPACE - 0.13
 box(METAL2, X_WLR_PIN - 0.1, Y_WLR_JOG - 0.1, X_WLR_PIN + 0.1, Y_TOP)
 box(METAL2, X_WLR - 0.1, Y_WLR_JOG - 0.1, X_WLR_PIN + 0.1, Y_WLR_JOG + 0.1)
-box(METAL2, X_WLR - 0.1, y_pad - 0.1, X_WLR + 0.1, Y_WLR_JOG + 0.1)
-box(METAL2, X_WLR - 0.1, y_pad - 0.1, X_GAP + VIA_REACH, y_pad + 0.1)
+y_wlr = y_pad + WLR_OVER_PAD
+box(METAL2, X_WLR - 0.1, y_wlr - 0.1, X_WLR + 0.1, Y_WLR_JOG + 0.1)
+box(METAL2, X_WLR - 0.1, y_wlr - 0.1, X_GAP + 0.1, y_wlr + 0.1)
+m2(X_GAP, y_wlr, y_pad)
 via(VIA1, X_GAP, y_pad)
 label(METAL2, "WLR", X_WLR_PIN, Y_TOP - 0.1)
+
+def early_nand(y_pad_a):
+    """early_n = not (A and TM), A's pad at y_pad_a; returns early_n's track
+    height and the next pad below."""
+    early_n, early_p, y_pad_tm = nand(EARLY_N_W, EARLY_P_W, y_pad_a, "early_n")
+    pad_bar(y_pad_tm, X_TM)
+    m2(X_TM, y_pad_tm, Y_TM)
+    return early_n.to_track("early_n", X_EARLY_N), y_pad_tm - PAD_SPACE
+
+
+# early NAND on WLR, above stage 1, whose pad takes WLR down the gap
+if EARLY_TAP_STAGE == 0:
+    y_early_n, y_first_pad = early_nand(y_pad)
+    m2(X_GAP, y_pad, y_first_pad)
+    via(VIA1, X_GAP, y_first_pad)
+    y_pad = y_first_pad
 
 # Every tap's NAND or buffer hangs directly under its stage, and the chain goes
 # on around it on a short Metal2 bypass, because a tap track back to a common
@@ -298,14 +319,10 @@ for number in range(1, STAGE_COUNT + 1):
     y_pad = hanging_pad(stage_n)
     tap = taps.get(number)
 
-    # early NAND: early_n = not (s2 and TM)
+    # early NAND on a stage
     if tap == "early":
-        early_n, early_p, y_pad_tm = nand(EARLY_N_W, EARLY_P_W, y_pad, "early_n")
-        pad_bar(y_pad_tm, X_TM)
-        m2(X_TM, y_pad_tm, Y_TM)
-        y_early_n = early_n.to_track("early_n", X_EARLY_N)
+        y_early_n, y_pad = early_nand(y_pad)
         bypass = (X_EARLY_BYPASS, stage_p.to_track("out", X_EARLY_BYPASS))
-        y_pad = y_pad_tm - PAD_SPACE
 
     # normal NAND and the output NAND under it
     # The output PMOS is folded into four fingers, A A B B, and the NMOS stack's
