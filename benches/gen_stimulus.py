@@ -303,6 +303,22 @@ def differential_lines(normal, margin, word, data_line):
     return lines
 
 
+def wordline_open_lines(cycles, reads):
+    """From SAE 50% up to the selected wordline's 50% fall, each read."""
+    lines = []
+    for k in reads:
+        row = cycles[k].addr >> 1
+        lines += ["let tsae = -1", "let twl = -1",
+                  f"meas tran tsae when v(xdut.sae)=$&half rise=1 td={edge(k):.4f}n",
+                  f"meas tran twl when v(xdut.wl{row})=$&half fall=1 td={edge(k):.4f}n",
+                  "let open_ns = (twl - tsae) * 1e9",
+                  "if tsae < 0 | twl < 0",
+                  "  let open_ns = 99",
+                  "end",
+                  'echo "wl_open_after_sae_ns = $&open_ns"']
+    return lines
+
+
 def read_files():
     cycles = read_cycles()
     expect = simulate_words(cycles, checker)
@@ -340,18 +356,8 @@ def read_files():
         lines += differential_lines(index[normal], index[margin], expect[index[normal]],
                                     lambda bit, line: f"xdut.xs{bit}.{line}")
 
-    # wordline open time after SAE, each read, from SAE 50% up to the
-    # selected wordline's 50% fall
-    for k in reads:
-        row = cycles[k].addr >> 1
-        lines += ["let tsae = -1", "let twl = -1",
-                  f"meas tran tsae when v(xdut.sae)=$&half rise=1 td={edge(k):.4f}n",
-                  f"meas tran twl when v(xdut.wl{row})=$&half fall=1 td={edge(k):.4f}n",
-                  "let open_ns = (twl - tsae) * 1e9",
-                  "if tsae < 0 | twl < 0",
-                  "  let open_ns = 99",
-                  "end",
-                  'echo "wl_open_after_sae_ns = $&open_ns"']
+    # wordline open time after SAE, each read
+    lines += wordline_open_lines(cycles, reads)
 
     # Read stress on every cell of the accessed row over its whole cycle: the
     # deepest dip of the node at 1 and the highest rise of the node at 0.
@@ -493,16 +499,7 @@ def assembled_read_files(background, words, suffix):
         lines += differential_lines(k, index[f"margin_{a}"], expect[k],
                                     lambda bit, line: f"xdut.xs{bit}_{line}")
 
-    for k in reads:
-        row = cycles[k].addr >> 1
-        lines += ["let tsae = -1", "let twl = -1",
-                  f"meas tran tsae when v(xdut.sae)=$&half rise=1 td={edge(k):.4f}n",
-                  f"meas tran twl when v(xdut.wl{row})=$&half fall=1 td={edge(k):.4f}n",
-                  "let open_ns = (twl - tsae) * 1e9",
-                  "if tsae < 0 | twl < 0",
-                  "  let open_ns = 99",
-                  "end",
-                  'echo "wl_open_after_sae_ns = $&open_ns"']
+    lines += wordline_open_lines(cycles, reads)
 
     lines += dout_check(reads, expect, "bits_read", "read_errors")
     lines += ['echo "bits_read = $&bits_read"', 'echo "read_errors = $&read_errors"', ".endc"]

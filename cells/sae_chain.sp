@@ -50,8 +50,8 @@ XPEB early_n TM VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * normal NAND on stage 8
 * The narrow stack delays the falling edge, and with it sets the normal
 * differential, the margin ratio and the access time. On the drawn macro
-* 0.15u takes the margin ratio about 1.5 points below 0.3u for 21 ps of access
-* at tt.
+* 0.15u takes the margin ratio about 1.5 points below 0.3u, for about 20 ps of
+* access at tt.
 XNNA normal_n s8 normal_x VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.01425p ps=0.34u ad=0.1005p pd=1.34u
 XPNA normal_n s8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNNB normal_x tm_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.1005p ps=1.34u ad=0.01425p pd=0.34u

@@ -353,7 +353,9 @@ def read_deck(header, netlist, table, vdd, period, high):
     lines.append(".ic " + " ".join(f"v(xdut.xs{b}.dl)={{vdd}} v(xdut.xs{b}.dlb)={{vdd}}"
                                    f" v(xdut.xs{b}.xsa_q)={{vdd}} v(xdut.xs{b}.xsa_qb)=0"
                                    f" v(dout{b})={{vdd}}" for b in range(BITS)))
-    # reltol 1e-3 as on the read bench, since 1e-4 would more than double the bench's cost
+    # reltol 1e-3, since 1e-4 would more than double the bench's cost. At 1e-3 the
+    # chain's delays can wander by tens of ps from one read to the next, which the
+    # 10% agreement rows absorb; the read bench itself runs at 1e-4.
     lines.append(".options method=gear reltol=1e-3 klu")
     saves = ["v(clk)", "v(xdut.sae)"] + [f"v(dout{b})" for b in range(BITS)]
     saves += [f"v(xdut.xs{b}.dl)" for b in range(BITS)] + [f"v(xdut.xs{b}.dlb)" for b in range(BITS)]
