@@ -369,7 +369,8 @@ Review of the repaired core
 The repaired core (commit 3954dd3) was read once more on a clean clone after
 its CI run. Rows R33 to R35 are repairs of that landing, R36 to R41 belong to
 the standby mode and the margin screen on written cells, which come in a later
-revision, and R42 is the CPU budget of the drawn macro.
+revision, R42 is the CPU budget of the drawn macro, and R43 the margin ratio
+of the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -452,6 +453,13 @@ revision, and R42 is the CPU budget of the drawn macro.
      - moderate
      - Every new run goes into doc/cpu.md's table with its time, and the
        total stays at or under about 110 core-minutes on this machine.
-     - CI run of commit 984b82e: 109.4 min of CPU against about 110, each
-       new run in doc/cpu.md's table. The assembled macro is read at tt only,
-       and setup and hold stay a make target.
+     - CI run of commit 984b82e: 109.4 min of CPU against about 110. Not
+       held since commit d63d50d: R43's reads and the read bench at reltol
+       1e-4 take an estimated 155 (doc/cpu.md), over 120 minutes on the slowest
+       2-core machine.
+   * - R43
+     - The drawn macro read 56.1% at ss_cold, over 55%.
+     - moderate
+     - KILLN shielded from BL0, early tap on WLR, normal NAND 0.15u
+       (doc/failures/margin-ratio-drawn-macro.md).
+     - dv_margin_ratio and dv_margin_ratio_solid, signoff/sram32x8_assembled.toml.

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folder of one `signoff run signoff/sram32x8.toml`.
+"""Datasheet plots from the run folders of `signoff run signoff/sram32x8.toml`
+and `signoff run signoff/sram32x8_assembled.toml`.
 
-Usage: python doc/plot_figures.py [build/signoff/sram32x8]
-Writes doc/offset_tt.png, doc/differential_corners.png and doc/energy_split.png.
+Usage: python doc/plot_figures.py [--no-offsets] [MACRO_RUN [ASSEMBLED_RUN]]
+(default build/signoff/sram32x8 and build/signoff/sram32x8_assembled)
+Writes doc/offset_tt.png, doc/differential_corners.png and doc/energy_split.png;
+--no-offsets leaves doc/offset_tt.png as it is, for a run without the offset samples.
 """
 
 import re
@@ -16,6 +19,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
+ASSEMBLED_CORNERS = {"read": ["tt", "ss_cold", "ff_hot"], "read_solid": ["ss_cold", "ff_hot"]}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -54,26 +58,36 @@ def plot_offsets(values, path):
     fig.savefig(path, dpi=110)
 
 
-def plot_differentials(run, path):
-    normal, ratio = [], []
-    for corner in CORNERS:
+def plot_differentials(run, assembled, path):
+    """Every bit of the read bench at the five corners, and of the whole
+    extracted macro under both data backgrounds at its three."""
+    fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
+    drawn = [("read", "D", "tab:purple", "drawn macro, checkerboard"),
+             ("read_solid", "s", "tab:green", "drawn macro, solid rows")]
+    for index, corner in enumerate(CORNERS):
         log = run / f"spec/read/{corner}/run.log"
-        normal.append(figures(log, "dv_normal_mv"))
-        ratio.append(figures(log, "dv_margin_pct"))
-    fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
-    for index, values in enumerate(normal):
-        left.plot([index] * len(values), values, "o", color="tab:blue", markersize=3)
+        for ax, name in ((left, "dv_normal_mv"), (right, "dv_margin_pct")):
+            values = figures(log, name)
+            ax.plot([index - 0.15] * len(values), values, "o", color="tab:blue", markersize=3,
+                    label="read bench, lumped wire" if index == 0 else None)
+        for offset, (bench, marker, colour, label) in zip((0.05, 0.2), drawn):
+            log = assembled / f"spec/{bench}/{corner}/run.log"
+            if corner not in ASSEMBLED_CORNERS[bench]:
+                continue
+            for ax, name in ((left, "dv_normal_mv"), (right, "dv_margin_pct")):
+                values = figures(log, name)
+                ax.plot([index + offset] * len(values), values, marker, color=colour, markersize=3,
+                        label=label if corner == ASSEMBLED_CORNERS[bench][0] else None)
     left.axhline(90, color="tab:red", linewidth=1)
     left.fill_between([-0.4, 0.4], 150, 250, color="tab:green", alpha=0.15)
     left.set_ylabel("normal differential at SAE (mV)")
-    for index, values in enumerate(ratio):
-        right.plot([index] * len(values), values, "o", color="tab:orange", markersize=3)
     right.axhspan(35, 55, color="tab:green", alpha=0.15)
     right.set_ylabel("margin over normal (%)")
     for ax in (left, right):
         ax.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8)
-    left.set_ylim(0, 260)
+    left.set_ylim(0, 300)
     right.set_ylim(30, 60)
+    right.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     fig.savefig(path, dpi=110)
 
@@ -99,11 +113,17 @@ def plot_energy(path):
 
 
 def main(argv):
-    run = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/sram32x8"
-    if not run.is_dir():
-        raise RunError(f"{run}: no run folder")
-    plot_offsets(offsets(run), ROOT / "doc/offset_tt.png")
-    plot_differentials(run, ROOT / "doc/differential_corners.png")
+    arguments = argv[1:]
+    with_offsets = "--no-offsets" not in arguments
+    arguments = [a for a in arguments if a != "--no-offsets"]
+    run = Path(arguments[0]) if arguments else ROOT / "build/signoff/sram32x8"
+    assembled = Path(arguments[1]) if len(arguments) > 1 else ROOT / "build/signoff/sram32x8_assembled"
+    for folder in (run, assembled):
+        if not folder.is_dir():
+            raise RunError(f"{folder}: no run folder")
+    if with_offsets:
+        plot_offsets(offsets(run), ROOT / "doc/offset_tt.png")
+    plot_differentials(run, assembled, ROOT / "doc/differential_corners.png")
     plot_energy(ROOT / "doc/energy_split.png")
 
 

@@ -34,35 +34,43 @@ script places them into the whole macro with its abstract for placement. In
 every macro run the extracted slice stands in all 8 columns and the extracted
 decoder, chain and control (capacitance only) stand in their places, while the
 array stays a transistor schematic, as the specification describes it, with
-its bitline and wordline wire taken from the extracted assembled macro. The
-assembled macro's own configuration simulates the whole extracted macro, drawn
-array included. Simulated in ngspice 45 with the kit's models. Unless the
-source says otherwise, each figure is from the CI run of commit 984b82e
-(`bash .ci/run` on a clean clone, doc/cpu.md), which runs every row below at
-its corners. The model, the self-test controller and its flow are described in
-doc/model.md, doc/bist.md and doc/flow.md.
+its bitline and wordline wire taken from the extracted assembled macro and
+lumped to ground. The assembled macro's own configuration simulates the whole
+extracted macro, drawn array included, and reads its differentials and margin
+ratio under the checkerboard and under solid rows. Simulated in ngspice 45
+with the kit's models. Unless the source says otherwise, each figure is from
+`signoff sim signoff/sram32x8.toml` of the read, model, screen and pattern
+benches and `signoff run signoff/sram32x8_assembled.toml` on commit d63d50d,
+and the offset, leakage, self-test and flow figures from the CI run of commit
+984b82e (`bash .ci/run` on a clean clone, doc/cpu.md), whose circuits for them
+are the same. CI runs every row below at its corners, but reads the drawn
+macro's solid rows at ss_cold only. The model, the self-test controller and
+its flow are described in doc/model.md, doc/bist.md and doc/flow.md.
 
 | figure | limit | result | bench, corner | source |
 | --- | --- | --- | --- | --- |
-| read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.877 ns | read, tt | extracted slices, decoder, chain and control |
-| the same, whole extracted macro with the drawn array | at most 2.0 ns at tt | 1.887 ns | read_assembled, tt (signoff/sram32x8_assembled.toml) | whole extracted macro |
-| read access, every corner | at most 3.5 ns | 2.943 ns | read, ss_cold (worst) | extracted slices, decoder, chain and control |
+| read access, CLK to DOUT, 10 fF | at most 2.0 ns at tt | 1.903 ns | read, tt | extracted slices, decoder, chain and control |
+| the same, whole extracted macro with the drawn array | at most 2.0 ns at tt | 1.897 ns | read, tt (signoff/sram32x8_assembled.toml) | whole extracted macro |
+| read access, every corner | at most 3.5 ns | 2.935 ns | read, ss_cold (worst) | extracted slices, decoder, chain and control |
+| the same, whole extracted macro | at most 3.5 ns | 2.949 ns | read_solid, ss_cold (worst; signoff/sram32x8_assembled.toml) | whole extracted macro |
 | checkerboard and inverse, 100 MHz | 0 bit errors, 384 bits | 0 errors, 384 bits at each corner | pattern, all five corners | extracted slices, decoder, chain and control |
-| bitline differential at SAE, normal mode | at least 90 mV | 144 mV | read, sf_hot (worst) | extracted slices, decoder, chain and control |
-| the same, designed window at tt (own row) | 150 to 250 mV | 186 to 188 mV | read, tt | extracted slices, decoder, chain and control |
-| margin-mode differential over normal | 35% to 55% | 42.3% to 53.1% (47.0% to 47.1% at tt) | read, all five corners | extracted slices, decoder, chain and control |
-| wordline open after SAE (own row) | at most 0.15 ns | 0.145 ns | read, ss_cold (worst) | extracted slices, decoder, chain and control |
-| data lines and bitlines above VDD in a read cycle (own row) | at most 50 mV | 40.1 mV | read, fs_cold (worst) | extracted slices, decoder, chain and control |
+| bitline differential at SAE, normal mode | at least 90 mV | 156 mV | read, sf_hot (worst) | extracted slices, decoder, chain and control |
+| the same, whole extracted macro | at least 90 mV | 154 mV | read_solid, ff_hot (worst) | whole extracted macro |
+| the same, designed window at tt (own row) | 150 to 250 mV | 201 to 202 mV | read, tt | extracted slices, decoder, chain and control |
+| margin-mode differential over normal, whole extracted macro | 35% to 55% | 41.4% to 52.4% (46.2% to 47.8% at tt); checkerboard 41.4% to 52.4%, solid rows 42.2% to 51.9% | read and read_solid, tt, ss_cold and ff_hot (signoff/sram32x8_assembled.toml) | whole extracted macro |
+| the same, read bench | 35% to 55% | 41.1% to 49.5% (45.7% to 45.8% at tt) | read, all five corners, checkerboard | extracted slices, decoder, chain and control |
+| wordline open after SAE (own row) | at most 0.15 ns | 0.130 ns | read, ss_cold (worst) | extracted slices, decoder, chain and control |
+| data lines and bitlines above VDD in a read cycle (own row) | at most 50 mV | 41.2 mV | read, fs_cold (worst) | extracted slices, decoder, chain and control |
 | sense offset sigma, 40 samples | at most 6 mV | 4.90 mV | offset, tt | extracted slice |
 | read energy, one 10 ns cycle | at most 1.2 pJ | 3.22 pJ, not met; out of reach with this sense amplifier, recorded as such (doc/energy.md) | read, tt | extracted slices, decoder, chain and control |
 | array standby leakage (stretch) | at most 1 uA | 3.11 uA, not met | leakage, ff_hot | schematic array |
 | offset sigma (stretch) | at most 4 mV | 4.90 mV, not met | offset, tt | extracted slice |
-| model against transistors, access | within 10% | 1.37% to 2.21% | model, all five corners | model and extracted blocks |
-| model against transistors, margin-mode differential (own row) | within 10% | 1.74% to 6.05% | model, all five corners | model and extracted blocks |
+| model against transistors, access | within 10% | 0.69% to 2.78% | model, all five corners | model and extracted blocks |
+| model against transistors, margin-mode differential (own row) | within 10% | 0.73% to 2.17% | model, all five corners | model and extracted blocks |
 | offset sigma predicted against measured (own row) | 4.15 to 6.51 mV | 5.82 mV | model, tt | model (A_VT fit and simulated weights) |
 | systematic offset of the nominal extracted slice (own row) | within 1 mV of zero | -0.08 mV | model, tt | extracted slice |
-| margin ratio on the model, designed window (own row) | 40% to 50% | 48.2% to 48.3% | model, tt | model |
-| margin screen: weakest cell read in normal mode fails in margin mode, 15 mV of offset (own rows) | threshold ratio at most 0.948, 0 nominal bits | 0.73, 0 bits | screen, tt | extracted slices, decoder, chain and control |
+| margin ratio on the model, designed window (own row) | 40% to 50% | 45.8% to 45.9% | model, tt | model |
+| margin screen: weakest cell read in normal mode fails in margin mode, 15 mV of offset (own rows) | threshold ratio at most 0.948, 0 nominal bits | 0.69, 0 bits | screen, tt | extracted slices, decoder, chain and control |
 | March C- self-test around the model, reset test | 0 failures, 0 unknown outputs | 0, 0 | bist | model, Icarus |
 | self-test controller, stock flow at 100 MHz, 5% derate | 0 violations, slack at least 0 | 0; setup 5.38 / 6.39 ns, hold 0.31 / 0.09 ns (slow / fast) | flow | OpenROAD |
 
@@ -74,7 +82,7 @@ Every drawn block passes the kit's DRC and LVS in its own configuration, with on
 | array, 16 x 16 bitcells | 44.8 x 63.44 um, 2,842.1 um2 | layout/sram32x8.py |
 | column slice (one bit, two columns) | 5.60 x 56.235 um, 314.9 um2 | signoff, column_slice.area_um2 |
 | row decoder with replica row | 21.9 x 63.365 um, 1,387.7 um2 | signoff, row_decoder.area_um2 |
-| SAE chain | 6.0 x 27.335 um, 164.0 um2 | signoff, sae_chain.area_um2 |
+| SAE chain | 6.0 x 27.365 um, 164.2 um2 | signoff, sae_chain.area_um2 |
 | control | 40.0 x 56.235 um, 2,249.4 um2 | signoff, control.area_um2 |
 | macro | 84.8 x 120.475 um, 10,216 um2 | signoff, sram32x8.area_um2 (sram32x8_assembled) |
 

@@ -73,6 +73,17 @@ The CI run of commit 3954dd3, with only the slice drawn, took 20 min 29 s of wal
 
 The last CI run, of commit 8b47554 (the same circuits, with the assembly script made to stop on a missing block and documentation changes), took 21 min 14 s and 108.1 min of CPU (6,435 s user and 52 s system) and gave every figure of the macro's and the assembled macro's configurations to the last digit. All seven configurations ended as in the run of 984b82e.
 
-On a machine 1.9 times slower, the slowest seen for this kind, this CI run would take about 208 core-minutes, or about 104 minutes on 2 cores, inside the 120-minute limit. The pattern bench is 62 of the 109 core-minutes here. The whole extracted macro is read at tt only for this budget; `make setup-hold` and the screen at ss_cold and ff_hot stay outside CI.
+On a machine 1.9 times slower, the slowest seen for this kind, this CI run would take about 208 core-minutes, or about 104 minutes on 2 cores, inside the 120-minute limit. The pattern bench is 62 of the 109 core-minutes here. At that revision the whole extracted macro was read at tt only for this budget; `make setup-hold` and the screen at ss_cold and ff_hot stay outside CI.
 
-Each bench's `minutes` is at least three times its longest run here: pattern 45, read 15, model 12, screen 20, flow 20, bist 5, offset and the block testbenches 5, leakage and bitcell_mismatch 6, the assembled macro's read 10. `make setup-hold` is not part of CI: it took about 22 minutes of CPU a corner on the drawn periphery (doc/setup_hold.md).
+### The read benches at reltol 1e-4
+
+From commit d63d50d the read bench and the assembled macro's two decks run with reltol 1e-4, because at 1e-3 the chain's stage delays wandered by up to 40 ps from one read to the next (doc/failures/margin-ratio-drawn-macro.md). On the read bench's ss_cold deck that took 3,236 accepted points against 1,376 at 1e-3, and 383 s of analysis against 201 s, with other runs beside both. The same deck with reltol 1e-3 and trtol 1 took 2,839 points and 330 s and gave the wordline's close within 2 ps of the 1e-4 run.
+
+| bench, commit d63d50d | runs | accepted points | analysis a run, with other runs beside it |
+| --- | --- | --- | --- |
+| read, `signoff sim signoff/sram32x8.toml read model screen -j 6` | 5 corners | 3,013 to 3,362 | 415 to 455 s |
+| read and read_solid of the assembled macro, `signoff run signoff/sram32x8_assembled.toml -j 2` | 5 (the checkerboard at 3 corners, solid rows at 2) | 1,385 to 1,485 | 159 to 252 s |
+
+Both ran with about ten simulations on the 8 cores, so their seconds are high against the table above. Scaled by accepted points from the CI run of commit 984b82e, the read bench takes about 2.4 times its 128 to 148 s. CI runs it ten times, at the five corners for the rows and again for the planted faults' clean reference (`signoff run signoff/sram32x8.toml --only faults` on commit d63d50d ran the read bench at every corner before the faulted copies), so it costs some 32 core-minutes more. The assembled macro's four CI runs (solid rows at ss_cold only) add about 13. The CI run of this revision should then take about 155 core-minutes, which a 2-core machine 1.9 times slower would need about 147 minutes for, over the 120-minute limit. It fits this 8-core machine and a 2-core machine of this one's speed. The CI run's own figures were not known when this was written.
+
+Each bench's `minutes` is at least three times its longest run here: pattern 45, read 20, model 12, screen 20, flow 20, bist 5, offset and the block testbenches 5, leakage and bitcell_mismatch 6, the assembled macro's reads 15. `make setup-hold` is not part of CI: it took about 22 minutes of CPU a corner on the drawn periphery (doc/setup_hold.md).

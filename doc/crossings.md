@@ -53,6 +53,18 @@ and the wordline follows WLEN by another 579 ps there, so the precharge is off
 well before any cell is connected. The slowest condition for a read is still
 ss at 1.08 V and 105 C, where the cell gives 9.4 uA against 12.9 uA at ss_cold.
 
+
+The drawn SAE chain and control were run at the same three conditions once they had been retuned for the margin ratio of the drawn macro (early NAND on the replica wordline, normal NAND 0.15u, a VDD line beside KILLN's lane), with `make crossings CROSSING_BENCHES="sae_chain control"` on the circuits of commit d63d50d, extracted blocks:
+
+| testbench | figure | ss 1.08 V 105 C | ff 1.08 V 105 C | ss 1.32 V -40 C |
+| --- | --- | --- | --- | --- |
+| sae_chain | normal tap after WLR | 780 ps | 465 ps | 467 ps |
+| sae_chain | early tap after WLR | 175 ps | 115 ps | 110 ps |
+| sae_chain | write tap after WLR | 823 ps | 497 ps | 493 ps |
+| control | latch errors | 0 | 0 | 0 |
+| control | CLK to PRE_N, CLK to WLEN | 234 ps, 190 ps | 148 ps, 128 ps | 148 ps, 116 ps |
+
+The normal tap at ss 1.08 V 105 C is 20 ps under the chain's 800 ps row, which is judged at the sign-off corners only.
 ## Macro read at ss 1.08 V 105 C
 
 `signoff sim signoff/sram32x8.toml read --corner ss_cold --at temp=105` on commit 08f682c, with the decoder, chain and control drawn and extracted and the extracted slice in every column: access 3.007 to 3.175 ns, the least normal differential 169 mV, margin ratio 44.7% to 48.5%, the wordline closed 0.118 to 0.139 ns after SAE, no read error, one wordline pulse and one SAE rise a read. Every binding row of the read bench holds there; the run prints access_tt and read_energy as missed only because those rows are set for tt. On commit 9b16c27, with the periphery as schematics, the same read took 2.98 ns.

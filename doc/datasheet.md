@@ -2,7 +2,7 @@
 
 sram32x8 is a 32 x 8 single-port 6T SRAM on IHP SG13G2 (sg13_lv devices only), 1.08 V to 1.32 V, -40 C to 105 C. An access starts at the rising edge of CLK and the array precharges while CLK is low. TM = 1 selects the early sense-enable tap for margin testing.
 
-Every block is drawn: the bitcell, the column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer), the row decoder with its replica row, the SAE chain and control. Every macro figure below is simulated with the extracted slice (capacitance only) in all 8 columns and the extracted decoder, chain and control, with the array as a transistor schematic whose bitline and wordline wire comes from the extracted assembled macro. The whole extracted macro, drawn array included, is simulated once more for its access (signoff/sram32x8_assembled.toml). Each figure says whether it comes from the model, the schematic or the extracted layout. Unless a row says otherwise, the transistor figures are from the CI run of commit 984b82e (`bash .ci/run` on a clean clone, SIGNOFF OPEN with the rows on signoff/pending), which runs the read bench at the five corners, the offset bench with 40 samples at tt, and the model bench and screen bench as each section says. The model's figures come from the model bench of the same run (doc/model.md).
+Every block is drawn: the bitcell, the column slice (precharges, mux, write driver, sense amplifier, SR latch and output buffer), the row decoder with its replica row, the SAE chain and control. Most macro figures below are simulated with the extracted slice (capacitance only) in all 8 columns and the extracted decoder, chain and control, with the array as a transistor schematic whose bitline and wordline wire comes from the extracted assembled macro and is lumped to ground. The whole extracted macro, drawn array included, is simulated too (signoff/sram32x8_assembled.toml), and gives the read table's access, differential and margin ratio at tt, ss_cold and ff_hot. Each figure says whether it comes from the model, the schematic or the extracted layout. The read, model, screen and pattern figures are from runs of commit d63d50d, as each section says, and the offset figures from the CI run of commit 984b82e, whose slice is the same (`bash .ci/run` on a clean clone, SIGNOFF OPEN with the rows on signoff/pending). The model's figures come from the model bench (doc/model.md).
 
 ## Ports
 
@@ -47,32 +47,45 @@ These were measured with the periphery as schematics (commit 105fe3a gave the sa
 
 ## Read
 
-Access is taken from CLK at 50% to every DOUT bit at 50% into 10 fF and a register input, for both edges. The bitline differential is read at the sense-amplifier inputs (DL, DLB) when SAE crosses 50%, on all 8 bits and both polarities, and the margin ratio bit by bit. All figures in this table are from the read bench with the slices, decoder, chain and control extracted.
+Access is taken from CLK at 50% to every DOUT bit at 50% into 10 fF and a register input, for both edges. The bitline differential is read at the sense-amplifier inputs (DL, DLB) when SAE crosses 50%, on all 8 bits and both polarities, and the margin ratio bit by bit.
+
+The first table is the whole extracted macro, drawn array included (`signoff run signoff/sram32x8_assembled.toml` on commit d63d50d, whose configuration still read solid rows at ff_hot; CI reads them at ss_cold only). On the drawn array the bits differ with their neighbours' data and their place in the array, so the macro is read under two data backgrounds, each word once in normal and then in margin mode: the checkerboard (words 31 and 30) and solid rows (row 15 all 0 and every other row all 1, as March C- leaves the array; words 31 and 28).
+
+| corner | background | access (ns) | normal differential (mV) | margin over normal | wordline open after SAE (ns) |
+| --- | --- | --- | --- | --- | --- |
+| tt, 1.20 V, 27 C | checkerboard | 1.790 to 1.897 | 246 to 248 | 46.2% to 47.8% | 0.080 to 0.081 |
+| ss_cold, 1.08 V, -40 C | checkerboard | 2.755 to 2.928 | 273 to 275 | 51.5% to 52.4% | 0.128 to 0.130 |
+| ss_cold | solid rows | 2.765 to 2.949 | 209 to 276 | 50.5% to 51.9% | 0.128 to 0.130 |
+| ff_hot, 1.32 V, 105 C | checkerboard | 1.405 to 1.480 | 209 to 210 | 41.4% to 43.3% | 0.058 |
+| ff_hot | solid rows | 1.411 to 1.491 | 154 to 207 | 42.2% to 43.7% | 0.058 |
+| limit | | 2.0 at tt, 3.5 everywhere | at least 90 | 35% to 55% | at most 0.15 (own row of the read bench) |
+
+The checkerboard gives the larger differential on the inner bits. Each column's bitline runs beside the next column's complement line with 4.7 fF between them, and under the checkerboard both of them discharge in the same read, while under solid rows the discharging line runs beside a line that stays high. The edge bits 0 and 7 have a neighbour on one side only, so they read up to 66 mV above the others under solid rows, and their margin ratio lies within 1.3 points of the other bits'.
+
+The second table is the macro's read bench (`signoff sim signoff/sram32x8.toml read` on commit d63d50d), with the slices, decoder, chain and control extracted, and it adds sf_hot, fs_cold and the read energy. It reads the checkerboard in a schematic array whose bitline wire is lumped to ground, so every bit reads alike. On the drawn array the bits differ with their neighbours' data and position, as the first table shows.
 
 | corner | access (ns) | normal differential (mV) | margin over normal | wordline open after SAE (ns) | read energy (pJ) |
 | --- | --- | --- | --- | --- | --- |
-| tt, 1.20 V, 27 C | 1.767 to 1.877 | 186 to 188 | 47.0% to 47.1% | 0.080 to 0.088 | 3.22 |
-| ss_cold, 1.08 V, -40 C | 2.768 to 2.943 | 222 to 224 | 52.9% to 53.1% | 0.128 to 0.145 | 2.55 |
-| ff_hot, 1.32 V, 105 C | 1.401 to 1.486 | 163 to 164 | 42.3% to 42.4% | 0.058 to 0.063 | 4.24 |
-| sf_hot, 1.08 V, 105 C | 2.366 to 2.506 | 144 to 145 | 46.5% to 46.9% | 0.094 to 0.120 | 2.57 |
-| fs_cold, 1.32 V, -40 C | 1.373 to 1.461 | 233 to 235 | 46.9% to 50.0% | 0.062 to 0.070 | 3.98 |
+| tt, 1.20 V, 27 C | 1.797 to 1.903 | 201 to 202 | 45.7% to 45.8% | 0.080 to 0.081 | 3.22 |
+| ss_cold, 1.08 V, -40 C | 2.769 to 2.935 | 230 to 231 | 49.4% to 49.5% | 0.128 to 0.130 | 2.56 |
+| ff_hot, 1.32 V, 105 C | 1.417 to 1.491 | 170 to 171 | 41.1% to 41.2% | 0.058 to 0.059 | 4.23 |
+| sf_hot, 1.08 V, 105 C | 2.403 to 2.540 | 156 to 157 | 43.6% to 43.7% | 0.104 to 0.105 | 2.57 |
+| fs_cold, 1.32 V, -40 C | 1.384 to 1.466 | 246 to 247 | 47.0% to 47.2% | 0.063 to 0.064 | 3.99 |
 | limit | 2.0 at tt, 3.5 everywhere | at least 90 | 35% to 55% | own row, at most 0.15 | at most 1.2 at tt |
 
-The whole extracted macro, drawn array included (signoff/sram32x8_assembled.toml, three reads of row 15, run once at three corners on commit 08f682c), gives 1.773 to 1.887 ns at tt, 2.781 to 2.949 ns at ss_cold and 1.392 to 1.461 ns at ff_hot, with no wrong bit, within 10 ps of the table. CI reads it at tt.
+On the read bench the accessed cells' high nodes dip by at most 5.0% of VDD and their low nodes rise by at most 4.4% during a read, and the high data line dips by at most 30% (own rows, every corner). No data line or bitline goes more than 42 mV above VDD in a read cycle (own row read_line_over_vdd, at most 50 mV; 37 mV at tt, 41 mV at fs_cold). At ss, 1.08 V and 105 C, a crossing outside the sign-off corners, the read gave 3.007 to 3.175 ns of access, 169 mV and a ratio of 44.7% to 48.5% on commit 08f682c, before the early tap moved to the replica wordline (doc/crossings.md), the slowest condition we ran.
 
-The accessed cells' high nodes dip by at most 4.4% of VDD and their low nodes rise by at most 4.4% during a read, and the high data line dips by at most 30% (own rows, every corner). No data line or bitline goes more than 41 mV above VDD in a read cycle (own row read_line_over_vdd, at most 50 mV; 36 mV at tt, 40 mV at fs_cold). At ss, 1.08 V and 105 C, a crossing outside the sign-off corners, the read gave 3.007 to 3.175 ns of access, 169 mV and a ratio of 44.7% to 48.5% (doc/crossings.md), the slowest condition we ran.
-
-The normal differential at tt lies in its designed window of 150 to 250 mV (own row dv_normal_window_tt). The normal tap sits on stage 8 behind a 0.3u NAND. With the drawn periphery's wire the time from the tap to SAE grew, which raised the margin ratio, so the later normal tap that gives 186 mV at tt was kept to hold the ratio at ss_cold under 55%; the access at tt still keeps 0.12 ns to its limit (doc/failures/access-drawn-decoder-chain.md, doc/failures/control-tap-wire.md).
+The normal differential at tt on the read bench lies in its designed window of 150 to 250 mV (own row dv_normal_window_tt). The checkerboard on the drawn array gives up to 248 mV at tt, near the window's top. The normal tap sits on stage 8 behind a 0.15u NAND and the early tap on the replica wordline itself, which keeps the drawn macro's margin ratio 2.6 points under 55% at ss_cold, and the access at tt keeps 0.10 ns to its limit (doc/failures/margin-ratio-drawn-macro.md).
 
 The read energy is integrated over one whole 10 ns read cycle, precharge included, and misses the limit, which is out of reach with the specification's untrimmed StrongARM at its offset. The drawn periphery's wire added about 0.7 pJ to the 2.50 pJ that the extracted slices gave with the other blocks as schematics. The split by block, the fifteen attempts and the floor are in doc/energy.md.
 
 ![A normal and a margin-mode read at tt](read_tt.png)
 
-The plot (doc/plot_read.py, from the read deck at tt of the read bench run on commit 209fb58, the circuits of 08f682c) shows a read of 0x00 in each mode. The wordline falls shortly after SAE. Both data lines keep falling for about a nanosecond after SAE, by about 0.3 V in the plotted reads, while the StrongARM regenerates and the mux is still open.
+The plot (doc/plot_read.py, from the read deck at tt of `signoff sim signoff/sram32x8.toml read` on commit d63d50d) shows a read of 0x00 in each mode. The wordline falls shortly after SAE. Both data lines keep falling for about a nanosecond after SAE, by about 0.3 V in the plotted reads, while the StrongARM regenerates and the mux is still open.
 
 ![Normal differential and margin ratio at each corner](differential_corners.png)
 
-The second plot (doc/plot_figures.py, from the read bench in the CI run of commit 984b82e) gives every bit's normal differential and margin ratio at the five corners, with the 90 mV floor, the designed 150 to 250 mV window at tt and the 35% to 55% band.
+The second plot (`doc/plot_figures.py --no-offsets` on the runs of commit d63d50d above) gives every bit's normal differential and margin ratio on the read bench at the five corners, and on the drawn macro under both backgrounds at its three, with the 90 mV floor, the designed 150 to 250 mV window at tt and the 35% to 55% band.
 
 ![Read energy by block at tt against its budget](energy_split.png)
 
@@ -80,29 +93,29 @@ The energy plot shows the split of attempt 15 from doc/energy.md (schematic slic
 
 ## Model
 
-The real-number model (model/sram32x8_model.sv) adds the clock-to-wordline delay, the selected tap's time after the replica wordline, the tap-to-SAE delay, the sense amplifier's delay at the differential it sees and the output stage. The differential grows as I_cell (t - t0) / C_BL. Every parameter comes from block simulations at the corner in the same run, on the extracted decoder, chain, control and slice, and the model bench compares the model with a short transistor read of the whole macro at that corner. From the model bench at each corner in the CI run of commit 984b82e (doc/model.md):
+The real-number model (model/sram32x8_model.sv) adds the clock-to-wordline delay, the selected tap's time after the replica wordline, the tap-to-SAE delay, the sense amplifier's delay at the differential it sees and the output stage. The differential grows as I_cell (t - t0) / C_BL. Every parameter comes from block simulations at the corner in the same run, on the extracted decoder, chain, control and slice, and the model bench compares the model with a short transistor read of the whole macro at that corner. From `signoff sim signoff/sram32x8.toml model` on commit d63d50d (doc/model.md):
 
 | corner | access, model | access, transistors | error (limit 10%) | margin ratio, model | margin ratio, transistors | margin differential error | cell current | C_BL |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.911 ns | 1.885 ns | 1.37% | 48.2% to 48.3% | 46.8% to 47.1% | 5.12% | 18.31 uA | 53.5 fF |
-| ss_cold | 2.930 ns | 2.984 ns | 1.81% | 52.5% to 52.6% | 52.2% to 52.9% | 1.74% | 12.90 uA | 55.7 fF |
-| ff_hot | 1.515 ns | 1.482 ns | 2.21% | 43.3% to 43.4% | 41.8% to 41.9% | 3.02% | 21.22 uA | 52.8 fF |
-| sf_hot | 2.554 ns | 2.505 ns | 1.94% | 47.5% to 47.6% | 46.1% to 46.8% | 6.05% | 10.59 uA | 53.0 fF |
-| fs_cold | 1.470 ns | 1.442 ns | 1.96% | 48.8% to 48.9% | 48.4% to 48.6% | 5.63% | 29.15 uA | 54.0 fF |
+| tt | 1.929 ns | 1.900 ns | 1.55% | 45.8% to 45.9% | 46.6% to 46.8% | 1.73% | 18.31 uA | 53.5 fF |
+| ss_cold | 2.959 ns | 2.980 ns | 0.69% | 49.6% | 49.5% to 51.7% | 1.07% | 12.90 uA | 55.9 fF |
+| ff_hot | 1.530 ns | 1.488 ns | 2.78% | 41.0% to 41.1% | 40.5% to 41.0% | 1.48% | 21.22 uA | 52.8 fF |
+| sf_hot | 2.578 ns | 2.529 ns | 1.96% | 44.2% to 44.3% | 44.4% to 45.0% | 2.17% | 10.59 uA | 53.0 fF |
+| fs_cold | 1.485 ns | 1.454 ns | 2.13% | 47.0% to 47.1% | 49.1% to 49.2% | 0.73% | 29.15 uA | 54.0 fF |
 
-The model bench's own transistor read (four reads of row 15 at a 7 ns period) differs from the read bench's reads, so its access and ratios differ a little from the read table above. The model's margin ratio at tt is also held to the early tap's designed 40% to 50% (own row model_margin_window_tt, 48.3% here), which catches a chain slip that moves the model and the transistors together.
+The model bench's own transistor read (four reads of row 15 at a 7 ns period) differs from the read bench's reads, so its access and ratios differ a little from the read table above. The model's margin ratio at tt is also held to the early tap's designed 40% to 50% (own row model_margin_window_tt, 45.9% here), which catches a chain slip that moves the model and the transistors together.
 
 
 
 ## Margin mode on a tester
 
-Read the array once with TM = 0 and once with TM = 1. In margin mode the sense amplifier fires with 42.3% to 53.1% of the normal differential at the five corners (47.0% to 47.1% at tt), so a column whose cell current or sense-amplifier offset leaves less than about half the normal window reads wrong only in margin mode. A column that fails in margin mode and passes in normal mode has a weak cell or a poor sense amplifier. The self-test controller below runs March C- with TM = 1 and reports the first failing address, and a read of that word with TM = 0 tells a weak column from a hard fault.
+Read the array once with TM = 0 and once with TM = 1. In margin mode the sense amplifier fires with 41.4% to 52.4% of the normal differential on the drawn macro at tt, ss_cold and ff_hot, under the checkerboard and under solid rows (46.2% to 47.8% at tt), and with 43.6% to 47.2% on the read bench at sf_hot and fs_cold, so a column whose cell current or sense-amplifier offset leaves less than about half the normal window reads wrong only in margin mode. A column that fails in margin mode and passes in normal mode has a weak cell or a poor sense amplifier. The self-test controller below runs March C- with TM = 1 and reports the first failing address, and a read of that word with TM = 0 tells a weak column from a hard fault.
 
-The screen testbench shows this on transistors. It weakens the cells of the far row by a resistance in their pull-down path and raises it until each mode fails, with every sense amplifier at three sigmas of offset (15 mV) against the weak read (doc/margin_screen.md). The tt row is from the CI run of commit 984b82e, with the drawn periphery; the other two are from `make screen-corners` on commit 531bf18, with the periphery as schematics, and were not rerun.
+The screen testbench shows this on transistors. It weakens the cells of the far row by a resistance in their pull-down path and raises it until each mode fails, with every sense amplifier at three sigmas of offset (15 mV) against the weak read (doc/margin_screen.md). The tt row is from `signoff sim signoff/sram32x8.toml screen` on commit d63d50d, with the drawn periphery; the other two are from `make screen-corners` on commit 531bf18, with the periphery as schematics, and were not rerun.
 
 | corner | normal mode fails above | margin mode fails above | ratio | nominal bits failed | source |
 | --- | --- | --- | --- | --- | --- |
-| tt | 4.98 MOhm (0.317 uA, 1.73% of nominal) | 3.63 MOhm (0.355 uA) | 0.73 | 0 | screen bench, the CI rows |
+| tt | 4.98 MOhm (0.317 uA, 1.73% of nominal) | 3.45 MOhm (0.362 uA) | 0.69 | 0 | screen bench, commit d63d50d |
 | ss_cold | 4.03 MOhm (0.230 uA) | 2.94 MOhm (0.264 uA) | 0.73 | 0 | `make screen-corners`, commit 531bf18 |
 | ff_hot | 5.53 MOhm (0.432 uA) | 3.10 MOhm (0.522 uA) | 0.56 | 0 | `make screen-corners`, commit 531bf18 |
 
@@ -110,7 +123,7 @@ At every corner the weakest cell that reads in normal mode fails in margin mode,
 
 ## Write and function
 
-The pattern bench writes a physical checkerboard (each word 0x00 or 0xFF) to all 32 words at 100 MHz and reads it back, then writes the inverse to the 16 words with A0 = 0 and reads those back, so 384 bits are compared. Every read expects the complement of the read before it, and every cell starts from the complement of the first value written to it. At all five corners it read 384 bits with 0 errors, with the slices, decoder, chain and control extracted (CI run of commit 984b82e).
+The pattern bench writes a physical checkerboard (each word 0x00 or 0xFF) to all 32 words at 100 MHz and reads it back, then writes the inverse to the 16 words with A0 = 0 and reads those back, so 384 bits are compared. Every read expects the complement of the read before it, and every cell starts from the complement of the first value written to it. At all five corners it read 384 bits with 0 errors, with the slices, decoder, chain and control extracted (`signoff sim signoff/sram32x8.toml pattern` on commit d63d50d).
 
 ## Sense amplifier offset
 
@@ -120,7 +133,7 @@ A command run has no mismatch models, so the model bench predicts the sigma at e
 
 | corner | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- |
-| offset sigma, predicted (model bench) | 5.82 mV | 5.06 mV | 6.83 mV | 5.61 mV | 6.07 mV |
+| offset sigma, predicted (model bench) | 5.82 mV | 5.07 mV | 6.84 mV | 5.62 mV | 6.09 mV |
 | systematic offset, nominal extracted slice | -0.08 mV | -0.92 mV | 0.42 mV | 0.50 mV | -0.49 mV |
 | offset sigma, 40 samples (offset bench) | 4.90 mV | | | | |
 
@@ -157,7 +170,7 @@ The macro is 84.8 um x 120.475 um, 10,216 um2 (signoff/sram32x8_assembled.toml, 
 | column slice (one bit, two columns) | 5.60 x 56.235 um | 314.9 um2 |
 | 8 column slices | 44.8 x 56.235 um | 2,519.3 um2 |
 | row decoder with replica row | 21.9 x 63.365 um | 1,387.7 um2 |
-| SAE chain | 6.0 x 27.335 um | 164.0 um2 |
+| SAE chain | 6.0 x 27.365 um | 164.2 um2 |
 | control, an L around the chain | 40.0 x 56.235 um | 2,249.4 um2 |
 | macro | 84.8 x 120.475 um | 10,216.3 um2 |
 

@@ -215,21 +215,20 @@ On the schematic with its estimates, WLR followed the wordline by 8, 17 and 6 ps
 
 ## SAE chain
 
-The chain is drawn in the macro frame, so its own coordinates are the macro's: it spans x = -22.0 um to -16.0 um and y = 28.900 um to 56.235 um, 6.0 um by 27.3 um, 164.0 um2 (figure sae_chain.area_um2). Its top edge meets the row decoder and its right edge meets control.
+The chain is drawn in the macro frame, so its own coordinates are the macro's: it spans x = -22.0 um to -16.0 um and y = 28.870 um to 56.235 um, 6.0 um by 27.365 um, 164.2 um2 (figure sae_chain.area_um2). Its top edge meets the row decoder and its right edge meets control.
 
 The 38 devices of cells/sae_chain.sp (40 fingers, the output PMOS being folded) stand in one column, gates horizontal. From left to right the column holds the substrate tie under its VSS rail (x = -21.70 um), the NMOS, right-aligned at x = -20.60 um, a 0.62 um gap in which every gate has its contacted pad (x = -20.29 um), the PMOS from x = -19.98 um, and the well tie under its VDD rail (x = -17.15 um). Each stage's gate pad hangs from the drain row of the stage above, so a stage reaches the next one across the gap in Metal1 and poly alone. From the top down the column holds:
 
 - the TM inverter, level with the TM pin;
-- stages 1 and 2, with WLR brought from the top edge round the left side to stage 1;
-- the early NAND, hanging from stage 2;
-- stages 3 to 8;
+- the early NAND on WLR, which is brought from the top edge round the left side, crosses just above the NAND's gate pad and drops onto it;
+- stages 1 to 8, with WLR carried down the gap from the early NAND's pad to stage 1's;
 - the normal NAND, hanging from stage 8, and the output NAND under it;
 - stages 9 to 11;
 - the write buffer, hanging from stage 11.
 
 Where a tap's gate hangs from its stage, the chain goes on round it on a Metal2 bypass of 2 um to 5 um, with no other Metal2 within 0.9 um. The long wires are TAP, TAPW and early_n, which have strong drivers and heavy loads, and TM and tm_n, which are static in a read. The first drawing, with all NANDs at the top, was a fifth slower than the schematic (doc/failures/layout-sae-chain-tap-tracks.md).
 
-The taps are set by three constants at the top of layout/sae_chain.py. Moving the early tap is a one-line change of EARLY_TAP_STAGE, as long as the early tap stays above the normal one. tests/faults/early_tap_stage.patch moves it to stage 4 in the schematic and the layout together, and the patched layout is still clean against the patched schematic.
+The taps are set by three constants at the top of layout/sae_chain.py. Moving the early tap is a one-line change of EARLY_TAP_STAGE (0 is WLR), as long as the early tap stays above the normal one. tests/faults/early_tap_stage.patch moves it from WLR to stage 4 in the schematic and the layout together, and the patched layout is still clean against the patched schematic.
 
 The NAND stacks keep the schematic's 0.19 um uncontacted node between their series gates. Their outer junctions extract exactly as given in cells/sae_chain.sp (0.204 pF and 1.88 um on the output stack), and the inner node extracts as the same 0.19 um of diffusion, which Magic shares between the two devices.
 
@@ -255,9 +254,9 @@ The row of signoff/sae_chain.toml is the normal tap's delay from WLR (tap_rise),
 | ff, 1.08 V, 105 C | 477 ps | 420 ps | 175 ps | 525 ps |
 | ss, 1.32 V, -40 C | 473 ps | 406 ps | 173 ps | 526 ps |
 
-The last three rows come from `signoff sim signoff/sae_chain.toml sae_chain --corner ss_cold --at temp=105` and the like at the same commit, and no row judges them. Note that the ss, 1.08 V, 105 C crossing is 4 ps under the limit. These figures are those of the first sizes. The chain was then retuned for the drawn decoder and control (stage 1's NMOS 0.6u, stage 2's PMOS 1.8u, the early NAND 0.6u; doc/failures/access-drawn-decoder-chain.md and sae-chain-wide-nand.md), and the CI run of commit 984b82e gives a normal tap of 450 ps at tt, 712 ps at ss_cold and 337 ps at ff_hot. The crossings were not rerun on the retuned chain.
+The last three rows come from `signoff sim signoff/sae_chain.toml sae_chain --corner ss_cold --at temp=105` and the like at the same commit, and no row judges them. Note that the ss, 1.08 V, 105 C crossing is 4 ps under the limit. These figures are those of the first sizes. The chain was then retuned for the drawn decoder and control (stage 1's NMOS 0.6u, stage 2's PMOS 1.8u, the early NAND 0.6u; doc/failures/access-drawn-decoder-chain.md and sae-chain-wide-nand.md), and then for the margin ratio of the drawn macro (the early NAND on WLR, the normal NAND 0.15u; doc/failures/margin-ratio-drawn-macro.md). `signoff run signoff/sae_chain.toml -j 1` on the circuits of commit d63d50d gives a normal tap of 464 ps at tt, 734 ps at ss_cold and 351 ps at ff_hot, and an early tap of 114, 182 and 83 ps. The crossings were not rerun on the retuned chain.
 
-The extracted chain carries 28.2 fF of wiring (sae_chain.wiring_fF), about half of it on the supplies. Each plain stage node has about 0.5 fF, s8 2.4 fF and s2 1.7 fF with their bypasses, and TAP 6.9 fF. cells/sae_chain.sp had no wire estimate to remove. Most of the 13% to 18% slowdown against the schematic is in the stages, whose drain rows and gate pads add about 0.5 fF to nodes that drive about 1.5 fF of gates.
+The extracted chain carries 28.0 fF of wiring (sae_chain.wiring_fF, commit d63d50d), about half of it on the supplies. Each plain stage node has about 0.5 fF, s8 2.4 fF with its bypass, early_n 3.4 fF, WLR 2.0 fF and TAP 6.6 fF. cells/sae_chain.sp had no wire estimate to remove. Most of the 13% to 18% slowdown against the schematic is in the stages, whose drain rows and gate pads add about 0.5 fF to nodes that drive about 1.5 fF of gates.
 
 ## Control
 
@@ -292,7 +291,7 @@ A few nets leave the zones. wlenb runs on Metal1 along its own track from the WL
 
 The address outputs run on Metal3 straight over the address row to their lanes, and a line going farther right sits lower, so that no lane crosses a line. For the same reason a gate in the address row reaches the zone above it on Metal2 up to y = 18.5 um before it turns to Metal3.
 
-The area right of the drivers carries lanes. Each decoder pin comes straight down from the upper edge on Metal2 to y = 29.0 um and goes on in Metal3 to its net. TAP, TAPW and TML come in from the chain on Metal3 and turn down lanes at x = -15.84, -15.42 and -15.0 um. VSS and VDD run down lanes at x = -7.05 and -7.47 um from the right-edge rails to the rows' rails. The address and timing rows also meet the band's spines at x = -0.35 and -0.8 um, and two Metal3 straps at x = -39.85 and -39.43 um join the rows on the left.
+The area right of the drivers carries lanes. Each decoder pin comes straight down from the upper edge on Metal2 to y = 29.0 um and goes on in Metal3 to its net. KILLN's lane is the rightmost, beside slice 0's BL0, and KILLN falls just before SAE, so a VDD line on Metal2 at x = -0.15 um, tied to the VDD rails at y = 39.995 and 55.635 um, runs between them from y = 39.85 um to the upper edge. It leaves 0.17 fF between KILLN and BL0 in the assembled macro, against 0.72 fF without it (doc/failures/margin-ratio-drawn-macro.md). TAP, TAPW and TML come in from the chain on Metal3 and turn down lanes at x = -15.84, -15.42 and -15.0 um. VSS and VDD run down lanes at x = -7.05 and -7.47 um from the right-edge rails to the rows' rails. The address and timing rows also meet the band's spines at x = -0.35 and -0.8 um, and two Metal3 straps at x = -39.85 and -39.43 um join the rows on the left.
 
 ### Pins
 
@@ -313,7 +312,7 @@ Adjacent lower-edge pins are at least 0.6 um apart. The decoder names the addres
 
 ### Wiring
 
-The extracted control carries 463.1 fF of wiring (figure control.wiring_fF), of which 179 fF is on the supplies. cells/control.sp had no wire estimates to remove. The largest signal nets are CLK (50.5 fF, most of it the latch tracks in three rows), wlrd (35.4 fF, the same tracks), read (27.0 fF), TAPW (24.6 fF), TAP (20.3 fF), write (19.5 fF) and KILLN (19.4 fF). The timed nets inside the sense path are now short: saen has 8.4 fF (19.0 fF before the sense enable moved next to its driver) and wlenb 9.2 fF. WLEN has 15.2 fF in control, on top of the 26.8 fF it has inside the drawn decoder. TAP, TAPW and KILLN still run their full lanes and part of the zone, so they kept most of their wire (doc/failures/control-tap-wire.md).
+The extracted control carries 466.3 fF of wiring (figure control.wiring_fF, commit d63d50d), more than a third of it on the supplies. cells/control.sp had no wire estimates to remove. The largest signal nets are CLK (50.5 fF, most of it the latch tracks in three rows), wlrd (35.4 fF, the same tracks), read (27.0 fF), TAPW (24.6 fF), TAP (20.3 fF), KILLN (21.9 fF, 3 fF of it to the VDD line beside its lane) and write (19.5 fF). The timed nets inside the sense path are now short: saen has 8.4 fF (19.0 fF before the sense enable moved next to its driver) and wlenb 9.2 fF. WLEN has 15.2 fF in control, on top of the 26.8 fF it has inside the drawn decoder. TAP, TAPW and KILLN still run their full lanes and part of the zone, so they kept most of their wire (doc/failures/control-tap-wire.md).
 
 ### Timing
 
@@ -354,7 +353,7 @@ The outlines below are the blocks' bounding boxes in the macro's frame, printed 
 | array, 16 x 16 bitcells | 0 to 44.8 | 56.235 to 119.675 | 44.8 x 63.44 | 2,842.1 |
 | column slices, 8 | 0 to 44.8 | 0 to 56.235 | 44.8 x 56.235 | 2,519.3 |
 | row decoder | -21.9 to 0 | 56.235 to 119.6 | 21.9 x 63.365 | 1,387.7 |
-| SAE chain | -22.0 to -16.0 | 28.9 to 56.235 | 6.0 x 27.335 | 164.0 |
+| SAE chain | -22.0 to -16.0 | 28.87 to 56.235 | 6.0 x 27.365 | 164.2 |
 | control | -40.0 to 0 | 0 to 56.235 | 40.0 x 56.235 | 2,249.4 |
 | sram32x8 | -40.0 to 44.8 | -0.8 to 119.675 | 84.8 x 120.475 | 10,216.3 |
 
@@ -371,7 +370,7 @@ The blocks were drawn to meet at their shared edges, so most nets join by abutme
 
 The Metal4 straps over the array sit on a column's centre line, over its VSS column, so BL and BLB of that column see them alike. The VSS straps pass midway between the column's two data-line tracks in the slice for the same reason. The decoder's VDD needs no strap of its own, since the array's VDD rails abut it.
 
-The macro's pins are labelled on metal in the top cell. The LEF gives the same rectangles, with obstructions on Metal1 to Metal5 over the whole outline except 0.21 um around each pin. Its ORIGIN is (22.0, 0.8), so the geometry keeps the frame's coordinates.
+The macro's pins are labelled on metal in the top cell. The LEF gives the same rectangles, with obstructions on Metal1 to Metal5 over the whole outline except 0.21 um around each pin. Its ORIGIN is (40.0, 0.8), so the geometry keeps the frame's coordinates.
 
 | pin | layer | place |
 | --- | --- | --- |
@@ -380,7 +379,7 @@ The macro's pins are labelled on metal in the top cell. The LEF gives the same r
 | VDD | Metal4 | the straps at x = 5.6 b + 4.2 um (y = 55.49 um to 60.345 um) and x = -21.2 um |
 | VSS | Metal4 | the straps at x = 5.6 b + 1.4 um (y = 40.63 um to 58.365 um) and x = -20.6 um |
 
-signoff/sram32x8_assembled.toml checks the assembled macro: DRC, LVS of the flat layout against cells/sram32x8.sp and every leaf cell's schematic, the LEF, and three rows on the extracted macro: access within 3.5 ns (the specification's limit at every corner) and 2.0 ns (its limit at typical), and no wrong DOUT bit. The read bench (benches/read_assembled.sp) starts from the checkerboard and reads row 15 three times, as 0x00, 0xFF and 0x00, so every DOUT bit rises and then falls. Access is taken from CLK at 50% to DOUT at 50% into 10 fF on the last two reads. The rows are judged at tt only, to keep CI within its CPU budget, while the macro's own configuration reads every corner with the extracted blocks. The deck simulates 36 ns; at tt it took 41 s of analysis in the CI run of commit 984b82e. Run once at all three corners on commit 08f682c (`signoff run signoff/sram32x8_assembled.toml -j 3`, before the rows were set to tt), the whole extracted macro read in 1.773 to 1.887 ns at tt, 2.781 to 2.949 ns at ss_cold and 1.392 to 1.461 ns at ff_hot, with no wrong bit.
+signoff/sram32x8_assembled.toml checks the assembled macro: DRC, LVS of the flat layout against cells/sram32x8.sp and every leaf cell's schematic, the LEF, and rows on the extracted macro, drawn array included. Two decks read it in normal and then in margin mode. benches/read_assembled.sp reads words 31 and 30 of the checkerboard, and benches/read_assembled_solid.sp words 31 and 28 with row 15 all 0 and every other row all 1, so each reads both columns and both polarities, and every DOUT bit falls and then rises. The rows hold access within 3.5 ns (2.0 ns at tt), the normal differential at SAE to at least 90 mV and every bit's margin ratio to 35% to 55%, with no wrong DOUT bit. The checkerboard is read at tt, ss_cold and ff_hot, and solid rows at ss_cold, where the ratio is highest. Solid rows at ff_hot were read once, on commit d63d50d, and stay out of CI for its CPU budget. Both decks run with reltol 1e-4, since at 1e-3 the chain's delays wandered by up to 40 ps from one read to the next. Each deck simulates 56 ns, in 1,385 to 1,485 accepted points and 159 to 252 s of analysis (`signoff run signoff/sram32x8_assembled.toml -j 2` on commit d63d50d, with other runs beside it). The datasheet's read table gives the figures.
 
 ### Wire against the old estimates
 
@@ -389,14 +388,14 @@ Before the blocks were drawn, the macro's benches carried hand estimates of the 
 | net | old estimate | extracted |
 | --- | --- | --- |
 | decoder, 12 nets (predecode lines, rep, WLR, WLEN, KILLN) | 72.8 fF in all | 333.5 fF of wire in the whole decoder (row_decoder.wiring_fF), 30.3 fF on WLEN and 36.0 fF on KILLN |
-| SAE chain | none | 28.5 fF (sae_chain.wiring_fF), 6.9 fF on TAP |
-| control | none | 463 fF (control.wiring_fF), 173 fF of it on the supplies; CLK 47.8 fF, TAP 20.3 fF, TAPW 24.6 fF, KILLN 19.4 fF, WLEN 15.2 fF |
+| SAE chain | none | 28.0 fF (sae_chain.wiring_fF), 6.6 fF on TAP |
+| control | none | 466 fF (control.wiring_fF); CLK 47.8 fF, TAP 20.3 fF, TAPW 24.6 fF, KILLN 21.9 fF, WLEN 15.2 fF |
 | TAP and TAPW between chain and control (top) | 1 fF each | 30.2 and 30.7 fF in the assembly, inside the two blocks |
 | WD0 to WD7, control to the slices (top) | 2 to 9 fF | 13.2 to 24.4 fF in the assembly; the straps' part, 4.9 to 15.6 fF, is now in benches/top_wire.inc |
 | a bitline in the array | 8.96 fF | 11.5 fF (BL5) and 10.9 fF (BLB5) outside the slice, 11.04 fF in benches/array_wire.inc |
 | a wordline | 8.96 fF | 15.2 to 16.3 fF, 15.23 fF in benches/array_wire.inc |
 
-The bitlines at the array's two edges carry about 2.2 fF less (BL0 12.7 fF and BLB15 12.1 fF in all), since nothing runs beside them.
+The bitlines at the array's two edges carry less, BL0 13.3 fF and BLB15 12.1 fF in all against about 14.8 fF inside the array, since no other bitline runs beside them. BL0 has control's VDD line beside it in the slice, the line that keeps KILLN off it.
 
 ## Checks
 
@@ -412,7 +411,7 @@ The bitlines at the array's two edges carry about 2.2 fF less (BL0 12.7 fF and B
 | the macro with the slices, decoder, chain and control extracted | every row of `signoff run signoff/sram32x8.toml`, at its corners | see the README; the simulated netlists of row_decoder, sae_chain and control in the read bench's tt folder (build/signoff/sram32x8/spec/read/tt/cells.spice) are line for line those that `signoff extract` writes for each block (compared on commit 209fb58) |
 | abutment | signoff's DRC (the kit's decks) on 4 x 4 bitcells over two slices, once outside CI | clean with the lowest row upright |
 | abutment | the kit's run_drc.py (no density) on the row decoder beside 16 x 2 bitcells, odd rows mirrored, once outside CI | clean |
-| DRC, LVS, LEF, extraction and the read rows of the assembled macro | `signoff run signoff/sram32x8_assembled.toml -j 3` | pass (commit 08f682c, also in its CI run) |
+| DRC, LVS, LEF, extraction and the read rows of the assembled macro | `signoff run signoff/sram32x8_assembled.toml -j 2` | pass (commit d63d50d) |
 
 layout/own_rules.py measures two of the kit's rules on its own: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie (LU.b), and the space beside a wide line must be at least 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um.
 

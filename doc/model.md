@@ -78,7 +78,7 @@ The prediction at tt is 5.41 mV, against 5.07 mV from 40 samples of the extracte
 
 The bench's own read of the whole macro (cells/array.sp and cells/sram32x8.sp with the netlist, and the wire estimates of benches/array_wire.inc and benches/top_wire.inc) starts from the checkerboard .ic of the array generator, bitlines and data lines at VDD and each output latch opposite to the first read. It reads row 15 four times at a 7 ns period (4 ns high): column 1 (0x00) and column 0 (0xFF) in normal mode, then both again in margin mode. Access is the worst DOUT bit and edge of the two normal reads, from CLK 50% to DOUT 50% into 10 fF, and each bit's differential is read at the SAE 50% crossing as on the read bench. The model runs the same reads in Icarus (model/read_tb.sv, 10 ns period, after writing the two words). The margin error is the worst over 8 bits and both polarities of the model's margin differential against the transistors'.
 
-With the decoder, chain and control drawn and extracted, the CI run of commit 984b82e gave 1.37% to 2.21% on access and 1.74% to 6.05% on the margin differential at the five corners, and 48.2% to 48.3% for the model's ratio at tt (the datasheet's Model section has the table). The figures below are those of the revision with only the slice drawn. Figures of `signoff sim signoff/sram32x8.toml model --corner C` at each corner, extracted slice, on commit 4f9e60b; sf_hot on the same circuits with the weights deck's 5.5 ns run (see the note under the table):
+With the decoder, chain and control drawn and extracted and the early tap on the replica wordline, `signoff sim signoff/sram32x8.toml model` on commit d63d50d gave 0.69% to 2.78% on access and 0.73% to 2.17% on the margin differential at the five corners, and 45.8% to 45.9% for the model's ratio at tt (the datasheet's Model section has the table). The CI run of commit 984b82e, with the early tap on stage 2, gave 1.37% to 2.21%, 1.74% to 6.05% and 48.2% to 48.3%. The figures below are those of the revision with only the slice drawn. Figures of `signoff sim signoff/sram32x8.toml model --corner C` at each corner, extracted slice, on commit 4f9e60b; sf_hot on the same circuits with the weights deck's 5.5 ns run (see the note under the table):
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- |
@@ -115,9 +115,9 @@ Note also that the first read of the transistor deck is its slowest, so access_t
 
 ## A chain slip that the agreement row can't see
 
-The model takes its tap times from the same chain as the transistor read, so a slip in the chain moves both and model_agreement still holds. The row model_margin_window_tt holds the model's margin ratio at tt to 40% to 50%, the early tap's designed 45% with 5 points either side, and the planted fault tests/faults/early_tap_stage.patch shows it working. The patch wires the early NAND's input (XNEA and XPEA in cells/sae_chain.sp) to stage 4 of the chain for stage 2, a slip of one node name, so the early tap fires about two stage delays later.
+The model takes its tap times from the same chain as the transistor read, so a slip in the chain moves both and model_agreement still holds. The row model_margin_window_tt holds the model's margin ratio at tt to 40% to 50%, the early tap's designed 45% with 5 points either side, and the planted fault tests/faults/early_tap_stage.patch shows it working. The patch wires the early NAND's input (XNEA and XPEA in cells/sae_chain.sp) to stage 4 of the chain for the replica wordline, a slip of one node name, so the early tap fires about four stage delays later.
 
-From `signoff sim signoff/sram32x8.toml model --corner tt` on a patched copy of commit 3954dd3: model_margin_window_tt read 60.16% and 60.24% against its maximum of 50%, so the row catches the patch by about 10 points. model_agreement read 5.56% on the same run, within its limit, as expected of a slip that moves model and transistors together. The patch also moves the drawn chain's early tap (layout/sae_chain.py), so it works on the extracted chain. In the CI run of commit 984b82e, with the chain redrawn and retuned, the patched copy read 62.58% and 62.65% against the unpatched 48.16% and 48.26%, caught by 12.6 points.
+From `signoff sim signoff/sram32x8.toml model --corner tt` on a patched copy of commit 3954dd3: model_margin_window_tt read 60.16% and 60.24% against its maximum of 50%, so the row catches the patch by about 10 points. model_agreement read 5.56% on the same run, within its limit, as expected of a slip that moves model and transistors together. The patch also moves the drawn chain's early tap (layout/sae_chain.py), so it works on the extracted chain. In the CI run of commit 984b82e, with the chain redrawn and retuned and the early tap then on stage 2, the patched copy read 62.58% and 62.65% against the unpatched 48.16% and 48.26%, caught by 12.6 points. With the early tap on the replica wordline the patch moves it four stages later. `signoff run signoff/sram32x8.toml --only faults` on commit d63d50d read 60.73% and 60.80% on the patched copy against the unpatched 45.8% and 45.9%, caught by 10.7 points.
 
 An earlier fault, the early NAND's input NMOS typed 0.3u for 0.6u, moved the ratio from 45.7% to 50.4% and was caught by only 0.4 points (model bench at tt, commit 55a019f, on a patched copy). With the early tap on stage 2, the NAND's width moves the tap less than a stage does, so that fault was replaced by the wrong stage.
 
