@@ -455,8 +455,8 @@ of the drawn macro.
        total stays at or under about 110 core-minutes on this machine.
      - CI run of commit 984b82e: 109.4 min of CPU against about 110. Not
        held since commit d63d50d: R43's reads and the read bench at reltol
-       1e-4 take an estimated 155 (doc/cpu.md), over 120 minutes on the slowest
-       2-core machine.
+       1e-4 took 206 on a slower day, about 137 at that run's speed
+       (doc/cpu.md), over 120 minutes on the slowest 2-core machine.
    * - R43
      - The drawn macro read 56.1% at ss_cold, over 55%.
      - moderate

@@ -84,6 +84,8 @@ From commit d63d50d the read bench and the assembled macro's two decks run with 
 | read, `signoff sim signoff/sram32x8.toml read model screen -j 6` | 5 corners | 3,013 to 3,362 | 415 to 455 s |
 | read and read_solid of the assembled macro, `signoff run signoff/sram32x8_assembled.toml -j 2` | 5 (the checkerboard at 3 corners, solid rows at 2) | 1,385 to 1,485 | 159 to 252 s |
 
-Both ran with about ten simulations on the 8 cores, so their seconds are high against the table above. Scaled by accepted points from the CI run of commit 984b82e, the read bench takes about 2.4 times its 128 to 148 s. CI runs it ten times, at the five corners for the rows and again for the planted faults' clean reference (`signoff run signoff/sram32x8.toml --only faults` on commit d63d50d ran the read bench at every corner before the faulted copies), so it costs some 32 core-minutes more. The assembled macro's four CI runs (solid rows at ss_cold only) add about 13. The CI run of this revision should then take about 155 core-minutes, which a 2-core machine 1.9 times slower would need about 147 minutes for, over the 120-minute limit. It fits this 8-core machine and a 2-core machine of this one's speed. The CI run's own figures were not known when this was written.
+Both ran with about ten simulations on the 8 cores, so their seconds are high against the table above.
 
-Each bench's `minutes` is at least three times its longest run here: pattern 45, read 20, model 12, screen 20, flow 20, bist 5, offset and the block testbenches 5, leakage and bitcell_mismatch 6, the assembled macro's reads 15. `make setup-hold` is not part of CI: it took about 22 minutes of CPU a corner on the drawn periphery (doc/setup_hold.md).
+One `bash .ci/run` in a clean clone of commit 2220592, with an empty HOME, on 8 cores, took 37 min 37 s of wall time and 206 min of CPU (12,285 s user and 87 s system, from /usr/bin/time around the run), and exited 0. The macro's configuration ended SIGNOFF OPEN with read energy on signoff/pending, and the other six each ended SIGNOFF PASS. The machine was slower that day. The pattern bench took 1,033 to 1,166 s of analysis a corner for 6,728 to 7,463 accepted points, about 1.5 times the 680 to 788 s that the same points took in the run of commit 984b82e. The read bench took 420 to 472 s a corner for 3,013 to 3,362 points, and the assembled macro's four reads 172 to 224 s each. Scaled to the speed of the run of commit 984b82e, this CI run would take about 137 core-minutes. A 2-core machine 1.9 times slower than that would then need about 130 minutes, over the 120-minute limit. A 2-core machine of this day's speed would need about 103 minutes.
+
+Each bench's `minutes` is at least three times its longest run in the run of commit 984b82e, and the read bench's three times its longest in the run of commit 2220592: pattern 45 (2.3 times its longest of that slower day), read 25, model 12, screen 20, flow 20, bist 5, offset and the block testbenches 5, leakage and bitcell_mismatch 6, the assembled macro's reads 15. `make setup-hold` is not part of CI: it took about 22 minutes of CPU a corner on the drawn periphery (doc/setup_hold.md).
