@@ -480,7 +480,7 @@ def assembled_read_files(background, words, suffix):
     expect = simulate_words(cycles, background)
     index = {c.label: k for k, c in enumerate(cycles)}
     reads = sorted(expect)
-    saves = ["clk", "vdd", "xdut.sae"] + [f"xdut.wl{r}" for r in (14, 15)]
+    saves = ["clk", "vdd", "xdut.sae"] + [f"xdut.wl{r}" for r in sorted({a >> 1 for a in words})]
     saves += [f"dout{b}" for b in range(8)]
     saves += [f"xdut.xs{b}_{n}" for b in range(8) for n in ("dl", "dlb")]
     lines = [HEADER] + save_lines(saves)

@@ -19,7 +19,6 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
-ASSEMBLED_CORNERS = {"read": ["tt", "ss_cold", "ff_hot"], "read_solid": ["ss_cold", "ff_hot"]}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -64,6 +63,12 @@ def plot_differentials(run, assembled, path):
     fig, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
     drawn = [("read", "D", "tab:purple", "drawn macro, checkerboard"),
              ("read_solid", "s", "tab:green", "drawn macro, solid rows")]
+    # the assembled configuration reads each background at its own corners
+    read_at = {bench: [c for c in CORNERS if (assembled / f"spec/{bench}/{c}/run.log").is_file()]
+               for bench, *_ in drawn}
+    for bench, corners in read_at.items():
+        if not corners:
+            raise RunError(f"{assembled}: no {bench} run")
     for index, corner in enumerate(CORNERS):
         log = run / f"spec/read/{corner}/run.log"
         for ax, name in ((left, "dv_normal_mv"), (right, "dv_margin_pct")):
@@ -71,13 +76,13 @@ def plot_differentials(run, assembled, path):
             ax.plot([index - 0.15] * len(values), values, "o", color="tab:blue", markersize=3,
                     label="read bench, lumped wire" if index == 0 else None)
         for offset, (bench, marker, colour, label) in zip((0.05, 0.2), drawn):
-            log = assembled / f"spec/{bench}/{corner}/run.log"
-            if corner not in ASSEMBLED_CORNERS[bench]:
+            if corner not in read_at[bench]:
                 continue
+            log = assembled / f"spec/{bench}/{corner}/run.log"
             for ax, name in ((left, "dv_normal_mv"), (right, "dv_margin_pct")):
                 values = figures(log, name)
                 ax.plot([index + offset] * len(values), values, marker, color=colour, markersize=3,
-                        label=label if corner == ASSEMBLED_CORNERS[bench][0] else None)
+                        label=label if corner == read_at[bench][0] else None)
     left.axhline(90, color="tab:red", linewidth=1)
     left.fill_between([-0.4, 0.4], 150, 250, color="tab:green", alpha=0.15)
     left.set_ylabel("normal differential at SAE (mV)")
