@@ -291,7 +291,7 @@ A few nets leave the zones. wlenb runs on Metal1 along its own track from the WL
 
 The address outputs run on Metal3 straight over the address row to their lanes, and a line going farther right sits lower, so that no lane crosses a line. For the same reason a gate in the address row reaches the zone above it on Metal2 up to y = 18.5 um before it turns to Metal3.
 
-The area right of the drivers carries lanes. Each decoder pin comes straight down from the upper edge on Metal2 to y = 29.0 um and goes on in Metal3 to its net. KILLN's lane is the rightmost, beside slice 0's BL0, and KILLN falls just before SAE, so a VDD line on Metal2 at x = -0.15 um, tied to the VDD rails at y = 39.995 and 55.635 um, runs between them from y = 39.85 um to the upper edge. It leaves 0.17 fF between KILLN and BL0 in the assembled macro, against 0.72 fF without it (doc/failures/margin-ratio-drawn-macro.md). TAP, TAPW and TML come in from the chain on Metal3 and turn down lanes at x = -15.84, -15.42 and -15.0 um. VSS and VDD run down lanes at x = -7.05 and -7.47 um from the right-edge rails to the rows' rails. The address and timing rows also meet the band's spines at x = -0.35 and -0.8 um, and two Metal3 straps at x = -39.85 and -39.43 um join the rows on the left.
+The area right of the drivers carries lanes. Each decoder pin comes straight down from the upper edge on Metal2 to y = 29.0 um and goes on in Metal3 to its net. KILLN's lane is the rightmost, beside slice 0's BL0, and KILLN falls just before SAE, so a VDD line on Metal2 at x = -0.15 um, tied to the VDD rails at y = 39.995 and 55.635 um, runs between them from y = 39.85 um to the upper edge. It leaves 0.17 fF between KILLN and BL0 in the assembled macro, against 0.72 fF without it (`signoff extract signoff/sram32x8_assembled.toml sram32x8` on commits d63d50d and ea86dd2; doc/failures/margin-ratio-drawn-macro.md). TAP, TAPW and TML come in from the chain on Metal3 and turn down lanes at x = -15.84, -15.42 and -15.0 um. VSS and VDD run down lanes at x = -7.05 and -7.47 um from the right-edge rails to the rows' rails. The address and timing rows also meet the band's spines at x = -0.35 and -0.8 um, and two Metal3 straps at x = -39.85 and -39.43 um join the rows on the left.
 
 ### Pins
 
@@ -395,7 +395,7 @@ Before the blocks were drawn, the macro's benches carried hand estimates of the 
 | a bitline in the array | 8.96 fF | 11.5 fF (BL5) and 10.9 fF (BLB5) outside the slice, 11.04 fF in benches/array_wire.inc |
 | a wordline | 8.96 fF | 15.2 to 16.3 fF, 15.23 fF in benches/array_wire.inc |
 
-The bitlines at the array's two edges carry less, BL0 13.3 fF and BLB15 12.1 fF in all against about 14.8 fF inside the array, since no other bitline runs beside them. BL0 has control's VDD line beside it in the slice, the line that keeps KILLN off it.
+The bitlines at the array's two edges carry less, BL0 13.3 fF and BLB15 12.1 fF in all against about 14.8 fF inside the array (the same extraction on commit d63d50d), since no other bitline runs beside them. BL0 has control's VDD line beside it in the slice, the line that keeps KILLN off it.
 
 ## Checks
 
